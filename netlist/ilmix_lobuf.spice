@@ -1,0 +1,28 @@
+* ============================================================================
+* ilmix_lobuf.spice    CML LO buffer driving the quad gates
+* ============================================================================
+
+.subckt ilmix_lobuf vdd vss lo_p lo_n lo_qp lo_qn vb_lobuf vb_lo vb_tail
+
+* Input coupling and bias
+xcip   lo_p  a_p   cap_cmim w=20u l=20u                   ; 0.6 pF, 0.6 dB against the pair's gate
+xcin   lo_n  a_n   cap_cmim w=20u l=20u
+xrip   vb_lobuf a_p vss rppd w=0.5u l=20u                 ; 10 kohm
+xrin   vb_lobuf a_n vss rppd w=0.5u l=20u
+
+* CML pair
+xm1    d_n   a_p   t   vss sg13_hv_nmos w=20u l=0.45u ng=2   ; switches fully on 0.9 V differential LO
+xm2    d_p   a_n   t   vss sg13_hv_nmos w=20u l=0.45u ng=2
+xmt    t     vb_tail vss vss sg13_hv_nmos w=560u l=1u ng=28  ; 1.4 mA, 28 units
+
+* Loads
+xrl1   vdd   d_n   vss rppd w=5u l=13.3u                  ; 700 ohm, 0.45 V peak a side at the quad gates
+xrl2   vdd   d_p   vss rppd w=5u l=13.3u
+
+* Output coupling to the quad gates
+xcop   d_p   lo_qp cap_cmim w=30u l=30u                   ; 1.35 pF
+xcon   d_n   lo_qn cap_cmim w=30u l=30u
+xrop   vb_lo lo_qp vss rppd w=0.5u l=20u                  ; 10 kohm
+xron   vb_lo lo_qn vss rppd w=0.5u l=20u
+
+.ends ilmix_lobuf

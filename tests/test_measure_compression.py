@@ -1,0 +1,162 @@
+# ============================================================================
+# test_measure_compression.py    compression point and stepped-level gains
+# ============================================================================
+
+import math
+
+import numpy
+import pytest
+
+from measure import MeasureError
+from measure.compression import (FIRST, SETTLE, STEP, compression_point, least_currents, read_window,
+                                 stepped_gains, whole_steps)
+
+RF = 868.5e6
+IF = 2e6
+
+# ----------------------------------------------------------------------------
+# compression_point
+# ----------------------------------------------------------------------------
+
+LEVELS = [-30.0, -25.0, -20.0, -15.0, -10.0, -5.0]
+
+
+def test_point_interpolated():
+    gains = [12.0, 11.95, 11.7, 11.3, 10.6, 9.5]
+    assert compression_point(LEVELS, gains) == pytest.approx(-15 + 0.3 / 0.7 * 5, abs=1e-9)
+
+
+def test_point_on_a_level():
+    gains = [12.0, 11.8, 11.0, 10.0]
+    assert compression_point(LEVELS[:4], gains) == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_point_from_lowest_level_not_peak():
+    # Gain expansion first: the reference is the lowest level, 10 dB, not the 10.5 dB peak.
+    gains = [10.0, 10.5, 9.5, 8.5]
+    assert compression_point(LEVELS[:4], gains) == pytest.approx(-17.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("gains, expected", [
+    ([10.0, 9.6, 8.9, 9.3, 8.2], -25 + 0.6 / 0.7 * 5),
+    ([10.0, 9.6, 8.2, 9.3, 8.9], -25 + 0.6 / 1.4 * 5),
+])
+def test_point_first_crossing_either_depth(gains, expected):
+    assert compression_point(LEVELS[:5], gains) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, gains, match", [
+    ([-30.0, -20.0, -25.0, -10.0], [12.0, 11.8, 11.5, 10.0], "increasing"),
+    ([-30.0, -20.0, -20.0, -10.0], [12.0, 11.8, 11.5, 10.0], "increasing"),
+    ([-30.0, -20.0, -10.0, 0.0], [12.0, 11.8, 11.5, 11.1], "above the sweep"),
+    ([-30.0, -20.0, -10.0, 0.0], [12.0, 10.9, 10.5, 9.0], "starts too high"),
+    ([-30.0, -20.0], [12.0, 10.0], "at least 3"),
+    ([-30.0, -20.0, -10.0], [12.0, 11.5], "one length"),
+    ([-30.0, -20.0, -10.0], [12.0, math.nan, 10.0], "finite"),
+])
+def test_point_refused(levels, gains, match):
+    with pytest.raises(MeasureError, match=match):
+        compression_point(levels, gains)
+
+
+# ----------------------------------------------------------------------------
+# stepped_gains on a scaled schedule
+# ----------------------------------------------------------------------------
+
+# Shorter settling than the real schedule, the read window still one IF period.
+SCHEDULE = {"first": 0.05e-6, "step": 0.55e-6, "settle": 0.05e-6}
+STEP_LEVELS_DBM = [-30.0, -20.0, -10.0]
+STEP_GAINS_DB = [12.0, 11.5, 10.2]
+PIN_RATIO = [0.51, 0.49, 0.46]
+
+
+def stepped_waveforms():
+    first, step = SCHEDULE["first"], SCHEDULE["step"]
+    stop = first + len(STEP_LEVELS_DBM) * step
+    nominal = 1 / (RF * 50)
+    steps = nominal * (1 + 0.6 * (numpy.random.default_rng(3).random(int(stop / nominal * 1.2)) - 0.5))
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    # The simulator puts a point on each step edge, where the source steps.
+    edges = [read_window(index, **SCHEDULE)[1] for index in range(len(STEP_LEVELS_DBM))]
+    time = numpy.union1d(time[time < stop - nominal / 2], edges)
+
+    # per-step amplitudes, garbage over the first half of settling
+    source = numpy.full_like(time, 1.0)
+    pin = numpy.full_like(time, 0.9)
+    output = numpy.full_like(time, 5.0)
+    for index, (level, gain, ratio) in enumerate(zip(STEP_LEVELS_DBM, STEP_GAINS_DB, PIN_RATIO)):
+        start, end = read_window(index, **SCHEDULE)
+        inside = (time >= start - SCHEDULE["settle"] / 2) & (time <= end)
+        source[inside] = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        pin[inside] = source[inside] * ratio
+        output[inside] = pin[inside] * 10 ** (gain / 20)
+
+    rf = numpy.cos(2 * math.pi * RF * time + 0.3)
+    if_wave = numpy.cos(2 * math.pi * IF * time - 0.7)
+    if_p = 1.6 + 0.5 * output * if_wave + 0.01 * rf
+    if_n = 1.6 - 0.5 * output * if_wave + 0.01 * rf
+    return time, if_p, if_n, pin * rf, source * numpy.cos(2 * math.pi * RF * time + 0.25)
+
+
+def test_stepped_gains_known_steps():
+    time, if_p, if_n, rf_pin, rf_source = stepped_waveforms()
+    assert whole_steps(time, SCHEDULE["first"], SCHEDULE["step"]) == 3
+    levels, gains = stepped_gains(time, if_p, if_n, rf_pin, rf_source, 3, **SCHEDULE)
+    assert levels == pytest.approx(STEP_LEVELS_DBM, abs=0.01)
+    assert gains == pytest.approx(STEP_GAINS_DB, abs=0.01)
+
+
+def test_stepped_gains_past_the_data():
+    time, if_p, if_n, rf_pin, rf_source = stepped_waveforms()
+    with pytest.raises(MeasureError, match="outside"):
+        stepped_gains(time, if_p, if_n, rf_pin, rf_source, 4, **SCHEDULE)
+
+
+def test_stepped_gains_window_not_one_period():
+    time, if_p, if_n, rf_pin, rf_source = stepped_waveforms()
+    with pytest.raises(MeasureError, match="IF period"):
+        stepped_gains(time, if_p, if_n, rf_pin, rf_source, 2, first=0.05e-6, step=0.5e-6, settle=0.05e-6)
+
+
+def test_real_schedule():
+    assert read_window(0) == pytest.approx((0.5e-6, 1.0e-6), abs=1e-18)
+    assert read_window(2) == pytest.approx((1.7e-6, 2.2e-6), abs=1e-18)
+    assert (STEP - SETTLE) * IF == pytest.approx(1.0, abs=1e-12)
+    assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP])) == 3
+    assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP - 1e-9])) == 2
+
+
+# ----------------------------------------------------------------------------
+# least_currents
+# ----------------------------------------------------------------------------
+
+def quad_currents():
+    first, step = SCHEDULE["first"], SCHEDULE["step"]
+    time = numpy.linspace(0, first + 2 * step, 2301)
+    # Deep dips while settling, which the read windows must leave out.
+    knots = numpy.array([0.0, 0.03, 0.1, 0.35, 0.6, 0.625, 0.65, 0.9, 1.15]) * 1e-6
+    left = numpy.interp(time, knots, numpy.array([2, 0.1, 2, 1.0, 2, 0.1, 2, 1.6, 2]) * 1e-3)
+    right = numpy.interp(time, knots, numpy.array([2, 0.2, 2, 1.5, 2, 0.2, 2, 0.7, 2]) * 1e-3)
+    return time, left, right
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_currents_either_order(swap):
+    time, left, right = quad_currents()
+    currents = [right, left] if swap else [left, right]
+    assert least_currents(time, currents, 2, **SCHEDULE) == pytest.approx([1.0e-3, 0.7e-3], abs=1e-9)
+
+
+def test_least_currents_at_window_edge():
+    time = numpy.linspace(0, 0.6e-6, 601)
+    falling = 2e-3 - time * 1e3
+    least = least_currents(time, [falling], 1, **SCHEDULE)
+    assert least == pytest.approx([2e-3 - 0.6e-3], abs=1e-9)
+
+
+def test_least_currents_refused():
+    time, left, right = quad_currents()
+    with pytest.raises(MeasureError):
+        least_currents(time, [], 2, **SCHEDULE)
+    with pytest.raises(MeasureError):
+        least_currents(time, [left, right[:-1]], 2, **SCHEDULE)
