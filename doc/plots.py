@@ -1,0 +1,60 @@
+# ============================================================================
+# plots.py             datasheet curves from a whole sign-off run
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def steps(log):
+    """Per-step figures of one compression post log, as {name: [values by step]}."""
+    found = {}
+    for name, index, value in re.findall(r"(?m)^(level|gain|quad_least)_(\d+)_\w+ = (\S+)$", log.read_text()):
+        found.setdefault(name, {})[int(index)] = float(value)
+    if not found or any(sorted(values) != list(range(len(values))) for values in found.values()):
+        raise SystemExit(f"{log}: no whole set of per-step figures")
+    return {name: [values[index] for index in sorted(values)] for name, values in found.items()}
+
+
+def main(run, folder):
+    run, folder = Path(run).parent, Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    curves = {corner: steps(run / "spec" / "compression" / corner / "post.log") for corner in CORNERS}
+
+    # gain against input level
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner, curve in curves.items():
+        axes.plot(curve["level"], curve["gain"], marker="o", markersize=3, label=corner)
+    axes.axvline(-12, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("RF input, available power (dBm)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "compression.png")
+
+    # least quad-half current against input level
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner, curve in curves.items():
+        axes.semilogy(curve["level"], [max(value, 1e-6) for value in curve["quad_least"]], marker="o", markersize=3, label=corner)
+    axes.set_xlabel("RF input, available power (dBm)")
+    axes.set_ylabel("Least quad-half current (mA)")
+    axes.set_ylim(1e-6, 1)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "quad_current.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plots.py build/signoff/ilmix/report.json doc/plots")
+    main(*sys.argv[1:])
