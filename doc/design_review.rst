@@ -1,0 +1,63 @@
+=====================
+ilmix design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the whole ``signoff run`` of commit 8184914 on the schematic unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The quad-source node x swings at twice the LO frequency, and charging its capacitance takes current from the quad, so the quad starves near -17 dBm rather than at the planned edge.
+     - high
+     - Quad current of 0.85 mA a side, narrow long bleed devices and an I_Q rule that subtracts the charging current.
+     - The compression bench prints the least quad-half current at each level and corner. It falls below 2 uA between -12 and -8 dBm while the 1 dB point stays at -9.96 dBm or above.
+   * - R2
+     - A DC sweep gives the model no transconductance, since the coupling capacitor blocks it, and would miss the coupling and C_x losses.
+     - high
+     - The model's cubic is to be fitted from a transient of the held core and checked against an .ac run.
+     - Not built yet. The model and its rows are listed in signoff/pending.
+   * - R3
+     - The quad current is the difference of two mirrored currents, and a tail mirror at 0.3 V against a diode near 0.8 V reads low.
+     - high
+     - The bleed reference is a tail replica at the tail's own drain voltage. The tail mirror read 8 % low and was widened to 65 units.
+     - The conversion bench prints tail, bleed and quad-half currents at every corner (0.830 to 0.860 mA a half). Outside CI, ff_cold with the bleed 3 % wide and the tail 5 % narrow gave -8.91 dBm (doc/notes/mirror-error-at-ff-cold.md).
+   * - R4
+     - The headroom stack was summed at a loose corner and left out the tail's common-mode swing and the quad overdrive at the RF peak.
+     - medium
+     - Margins are measured at every corner. The quad gate shift was cut to 0.4 V after the first run left -11.3 dBm at ss_cold.
+     - The conversion bench prints the least margin of tail, pair, quad and sinks. The least is the tail's 0.072 V at ff_hot (doc/notes/compression-at-low-supply.md).
+   * - R5
+     - The gain allowance is thin at the hot corners with fast resistors.
+     - medium
+     - Gain at every corner is measured and a larger pair brought typical to 13.5 dB.
+     - cg_corners reads 11.43 dB at ff_hot on the schematic. The run at the crossing of slow MOS with fast resistors is not made yet and is listed in signoff/pending.
+   * - R6
+     - Separate compression transients per level would exceed the CPU budget on 2 cores.
+     - medium
+     - One stepped transient per corner with seven levels, and the fault aimed at the typical gain row.
+     - The whole run took 3 min 2 s on 8 cores and 19 min 42 s of CPU, as stated in the README. A run on 2 cores is not timed yet.
+   * - R7
+     - An offset budget near the limit fails for some seeds, since 30 samples give a standard error of 13 % on sigma.
+     - medium
+     - Loads of 5 um by 27 um and long follower sinks.
+     - offset_mismatch reads 24.0 mV at 3 sigma of 30 samples, above the 20 mV internal budget. The 200-sample target ``make offset-200`` exists and has not been run.
+   * - S1
+     - A wide tail loads its node at 868 MHz, so the driven half carries more than half of the RF current and starves first.
+     - medium
+     - Held, with a smaller effect than feared. The tail is 1.3 mm at L of 1 um with a saturation voltage near 0.2 V, and PSP gives 0.28 pF on its drain rather than 2 pF.
+     - The conversion bench prints the driven half's share, 0.580 to 0.607 over the corners. The compression row includes it and reads -9.96 dBm or above.
+
+2. Sound as planned
+===================
+
+The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The supply power is 17.48 mW at typical and the noise estimate 14.68 dB.

@@ -1,0 +1,83 @@
+# ilmix
+
+ilmix is a double-balanced Gilbert down-conversion mixer for a zero-IF receiver in the 863 to 870 MHz band, built on the 3.3 V sg13_hv devices of IHP SG13G2. A degenerated NMOS pair turns the single-ended RF input into a differential current, and PMOS bleed sources supply 44 % of that pair's current. This current-reuse bleeding lets the pair run hot for linearity while the switching quad and its rppd loads carry only 0.85 mA a side, so the loads stay large for gain. A CML buffer drives the quad from the LO, source followers drive the channel filter's 2 pF, and one 50 uA reference current sets every bias.
+
+## 1. Blocks
+
+The signal path is shown below. Each block is one hand-written ngspice subcircuit in netlist/.
+
+```
+ rf ──Cc──┐                          vdd ─┬─ ilmix_bleed ─┐
+          ├─ ilmix_gm ── Rs ── tail       │               │ x_p, x_n
+ Cg to ───┘                               └─ loads ── ilmix_quad ── out_p, out_n ── ilmix_ifbuf ── if_p, if_n (2 pF)
+ ground                                                   │
+ lo_p, lo_n ── ilmix_lobuf ── lo_qp, lo_qn (quad gates at vb_lo)
+ iref ── ilmix_bias ── vb_tail, vb_bleed, vb_rf, vb_lo, vb_lobuf
+```
+
+The blocks are listed in the next table.
+
+| Subcircuit | Contents |
+|---|---|
+| ilmix_gm | NMOS pair, rsil degeneration, NMOS tail, RF coupling and AC-ground cap_cmim, rppd gate bias |
+| ilmix_bleed | two long PMOS bleed sources |
+| ilmix_quad | NMOS switching quad, rppd loads, IF filter cap_cmim |
+| ilmix_lobuf | CML LO buffer with input and output coupling and the quad gate bias resistors |
+| ilmix_bias | reference diode, mirrors, and replicas that set vb_rf, vb_bleed and vb_lo |
+| ilmix_ifbuf | NMOS source followers with NMOS sinks |
+| ilmix_core | ilmix_gm, ilmix_bleed and ilmix_quad, the unit to be drawn |
+| ilmix | the top level |
+
+## 2. Results
+
+Every figure below comes from the whole `signoff run signoff/ilmix.toml` of commit 8184914, on the schematic with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The worst corner is named for each row.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Conversion gain, typical | at least 12 dB | 13.54 dB | tt |
+| Conversion gain, every corner | at least 10 dB | 11.43 dB | ff_hot |
+| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -72.8 dBc | tt |
+| Input 1 dB compression, every corner | at least -12 dBm | -9.96 dBm | ss_cold |
+| Input 1 dB compression, stretch | at least -9 dBm | -9.96 dBm, missed | ss_cold |
+| SSB noise figure estimate, typical | at most 15 dB | 14.68 dB | tt |
+| SSB noise figure estimate, stretch | at most 12 dB | 14.68 dB, missed | tt |
+| IF offset, 3 sigma of 30 samples | at most 30 mV | 24.0 mV | tt |
+| Supply power, 3.3 V, 27 C | at most 20 mW | 17.48 mW | tt |
+| IIP3 from the model, every corner | at least -3 dBm | not measured | |
+| Model against transistors, every corner | within 0.5 dB | not measured | |
+
+The two model rows stay open because the Python model is not built yet. The compression and corner gain rows are meant after extraction of the core, and until the core is drawn they are measured on the schematic. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
+
+## 3. Set-up and use
+
+The project needs these tools, which the machine image provides.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command, which runs the benches at every corner and judges each row |
+| ngspice 45 | the simulator, with the kit's OSDI models |
+| IHP SG13G2 kit under $PDK_ROOT | device models |
+| Python 3.11 with numpy and pytest | the measurement package in measure/ and its tests |
+
+Two commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the measurement package, runs its tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state of this release.
+
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole run (it needs matplotlib).
+
+## 4. Run time
+
+One conversion bench at typical simulates 1.5 us in 70,196 time points and took 33.4 s of CPU, or 0.48 ms a point, with the default sparse solver on one thread. The whole `signoff run`, with the planted fault, took 3 min 2 s on 8 cores and 19 min 42 s of CPU, so about 10 minutes are expected on 2 cores.
+
+## 5. Repository
+
+The folders are listed in the next table.
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one subcircuit a file |
+| bench/ | ngspice decks, one a bench |
+| measure/ | measurements made on the bench outputs (Fourier, compression point, noise assembly) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement package, their input files in tests/cases/, and the planted fault in tests/faults/ |
+| doc/ | the datasheet, the design review, design notes and the datasheet's plots with their generator |
