@@ -6,12 +6,13 @@
 
 * Reference diode
 xmd    iref  iref  vss vss sg13_hv_nmos w=20u l=1u ng=2    ; 50 uA, one unit of every NMOS sink
+* The tail sits at 0.33 V against this diode's 0.84 V, so DIBL leaves its 65 units carrying 60 units' current.
 xrtf   iref  vb_tail vss rppd w=0.5u l=5u                 ; 2.5 kohm, with the decoupling a 5 ns filter
 xctf   vb_tail vss cap_cmim w=36u l=36u                   ; 2.0 pF against LO kickback from the sinks
 
 * PMOS mirror reference
 xmn1   pd    vb_tail vss vss sg13_hv_nmos w=20u l=1u ng=2  ; 50 uA, one unit
-xmpd   pd    pd    vdd vdd sg13_hv_pmos w=20u l=2u ng=2    ; PMOS unit, 0.65 V overdrive
+xmpd   pd    pd    vdd vdd sg13_hv_pmos w=20u l=2u ng=2    ; PMOS unit, 0.6 V overdrive
 
 * Pair gate bias
 * The stack puts the tail's drain at 75 uA times rt and the pair's gate one replica VGS above.

@@ -21,6 +21,6 @@ xrs1   s_p   tail  vss rsil w=4u l=10u                  ; 20 ohm, sets gm_eff ne
 xrs2   s_n   tail  vss rsil w=4u l=10u
 
 * Tail
-xmt    tail  vb_tail vss vss sg13_hv_nmos w=1300u l=1u ng=65  ; 3.0 mA, 65 units, as DIBL at 0.3 V costs 8 %
+xmt    tail  vb_tail vss vss sg13_hv_nmos w=1300u l=1u ng=65  ; 3.0 mA, 65 units, VDSAT 0.21 V keeps the tail node near 0.28 pF
 
 .ends ilmix_gm

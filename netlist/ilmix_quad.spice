@@ -5,7 +5,7 @@
 .subckt ilmix_quad vdd vss x_p x_n lo_qp lo_qn out_p out_n
 
 * Switching quad
-xm1    out_p lo_qp x_p vss sg13_hv_nmos w=40u l=0.45u ng=4   ; 0.2 V overdrive at the LO crossing
+xm1    out_p lo_qp x_p vss sg13_hv_nmos w=40u l=0.45u ng=4   ; 0.27 V overdrive at the crossing, small LO load
 xm2    out_n lo_qn x_p vss sg13_hv_nmos w=40u l=0.45u ng=4
 xm3    out_n lo_qp x_n vss sg13_hv_nmos w=40u l=0.45u ng=4
 xm4    out_p lo_qn x_n vss sg13_hv_nmos w=40u l=0.45u ng=4

@@ -93,7 +93,7 @@ The architecture was simulated before in a 0.35 um, 3 V process. The changes mad
 | ideal LO and bias | CML LO buffer and a mirror bias from iref | no ideal element inside the IP |
 | unloaded IF | followers into 2 pF a side | the channel filter's input |
 
-The plan's operating point was changed in four places, each recorded in doc/notes/ or in doc/design_review.rst. The pair is 160 um wide, twice the first cut, to reach the planned gm_eff. The tail's saturation voltage is near 0.2 V rather than 0.12 V, which keeps the tail at 1.3 mm and its drain capacitance near 0.28 pF. The LO reaches 0.45 V peak a side at the quad gates rather than 0.25 V. The quad gates sit 0.4 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V.
+The plan's operating point was changed in five places, each recorded in doc/notes/ or in doc/design_review.rst. The pair is 160 um wide, twice the first cut, to reach the planned gm_eff. The tail's saturation voltage is near 0.2 V rather than 0.12 V, which keeps the tail at 1.3 mm and its drain capacitance near 0.28 pF. The LO reaches 0.45 V peak a side at the quad gates rather than 0.25 V. The quad gates sit 0.4 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V. The follower sinks share the tail's unit, so their saturation voltage is 0.21 V rather than 0.13 V, and their least margin is 0.32 V at ss_hot.
 
 ## 7. Verification
 
