@@ -5,7 +5,7 @@
 .subckt ilmix_ifbuf vdd vss out_p out_n if_p if_n vb_tail
 
 * Followers
-xm1    vdd   out_p if_p vss sg13_hv_nmos w=40u l=0.6u ng=4   ; drain at vdd, so 0.6 um
+xm1    vdd   out_p if_p vss sg13_hv_nmos w=40u l=0.6u ng=4   ; 1.9 mS, drain at vdd, so 0.6 um
 xm2    vdd   out_n if_n vss sg13_hv_nmos w=40u l=0.6u ng=4
 
 * Sinks

@@ -7,7 +7,7 @@
 * Input coupling and bias
 xcip   lo_p  a_p   cap_cmim w=20u l=20u                   ; 0.6 pF, 0.6 dB against the pair's gate
 xcin   lo_n  a_n   cap_cmim w=20u l=20u
-xrip   vb_lobuf a_p vss rppd w=0.5u l=20u                 ; 10 kohm
+xrip   vb_lobuf a_p vss rppd w=0.5u l=20u                 ; 10 kohm, 200 times the 50 ohm drive
 xrin   vb_lobuf a_n vss rppd w=0.5u l=20u
 
 * CML pair
@@ -20,9 +20,9 @@ xrl1   vdd   d_n   vss rppd w=5u l=13.3u                  ; 700 ohm, 0.45 V peak
 xrl2   vdd   d_p   vss rppd w=5u l=13.3u
 
 * Output coupling to the quad gates
-xcop   d_p   lo_qp cap_cmim w=30u l=30u                   ; 1.35 pF
+xcop   d_p   lo_qp cap_cmim w=30u l=30u                   ; 1.35 pF, six times the two quad gates
 xcon   d_n   lo_qn cap_cmim w=30u l=30u
-xrop   vb_lo lo_qp vss rppd w=0.5u l=20u                  ; 10 kohm
+xrop   vb_lo lo_qp vss rppd w=0.5u l=20u                  ; 10 kohm, RC 14 ns with the coupling
 xron   vb_lo lo_qn vss rppd w=0.5u l=20u
 
 .ends ilmix_lobuf
