@@ -45,7 +45,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - Separate compression transients per level would exceed the CPU budget on 2 cores.
      - medium
      - One stepped transient per corner with seven levels, and the fault aimed at the typical gain row.
-     - The whole run took 3 min 2 s on 8 cores and 19 min 42 s of CPU, as stated in the README. A run on 2 cores is not timed yet.
+     - The whole run took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run, pinned to 2 cores with taskset, took 9 min 32 s. Both are stated in the README. No machine with only 2 cores was tried.
    * - R7
      - An offset budget near the limit fails for some seeds, since 30 samples give a standard error of 13 % on sigma.
      - medium
