@@ -67,7 +67,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 ## 4. Run time
 
-One conversion bench at typical simulates 1.5 us in 70,196 time points and took 33.4 s of CPU, or 0.48 ms a point, with the default sparse solver on one thread. The whole `signoff run` of commit 8184914, with the planted fault, took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run of commit f8b8163 (.ci/run on a clean clone with an empty HOME, pinned to 2 of the 8 cores with taskset) took 9 min 32 s, of which the sign-off took 9 min, and it gave the same figures.
+One conversion bench at typical simulates 1.5 us in 70,196 time points and took 33.4 s of CPU, or 0.48 ms a point, with the default sparse solver on one thread. The whole `signoff run` of commit 8184914, with the planted fault, took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run of commit f8b8163 (.ci/run on a clean clone with an empty HOME, pinned to 2 of the 8 cores with taskset) took 9 min 32 s, of which the spec check took 540 s and the fault check 23 s, and it gave the same figures.
 
 ## 5. Repository
 
