@@ -27,27 +27,25 @@ xdut   vdd 0 rf lo_p lo_n if_p if_n iref ilmix
 
 .save v(if_p) v(if_n) v(rf) v(xdut.xcore.xgm.tail) v(xdut.xcore.x_p) v(xdut.xcore.x_n)
 + v(xdut.xcore.xgm.s_p) v(xdut.xcore.xgm.s_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
++ @n.xdut.xcore.xgm.xmt.nsg13_hv_nmos[ids] @n.xdut.xcore.xbleed.xmb1.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Branch currents and saturation voltages at rest
+* Saturation voltages at rest
 * They go to the const plot, which the transient's plot can read.
 op
 let quad_rest_op = v(xdut.out_p) - v(xdut.xcore.x_p)
 let out_rest_op  = v(xdut.out_p)
 setplot const
-let tail_ma      = 1000 * @n.xdut.xcore.xgm.xmt.nsg13_hv_nmos[ids]
-let bleed_ma     = 1000 * @n.xdut.xcore.xbleed.xmb1.nsg13_hv_pmos[ids]
-let quad_half_ma = 1000 * (@n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids])
 let tail_vdss    = @n.xdut.xcore.xgm.xmt.nsg13_hv_nmos[vdss]
 let pair_vdss    = @n.xdut.xcore.xgm.xm1.nsg13_hv_nmos[vdss]
 let quad_vdss    = @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[vdss]
 let sink_vdss    = @n.xdut.xifbuf.xms1.nsg13_hv_nmos[vdss]
 let quad_rest    = op1.quad_rest_op
 let out_rest     = op1.out_rest_op
-print tail_ma bleed_ma quad_half_ma
 
 * Mixing
 tran 23p 1.5u 0 23p
@@ -55,6 +53,17 @@ let source_p = v(xdut.xcore.xgm.s_p)
 let source_n = v(xdut.xcore.xgm.s_n)
 let tail = v(xdut.xcore.xgm.tail)
 wrdata conversion.txt v(if_p) v(if_n) v(rf) source_p source_n tail
+
+* Branch currents over the read window
+* Taken from the transient, since a failed operating point falls back to a transient one silently.
+let quad_half_a = @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids]
+meas tran tail_a avg @n.xdut.xcore.xgm.xmt.nsg13_hv_nmos[ids] from=0.5u to=1.5u
+meas tran bleed_a avg @n.xdut.xcore.xbleed.xmb1.nsg13_hv_pmos[ids] from=0.5u to=1.5u
+meas tran quad_half_mean_a avg quad_half_a from=0.5u to=1.5u
+let tail_ma = 1000 * tail_a
+let bleed_ma = 1000 * bleed_a
+let quad_half_ma = 1000 * quad_half_mean_a
+print tail_ma bleed_ma quad_half_ma
 
 * Least saturation margins over the read window
 meas tran tail_vds_least min v(xdut.xcore.xgm.tail) from=0.5u to=1.5u

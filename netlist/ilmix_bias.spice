@@ -20,7 +20,7 @@ xmprf  vb_rf pd    vdd vdd sg13_hv_pmos w=30u l=2u ng=3    ; 75 uA
 xmrf   vb_rf vb_rf rfs vss sg13_hv_nmos w=8u l=0.5u       ; pair replica, 1/20 of its width at 1/20 of its current
 xrsrf  rfs   rft   vss rsil w=1u l=50u                    ; 20 times the degeneration
 xrt    rft   vss   vss rppd w=1u l=16.5u                  ; 4.4 kohm, 0.33 V on the tail at 75 uA
-xcrf   vb_rf vss   cap_cmim w=36u l=36u                   ; 2.0 pF
+xcrf   vb_rf vss   cap_cmim w=36u l=36u                   ; 2.0 pF, holds vb_rf against RF from the gate resistors
 
 * Bleed reference
 * The tail replica runs at the tail's own drain voltage, so tail and bleed share one mirror error.
@@ -39,10 +39,10 @@ xmsk   slo   vb_tail vss vss sg13_hv_nmos w=50u l=1u ng=5  ; 125 uA, follower an
 xrsh   hlo   slo   vss rppd w=0.5u l=15u                  ; 8 kohm, 0.4 V at 50 uA
 xmqr   vb_lo vb_lo hlo vss sg13_hv_nmos w=4.7u l=0.45u    ; quad replica at the crossing current density
 xmplo  vb_lo pd    vdd vdd sg13_hv_pmos w=20u l=2u ng=2    ; 50 uA
-xclo   vb_lo vss   cap_cmim w=36u l=36u                   ; 2.0 pF
+xclo   vb_lo vss   cap_cmim w=36u l=36u                   ; 2.0 pF, holds vb_lo against LO from the gate resistors
 
 * LO buffer input bias
 xrlb   vb_lo vb_lobuf vss rppd w=0.5u l=20u               ; 10 kohm isolation from the quad gate bias
-xclb   vb_lobuf vss cap_cmim w=25u l=25u                  ; 1.0 pF
+xclb   vb_lobuf vss cap_cmim w=25u l=25u                  ; 1.0 pF, a 10 ns filter with the isolation resistor
 
 .ends ilmix_bias

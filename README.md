@@ -46,7 +46,7 @@ Every figure below comes from the whole `signoff run signoff/ilmix.toml` of comm
 | IIP3 from the model, every corner | at least -3 dBm | not measured | |
 | Model against transistors, every corner | within 0.5 dB | not measured | |
 
-The two model rows stay open because the Python model is not built yet. The compression and corner gain rows are meant after extraction of the core, and until the core is drawn they are measured on the schematic. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
+The two model rows stay open because the Python model is not built yet. The compression and corner gain rows are meant after extraction of the core, and until the core is drawn they are measured on the schematic. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
 
 ## 3. Set-up and use
 
