@@ -30,7 +30,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The quad current is the difference of two mirrored currents, and a tail mirror at 0.3 V against a diode near 0.8 V reads low.
      - high
      - The bleed reference is a tail replica at the tail's own drain voltage. The tail mirror read 8 % low and was widened to 65 units.
-     - The conversion bench prints tail, bleed and quad-half currents at every corner (0.830 to 0.860 mA a half). Outside CI, ff_cold with the bleed 3 % wide and the tail 5 % narrow gave -8.91 dBm (doc/notes/mirror-error-at-ff-cold.md).
+     - The conversion bench prints tail, bleed and quad-half currents at every corner (0.831 to 0.862 mA a half in the CI run of commit 5ad152e). Outside CI, ff_cold with the bleed 3 % wide and the tail 5 % narrow gave -8.91 dBm (doc/notes/mirror-error-at-ff-cold.md).
    * - R4
      - The headroom stack was summed at a loose corner and left out the tail's common-mode swing and the quad overdrive at the RF peak.
      - medium

@@ -53,20 +53,20 @@ Both plots were drawn by doc/plots.py from the run named in section 1.
 
 ## 4. Operating point
 
-The branch currents and the least margins of drain-source voltage over saturation voltage are given in the next table. The margins are the least over the read window of the conversion bench at -30 dBm, and the quad's margin is taken at the LO crossing, since the quad may enter triode at the LO peak.
+The branch currents, averaged over the read window of the conversion bench, and the least margins of drain-source voltage over saturation voltage are given in the next table. The currents come from the CI run of commit 5ad152e, which took them from the transient rather than the operating point, and the other rows from the run named in section 1. The margins are the least over the read window of the conversion bench at -30 dBm, and the quad's margin is taken at the LO crossing, since the quad may enter triode at the LO peak.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Tail current (mA) | 3.03 | 2.99 | 3.06 | 2.99 | 3.04 |
-| Bleed current a side (mA) | 0.668 | 0.661 | 0.669 | 0.665 | 0.667 |
-| Quad-half current (mA) | 0.847 | 0.833 | 0.860 | 0.830 | 0.852 |
+| Bleed current a side (mA) | 0.667 | 0.660 | 0.668 | 0.665 | 0.667 |
+| Quad-half current (mA) | 0.849 | 0.835 | 0.862 | 0.831 | 0.854 |
 | Tail margin (V) | 0.130 | 0.168 | 0.123 | 0.137 | 0.072 |
 | Pair margin (V) | 0.199 | 0.230 | 0.180 | 0.218 | 0.128 |
 | Quad margin (V) | 0.945 | 0.556 | 0.417 | 1.471 | 0.816 |
 | Follower sink margin (V) | 0.761 | 0.394 | 0.322 | 1.214 | 0.641 |
 | Driven half's share of the RF current | 0.591 | 0.582 | 0.604 | 0.580 | 0.607 |
 
-The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 3.5 % over the corners.
+The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 3.7 % over the corners.
 
 The driven half of the pair carries about 0.6 of the differential RF current, not 0.5, because the tail node is loaded by the tail's drain and the pair's sources. The compression row includes this imbalance.
 
