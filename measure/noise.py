@@ -2,9 +2,11 @@
 # noise.py             SSB noise figure of the held-quad mixer
 # ============================================================================
 
+import glob
 import math
+import re
 
-from measure import MeasureError, signoff
+from measure import MeasureError, netlist, signoff
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -20,12 +22,25 @@ SWITCHING_LOSS = math.pi ** 2 / 4
 SHORTFALL = 1e-6
 
 LOG_NAME = "run.log"
+DECK_NAME = "run.sp"
 PRINTED = ["held_gain", "transimpedance_rf", "transimpedance_if", "held_input_density"]
 RF_FILE = "noise_rf.txt"
 IF_FILE = "noise_if.txt"
 
-# Blocks whose noise reaches the IF without commutation
-IF_BLOCKS = (".xcore.xquad.", ".xifbuf.")
+# Nets of the noise bench's top level
+SUPPLY = "vdd"
+OUTPUTS = ("out_p", "out_n")
+LO_GATES = ("lo_qp", "lo_qn")
+IF_OUTPUTS = ("if_p", "if_n")
+
+# Devices whose noise reaches the IF without commutation
+IF_CLASSES = ("quad", "load", "follower", "sink")
+SCHEMATICS = "netlist/*.spice"
+
+# Share by which a class's fingers or width may differ from the schematic's
+SIZE_TOLERANCE = 0.01
+
+NOISE_NAME = re.compile(r"^onoise_[a-z]\.(.+)\.[^.]+$")
 
 # Share by which the device totals may miss the printed total
 COMPLETENESS = 0.01
@@ -108,15 +123,90 @@ def contributions(path):
     return totals, values["onoise_spectrum"]
 
 
-def selected_density(path, blocks):
-    """Root sum square of the devices in the given blocks, checked against the total."""
+def if_class(device):
+    """quad, load, follower, sink or None, from the device's nets at the bench's top level.
+
+    Names don't survive extraction, so the class comes from what each terminal is tied to.
+    """
+    nets = device.nets
+    if device.model == "sg13_hv_nmos" and len(nets) == 4:
+        drain, gate, source, _ = nets
+        if drain in OUTPUTS and gate in LO_GATES:
+            return "quad"
+        if gate in OUTPUTS and source in IF_OUTPUTS:
+            return "follower"
+        if drain in IF_OUTPUTS and source in netlist.GROUNDS:
+            return "sink"
+    if device.model == "rppd" and len(nets) == 3 and SUPPLY in nets[:2]:
+        if set(nets[:2]) - {SUPPLY} <= set(OUTPUTS) and len(set(nets[:2])) == 2:
+            return "load"
+    return None
+
+
+def class_sizes(devices):
+    """Fingers and total width of each IF-side class."""
+    sizes = {name: [0.0, 0.0] for name in IF_CLASSES}
+    for device in devices:
+        kind = if_class(device)
+        if kind is None:
+            continue
+        copies = device.value("m", 1.0)
+        sizes[kind][0] += copies * device.value("ng", 1.0)
+        sizes[kind][1] += copies * device.value("w")
+    return sizes
+
+
+def if_devices(deck, schematics):
+    """Paths of the IF-side devices of a run, held against the schematic's classes.
+
+    Fails unless every class has the schematic's number of fingers and total width, so a
+    device that an extraction renamed or split cannot drop out of the sum.
+    """
+    top, subcircuits = netlist.read(deck, title=True)
+    devices = netlist.flatten(top, subcircuits)
+
+    # the same top level over the schematics alone
+    files = sorted(glob.glob(schematics))
+    if not files:
+        raise MeasureError(f"no schematic matches {schematics}")
+    reference = {}
+    for name in files:
+        netlist.read(name, reference)
+    expected = class_sizes(netlist.flatten(top, reference))
+    found = class_sizes(devices)
+
+    for kind in IF_CLASSES:
+        want, have = expected[kind], found[kind]
+        if want[0] <= 0:
+            raise MeasureError(f"the schematic has no {kind} device at the bench's nets")
+        for index, what in enumerate(("fingers", "width")):
+            if abs(have[index] - want[index]) > SIZE_TOLERANCE * want[index]:
+                raise MeasureError(f"{deck}: {kind} devices have {have[index]:.4g} {what},"
+                                   f" the schematic {want[index]:.4g}")
+    return [device.path for device in devices if if_class(device) is not None]
+
+
+def selected_density(path, devices):
+    """Root sum square of the given devices' totals, checked against the printed total."""
     totals, printed = contributions(path)
     whole = math.sqrt(sum(value ** 2 for value in totals.values()))
     if abs(whole - printed) > COMPLETENESS * printed:
         raise MeasureError(f"{path}: device totals give {whole:.4g}, the run printed {printed:.4g}")
-    chosen = [value for name, value in totals.items() if any(block in name for block in blocks)]
-    if not chosen:
-        raise MeasureError(f"{path}: no device of {', '.join(blocks)}")
+    if not devices:
+        raise MeasureError(f"{path}: no device chosen")
+
+    # one total for each chosen device
+    by_path = {}
+    for name, value in totals.items():
+        found = NOISE_NAME.match(name)
+        if found:
+            by_path.setdefault(found.group(1), []).append(value)
+    chosen = []
+    for device in devices:
+        values = by_path.get(device, [])
+        if len(values) != 1:
+            raise MeasureError(f"{path}: device {device} has {len(values)} noise totals, not one")
+        chosen += values
     return math.sqrt(sum(value ** 2 for value in chosen))
 
 
@@ -128,7 +218,8 @@ def figures():
 
     # every RF contribution must be a real density
     contributions(signoff.folder_file(RF_FILE))
-    if_density = selected_density(signoff.folder_file(IF_FILE), IF_BLOCKS)
+    devices = if_devices(signoff.folder_file(DECK_NAME), SCHEMATICS)
+    if_density = selected_density(signoff.folder_file(IF_FILE), devices)
 
     held_db = 10 * math.log10(noise_factor(values["held_input_density"], celsius))
     total_db = ssb_noise_figure_db(values["held_input_density"], celsius, if_density, gain)
