@@ -37,3 +37,8 @@ plots:
 
 clean:
 	rm -rf build measure/__pycache__ tests/__pycache__
+
+# LU.b and wide-line spacing of the drawn core
+.PHONY: rules
+rules:
+	python3 -m rules build/layout/ilmix_core.gds
