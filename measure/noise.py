@@ -130,12 +130,14 @@ def if_class(device):
     """
     nets = device.nets
     if device.model == "sg13_hv_nmos" and len(nets) == 4:
-        drain, gate, source, _ = nets
-        if drain in OUTPUTS and gate in LO_GATES:
+        # Drain and source are alike to an extractor, so either end counts.
+        _, gate, _, _ = nets
+        ends = {nets[0], nets[2]}
+        if ends & set(OUTPUTS) and gate in LO_GATES:
             return "quad"
-        if gate in OUTPUTS and source in IF_OUTPUTS:
+        if gate in OUTPUTS and ends & set(IF_OUTPUTS):
             return "follower"
-        if drain in IF_OUTPUTS and source in netlist.GROUNDS:
+        if ends & set(IF_OUTPUTS) and ends & netlist.GROUNDS:
             return "sink"
     if device.model == "rppd" and len(nets) == 3 and SUPPLY in nets[:2]:
         if set(nets[:2]) - {SUPPLY} <= set(OUTPUTS) and len(set(nets[:2])) == 2:
@@ -180,6 +182,9 @@ def if_devices(deck, schematics):
         if want[0] <= 0:
             raise MeasureError(f"the schematic has no {kind} device at the bench's nets")
         for index, what in enumerate(("fingers", "width")):
+            # A load may be drawn as parallel strips, so only its width is held.
+            if kind == "load" and what == "fingers":
+                continue
             if abs(have[index] - want[index]) > SIZE_TOLERANCE * want[index]:
                 raise MeasureError(f"{deck}: {kind} devices have {have[index]:.4g} {what},"
                                    f" the schematic {want[index]:.4g}")

@@ -14,8 +14,9 @@ SCHEMATICS = str(CASES / "netlist" / "*.spice")
 
 # IF-side devices of the extracted case and their output densities
 EXTRACTED = {f"xcore.x{index}": 1e-9 for index in range(8)}
-EXTRACTED |= {"xcore.x8": 2e-9, "xcore.x9": 2e-9, "xbuf.xm1": 3e-9, "xbuf.xm2": 3e-9,
-              "xbuf.xms1": 1e-9, "xbuf.xms2": 1e-9}
+EXTRACTED |= {"xcore.x8": 2e-9, "xcore.x9": math.sqrt(2) * 1e-9, "xcore.x11": math.sqrt(2) * 1e-9,
+              "xbuf.xm1": 3e-9, "xbuf.xm2": 3e-9, "xbuf.xms1": 1e-9, "xbuf.xms2": 1e-9}
+RESISTORS = {"xcore.x8", "xcore.x9", "xcore.x11"}
 OTHER = {"xcore.x10": 10e-9}
 
 
@@ -23,7 +24,7 @@ def noise_file(folder, densities, total=None):
     """A 'print all' file of .noise with one total and one part for each device."""
     lines = ["frequency = 2.000000e+06,0.000000e+00"]
     for path, value in densities.items():
-        local = "nr1" if value == 2e-9 else "nsg13_hv_nmos"
+        local = "nr1" if path in RESISTORS else "nsg13_hv_nmos"
         lines.append(f"onoise_n.{path}.{local} = {value:.6e},0.000000e+00")
         lines.append(f"onoise_n.{path}.{local}_idid = {0.9 * value:.6e},0.000000e+00")
     if total is None:
@@ -77,7 +78,7 @@ def test_missing_deck_fails():
 # ----------------------------------------------------------------------------
 
 def test_extracted_density(tmp_path):
-    # 8 x 1, 2 x 4, 2 x 9 and 2 x 1 (nV)^2 make 36, and the 10 nV device stays out
+    # 8 x 1, 4 + 2 x 2, 2 x 9 and 2 x 1 (nV)^2 make 36, and the 10 nV device stays out
     path = noise_file(tmp_path, EXTRACTED | OTHER)
     devices = noise.if_devices(str(CASES / "run_extracted.sp"), SCHEMATICS)
     assert noise.selected_density(path, devices) == pytest.approx(6e-9, rel=1e-6)
