@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conversion compression noise offset power
 
-.PHONY: all build sim test signoff offset-200 plots clean
+.PHONY: all build sim test signoff offset-200 plots layout layout-plot clean
 
 all: test
 
@@ -34,6 +34,18 @@ offset-200: build
 # Datasheet curves from the last whole run
 plots:
 	python3 doc/plots.py build/signoff/ilmix/report.json doc/plots
+
+# Drawn core from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/ilmix_core.gds
+
+build/layout/ilmix_core.gds: layout/ilmix_core.py
+	$(KLAYOUT) -r layout/ilmix_core.py
+
+# Picture of the drawn core
+layout-plot: build/layout/ilmix_core.gds
+	$(KLAYOUT) -r doc/layout_plot.py
 
 clean:
 	rm -rf build measure/__pycache__ tests/__pycache__

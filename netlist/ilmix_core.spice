@@ -8,8 +8,4 @@ xgm    rf    x_p x_n vb_rf vb_tail vss ilmix_gm
 xbleed vdd   x_p x_n vb_bleed ilmix_bleed
 xquad  vdd   vss x_p x_n lo_qp lo_qn out_p out_n ilmix_quad
 
-* Wire estimates
-cw_xp  x_p   vss 30f
-cw_xn  x_n   vss 30f
-
 .ends ilmix_core
