@@ -40,6 +40,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/ilmix_core.gds
 
+# The core's configuration signs off this drawing
+signoff: layout
+
 build/layout/ilmix_core.gds: layout/ilmix_core.py
 	$(KLAYOUT) -r layout/ilmix_core.py
 

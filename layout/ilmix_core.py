@@ -114,11 +114,13 @@ UNITS = {}
 
 
 def mos(model, w, l, ng):
-    key = (model, w, l, ng)
+    """Fingers of w / ng, on the 10 nm grid that the PCells need."""
+    finger = round(w / ng, 2)
+    key = (model, finger, l, ng)
     if key in UNITS:
         return UNITS[key]
     cell = ly.create_cell(f"{model}_{len(UNITS)}")
-    device = pcell(model, w=um(w), l=um(l), ng=str(ng))
+    device = pcell(model, w=um(finger * ng), l=um(l), ng=str(ng))
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     active = extent(device, "Activ")
     height, right = active.top, active.right
@@ -185,12 +187,14 @@ halves = 2 if quad["ng"] % 2 == 0 else 1
 QUAD = mos("nmosHV", quad["w"] / halves, quad["l"], quad["ng"] // halves)
 DEGEN = pcell("rsil", w=um(SIZE["degen"]["w"]), l=um(SIZE["degen"]["l"]))
 BIAS = pcell("rppd", w=um(SIZE["bias"]["w"]), l=um(SIZE["bias"]["l"]), b="0")
-LOAD = pcell("rppd", w=um(SIZE["load"]["w"]), l=um(SIZE["load"]["l"]), b="0")
+LOAD = pcell("rppd", w=um(SIZE["load"]["w"] / 2), l=um(SIZE["load"]["l"]), b="0")
 CIN = pcell("cmim", w=um(SIZE["cin"]["w"]), l=um(SIZE["cin"]["l"]))
 CFILT = pcell("cmim", w=um(SIZE["cfilt"]["w"]), l=um(SIZE["cfilt"]["l"]))
 
 # Bleed row: a dummy, the two sources interleaved finger by finger, a dummy
 ORDER = ["dummy"] + ["x_p", "x_n"] * bleed["ng"] + ["dummy"]
+# Loads in two parallel halves each, common-centroid
+LOAD_ORDER = ["out_p", "out_n", "out_n", "out_p"]
 # Quad in two rows: each device's halves lie on opposite sides of the centre
 QUAD_ROWS = [[1, 2, 3, 4], [4, 3, 2, 1]] if halves == 2 else [[1, 2, 3, 4]]
 SOURCE = {1: "x_p", 2: "x_p", 3: "x_n", 4: "x_n"}
@@ -301,21 +305,27 @@ for side, net in ((-1, "x_p"), (1, "x_n")):
     via(side * (quad_half + 0.8), y, "Metal1", "Metal2")
     wire("Metal2", 0.6, (side * (quad_half + 0.8), y), (side * VSS_X, y))
     via(side * VSS_X, y, "Metal2", "Metal3")
-if halves == 2:
-    for side, net, step in ((-1, "out_p", 2.0), (-1, "lo_qp", 3.5), (1, "out_n", 2.0), (1, "lo_qn", 3.5)):
-        x = side * (abs(x_at["x_p"]) + step)
+# The loads and IF capacitors take the outputs from a second pair of tracks
+# above, which no quad riser crosses.
+outer = {net: max(above.values()) + 1.1 * n for n, net in ((1, "out_p"), (2, "out_n"))}
+for side, net, step in ((-1, "out_p", 2.0), (-1, "lo_qp", 3.5), (1, "out_n", 2.0), (1, "lo_qn", 3.5)):
+    x = side * (abs(x_at["x_p"]) + step)
+    if halves == 2:
         drop(x, track(net, below[net], x), track(net, above[net], x), "Metal2", "Metal2")
+    if net in outer:
+        drop(x, track(net, above[net], x), track(net, outer[net], x), "Metal2", "Metal2")
 
 # ----------------------------------------------------------------------------
 # Loads and the supply rail
 # ----------------------------------------------------------------------------
 
 loads = []
-for side, net in ((-1, "out_p"), (1, "out_n")):
-    trans = put(LOAD, side * (1.0 + LOAD.dbbox().width() / 2) - LOAD.dbbox().width() / 2, max(above.values()) + 1.5)
+pitch = LOAD.dbbox().width() + 1.0
+for n, net in enumerate(LOAD_ORDER):
+    trans = put(LOAD, (n - len(LOAD_ORDER) / 2) * pitch + 0.5, max(outer.values()) + 1.5)
     low, high = resistor_ends(LOAD, trans)
     x = low.center().x
-    drop(x, track(net, above[net], x), low.center().y, "Metal2", "Metal1")
+    drop(x, track(net, outer[net], x), low.center().y, "Metal2", "Metal1")
     loads.append(high)
 rail_y = high.top + 2.0
 for high in loads:
@@ -377,7 +387,7 @@ for side, gate, pins in ((-1, "g_p", pairs[0]), (1, "g_n", pairs[1])):
     inner = bottom.right if side < 0 else bottom.left
     net = "out_p" if side < 0 else "out_n"
     wire("TopMetal1", 2.0, (plate.center().x, plate.center().y), (out_x, plate.center().y))
-    drop(out_x, track(net, above[net], out_x), plate.center().y, "Metal2", "TopMetal1")
+    drop(out_x, track(net, outer[net], out_x), plate.center().y, "Metal2", "TopMetal1")
     wire("Metal5", 2.0, (inner, cf_y + 3.0), (side * VSS_X, cf_y + 3.0))
     via(side * VSS_X, cf_y + 3.0, "Metal3", "Metal5")
 

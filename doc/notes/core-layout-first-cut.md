@@ -1,0 +1,21 @@
+# Drawn core: shorts and notches of the first cut
+
+The first drawing of ilmix_core failed LVS and DRC in three places before it passed. Each is listed with its cause and its fix.
+
+## 1. x_p shorted to x_n in the quad's source channel
+
+LVS found one net holding the drains of both bleed sources and all six NMOS drains and sources on the x nodes. The two quad rows face a shared channel with the x_p and x_n tracks, and each half-device took its source up or down to its track on a Metal3 riser at the centre of its source bar. Where a row held an x_n half under an x_p half of the other row, the two risers ran at the same x and overlapped between the tracks.
+
+The x_p risers now leave at the left end of the source bar and the x_n risers at the right end, so that they never share an x.
+
+## 2. Metal1 notches at the bar vias
+
+DRC reported eight M1.b errors in the quad rows. The via stacks have a Metal1 pad 0.62 um high, while the source and drain bars of the transistor units were 0.60 um high, so each pad stood 0.01 um proud of its bar and left a notch.
+
+The bars are now 0.70 um high, which covers the pad.
+
+## 3. Load risers on the quad's risers
+
+The common-centroid loads, as parallel halves, first took out_p from the out_p track above the quad. Their risers crossed the out_n track, where the quad's own out_n risers run, and two of them landed within the Metal3 and Via2 spacing of a quad riser.
+
+The loads and IF capacitors now take the outputs from a second pair of tracks above the quad's tracks, which no quad riser reaches. The side risers join each pair of tracks.
