@@ -183,8 +183,8 @@ pair, tail, bleed, quad = SIZE["pair"], SIZE["tail"], SIZE["bleed"], SIZE["quad"
 PAIR = mos("nmosHV", pair["w"], pair["l"], pair["ng"])
 TAIL = mos("nmosHV", tail["w"], tail["l"], tail["ng"])
 BLEED = mos("pmosHV", bleed["w"] / bleed["ng"], bleed["l"], 1)
-halves = 2 if quad["ng"] % 2 == 0 else 1
-QUAD = mos("nmosHV", quad["w"] / halves, quad["l"], quad["ng"] // halves)
+assert quad["ng"] % 2 == 0, "each quad device is drawn as two halves"
+QUAD = mos("nmosHV", quad["w"] / 2, quad["l"], quad["ng"] // 2)
 DEGEN = pcell("rsil", w=um(SIZE["degen"]["w"]), l=um(SIZE["degen"]["l"]))
 BIAS = pcell("rppd", w=um(SIZE["bias"]["w"]), l=um(SIZE["bias"]["l"]), b="0")
 LOAD = pcell("rppd", w=um(SIZE["load"]["w"] / 2), l=um(SIZE["load"]["l"]), b="0")
@@ -196,7 +196,7 @@ ORDER = ["dummy"] + ["x_p", "x_n"] * bleed["ng"] + ["dummy"]
 # Loads in two parallel halves each, common-centroid
 LOAD_ORDER = ["out_p", "out_n", "out_n", "out_p"]
 # Quad in two rows: each device's halves lie on opposite sides of the centre
-QUAD_ROWS = [[1, 2, 3, 4], [4, 3, 2, 1]] if halves == 2 else [[1, 2, 3, 4]]
+QUAD_ROWS = [[1, 2, 3, 4], [4, 3, 2, 1]]
 SOURCE = {1: "x_p", 2: "x_p", 3: "x_n", 4: "x_n"}
 DRAIN = {1: "out_p", 2: "out_n", 3: "out_n", 4: "out_p"}
 GATE = {1: "lo_qp", 2: "lo_qn", 3: "lo_qp", 4: "lo_qn"}
@@ -204,7 +204,6 @@ GATE = {1: "lo_qp", 2: "lo_qn", 3: "lo_qp", 4: "lo_qn"}
 # Columns about the axis
 width = {name: unit[0].dbbox().width() for name, unit in (("pair", PAIR), ("tail", TAIL), ("bleed", BLEED), ("quad", QUAD))}
 pair_x = 1.5 + width["pair"] / 2
-quad_pitch = width["quad"] + 1.0
 half = max(width["tail"], len(ORDER) * width["bleed"], 2 * pair_x + width["pair"]) / 2 + 2.0
 VSS_X, VDD_X, LANE_X = half + 1.5, half + 5.0, half + 8.0
 ptaps = []
@@ -264,9 +263,11 @@ for net, box, pins in bleeds:
     else:
         drop(x, pins["d"].center().y, track(net, x_track[net], x), "Metal1", "Metal2")
 
-# The x nodes rise from the pair's drains between two bleed units.
-edges = [box.left for net, box, pins in bleeds[1:]]
+# The x nodes rise from the pair's drains between two bleed units, clear of the quad.
+quad_half = len(QUAD_ROWS[0]) * (width["quad"] + 1.0) / 2
+edges = [box.left for net, box, pins in bleeds[1:] if abs(box.left) > quad_half + 1.6]
 x_at = {net: min(edges, key=lambda edge: abs(edge - side * pair_x)) for net, side in (("x_p", -1), ("x_n", 1))}
+assert pairs[0]["d"].left + 0.35 <= x_at["x_p"] <= pairs[0]["d"].right - 0.35, "x riser off the pair's drain bar"
 
 # ----------------------------------------------------------------------------
 # Quad: two rows about a shared source channel
@@ -276,16 +277,16 @@ base = x_track["x_n"] + 2.5
 below = {net: base + 1.1 * n for n, net in enumerate(["out_n", "out_p", "lo_qn", "lo_qp"])}
 y = below["lo_qp"] + 1.0
 rows = []
-for n, flip in enumerate(["y", None][:halves]):
+for n, flip in enumerate(["y", None]):
     row = []
     for k, device in enumerate(QUAD_ROWS[n]):
-        box, pins = place(QUAD, (k - len(QUAD_ROWS[n]) / 2) * quad_pitch + 0.5, y, flip)
+        box, pins = place(QUAD, (k - len(QUAD_ROWS[n]) / 2) * (width["quad"] + 1.0) + 0.5, y, flip)
         row.append((device, pins))
     rows.append(row)
     y = box.top + 2.8
 channel = {"x_p": rows[0][0][1]["s"].top + 0.9, "x_n": rows[0][0][1]["s"].top + 2.0}
 above = {net: box.top + 0.9 + 1.1 * n for n, net in enumerate(["lo_qp", "lo_qn", "out_p", "out_n"])}
-for row, tracks in zip(rows, (below, above)[2 - halves:]):
+for row, tracks in zip(rows, (below, above)):
     for device, pins in row:
         # Sources of the two nets rise at opposite ends of the bar, so that they never overlap.
         x = pins["s"].left + 0.4 if SOURCE[device] == "x_p" else pins["s"].right - 0.4
@@ -294,7 +295,6 @@ for row, tracks in zip(rows, (below, above)[2 - halves:]):
         drop(x, pins["d"].center().y, track(DRAIN[device], tracks[DRAIN[device]], x), "Metal1", "Metal2")
         x = pins["g"].left + 0.4
         drop(x, pins["g"].center().y, track(GATE[device], tracks[GATE[device]], x), "Metal2", "Metal2")
-quad_half = len(QUAD_ROWS[0]) * quad_pitch / 2
 for side, net in ((-1, "x_p"), (1, "x_n")):
     x = x_at[net]
     drop(x, pairs[side > 0]["d"].center().y, track(net, x_track[net], x), "Metal1", "Metal2")
@@ -310,8 +310,7 @@ for side, net in ((-1, "x_p"), (1, "x_n")):
 outer = {net: max(above.values()) + 1.1 * n for n, net in ((1, "out_p"), (2, "out_n"))}
 for side, net, step in ((-1, "out_p", 2.0), (-1, "lo_qp", 3.5), (1, "out_n", 2.0), (1, "lo_qn", 3.5)):
     x = side * (abs(x_at["x_p"]) + step)
-    if halves == 2:
-        drop(x, track(net, below[net], x), track(net, above[net], x), "Metal2", "Metal2")
+    drop(x, track(net, below[net], x), track(net, above[net], x), "Metal2", "Metal2")
     if net in outer:
         drop(x, track(net, above[net], x), track(net, outer[net], x), "Metal2", "Metal2")
 
