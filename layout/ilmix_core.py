@@ -34,7 +34,7 @@ ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 top = ly.create_cell("ilmix_core")
-NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "pSD": 14, "Via1": 19, "Metal2": 10, "Metal3": 30,
+NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Metal3": 30,
            "NWell": 31, "ThickGateOx": 44, "Metal5": 67, "TopMetal1": 126}
 L = {name: ly.layer(number, 0) for name, number in NUMBERS.items()}
 
@@ -72,8 +72,6 @@ def put(cell, x, y, flip=None):
 
 
 VIAS = {}
-
-
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -336,15 +334,16 @@ wire("Metal2", 2.0, (-VDD_X, rail_y), (VDD_X, rail_y))
 # Spines: vss inside, vdd outside, Metal3 on both sides
 # ----------------------------------------------------------------------------
 
-cf_y = rail_y + 1.0 - CFILT.dbbox().height()
+cf_y = max(rail_y + 1.0 - CFILT.dbbox().height(), CIN.dbbox().height() + 2.0)
 for side in (-1, 1):
     wire("Metal3", 2.0, (side * VDD_X, vdd_y), (side * VDD_X, rail_y))
     via(side * VDD_X, rail_y, "Metal2", "Metal3", 3, 3)
     via(side * VDD_X, vdd_y, "Metal1", "Metal3", 3, 2)
     wire("Metal3", 2.0, (side * VSS_X, ptaps[0]), (side * VSS_X, cf_y + 3.0))
+    # Half the tail current returns through each end of its substrate strip.
     for y in ptaps:
-        wire("Metal1", 0.8, (side * half, y), (side * VSS_X, y))
-        via(side * VSS_X, y, "Metal1", "Metal3")
+        wire("Metal1", 1.5, (side * half, y), (side * VSS_X, y))
+        via(side * VSS_X, y, "Metal1", "Metal3", 3, 3)
 
 # ----------------------------------------------------------------------------
 # Side columns: input capacitors, bias resistors, IF capacitors
@@ -352,7 +351,7 @@ for side in (-1, 1):
 # The lane beside each spine holds the gate riser, the bias resistor and the
 # IF riser, from the axis outwards.
 
-for side, gate, pins in ((-1, "g_p", pairs[0]), (1, "g_n", pairs[1])):
+for side, pins in ((-1, pairs[0]), (1, pairs[1])):
     g_x, r_x, out_x, cap_x = (side * (LANE_X + step) for step in (0.6, 2.0, 3.4, 4.5))
     trans = put(BIAS, r_x - BIAS.dbbox().width() / 2, 1.0)
     low, high = resistor_ends(BIAS, trans)

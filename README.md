@@ -56,10 +56,11 @@ The project needs these tools, which the machine image provides.
 |---|---|
 | signoff | the project's sign-off command, which runs the benches at every corner and judges each row |
 | ngspice 45 | the simulator, with the kit's OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | device models |
+| IHP SG13G2 kit under $PDK_ROOT | device models, and the PCells of the drawn core |
+| KLayout 0.30 | draws the core from the kit's PCells, and its picture |
 | Python 3.11 with numpy and pytest | the measurement package in measure/ and its tests |
 
-Two commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the measurement package, runs its tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
+Two commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the measurement package, runs its tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`. `make layout` draws the Gilbert core into build/layout/ilmix_core.gds, which `make signoff` does first, and `make layout-plot` renders doc/plots/layout.png from it.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state of this release.
 
@@ -77,6 +78,7 @@ The folders are listed in the next table.
 |---|---|
 | netlist/ | one subcircuit a file |
 | bench/ | ngspice decks, one a bench |
+| layout/ | the script that draws ilmix_core from the kit's PCells |
 | measure/ | measurements made on the bench outputs (Fourier, compression point, noise assembly) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement package, their input files in tests/cases/, and the planted fault in tests/faults/ |
