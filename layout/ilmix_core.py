@@ -193,8 +193,9 @@ CFILT = pcell("cmim", w=um(SIZE["cfilt"]["w"]), l=um(SIZE["cfilt"]["l"]))
 ORDER = ["dummy"] + ["x_p", "x_n"] * bleed["ng"] + ["dummy"]
 # Loads in two parallel halves each, common-centroid
 LOAD_ORDER = ["out_p", "out_n", "out_n", "out_p"]
-# Quad in two rows: each device's halves lie on opposite sides of the centre
-QUAD_ROWS = [[1, 2, 3, 4], [4, 3, 2, 1]]
+# Quad in two rows: each device's halves lie on opposite sides of the centre,
+# with a dummy at each end of a row
+QUAD_ROWS = [["dummy", 1, 2, 3, 4, "dummy"], ["dummy", 4, 3, 2, 1, "dummy"]]
 SOURCE = {1: "x_p", 2: "x_p", 3: "x_n", 4: "x_n"}
 DRAIN = {1: "out_p", 2: "out_n", 3: "out_n", 4: "out_p"}
 GATE = {1: "lo_qp", 2: "lo_qn", 3: "lo_qp", 4: "lo_qn"}
@@ -286,6 +287,14 @@ channel = {"x_p": rows[0][0][1]["s"].top + 0.9, "x_n": rows[0][0][1]["s"].top + 
 above = {net: box.top + 0.9 + 1.1 * n for n, net in enumerate(["lo_qp", "lo_qn", "out_p", "out_n"])}
 for row, tracks in zip(rows, (below, above)):
     for device, pins in row:
+        if device == "dummy":
+            # Gate, drain and source on the substrate strip beside the row
+            x = pins["d"].right - 0.4
+            via(x, pins["g"].center().y, "Metal2", "Metal3")
+            drop(x, pins["d"].center().y, pins["s"].center().y, "Metal1", "Metal1")
+            side = 1 if pins["s"].center().x > 0 else -1
+            rect(top, "Metal1", pins["s"].center().x, pins["s"].bottom, side * (quad_half + 0.8), pins["s"].top)
+            continue
         # Sources of the two nets rise at opposite ends of the bar, so that they never overlap.
         x = pins["s"].left + 0.4 if SOURCE[device] == "x_p" else pins["s"].right - 0.4
         drop(x, pins["s"].center().y, track(SOURCE[device], channel[SOURCE[device]], x), "Metal1", "Metal2")

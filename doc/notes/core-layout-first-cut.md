@@ -1,6 +1,6 @@
 # Drawn core: shorts and notches of the first cut
 
-The first drawing of ilmix_core failed LVS and DRC in three places before it passed. Each is listed with its cause and its fix.
+The first drawing of ilmix_core failed LVS and DRC in three places before it passed. Each is listed with its cause and its fix, and a fourth section records why the core's row is not yet measured.
 
 ## 1. x_p shorted to x_n in the quad's source channel
 
@@ -19,3 +19,18 @@ The bars are now 0.70 um high, which covers the pad.
 The common-centroid loads, as parallel halves, first took out_p from the out_p track above the quad. Their risers crossed the out_n track, where the quad's own out_n risers run, and two of them landed within the Metal3 and Via2 spacing of a quad riser.
 
 The loads and IF capacitors now take the outputs from a second pair of tracks above the quad's tracks, which no quad riser reaches. The side risers join each pair of tracks.
+
+## 4. The core's row is not measured yet
+
+The whole run of the core's configuration ends open, not passed. The conversion bench still probes the tail node and device currents inside ilmix_core, which the flat extracted netlist does not hold, so ngspice stops at every corner. signoff also counts the row as not measured while the LO buffer, the bias and the followers are listed cells without a layout.
+
+A copy of the deck without those probes, with the three schematic blocks included by the deck and only the core's children listed, was run at the four corners of the core's limits. The extracted core then met the row at every corner, as the next table shows.
+
+| Corner | Conversion gain |
+|---|---|
+| tt | 13.42 dB |
+| ss_cold | 15.02 dB |
+| ss_hot | 12.07 dB |
+| ff_hot | 11.29 dB |
+
+These figures are from the drawing before the quad's end dummies were added.
