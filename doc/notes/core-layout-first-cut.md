@@ -30,7 +30,5 @@ A copy of the deck without those probes, with the three schematic blocks include
 |---|---|
 | tt | 13.42 dB |
 | ss_cold | 15.02 dB |
-| ss_hot | 12.07 dB |
+| ss_hot | 12.06 dB |
 | ff_hot | 11.29 dB |
-
-These figures are from the drawing before the quad's end dummies were added.
