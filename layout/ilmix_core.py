@@ -266,7 +266,6 @@ for net, box, pins in bleeds:
 quad_half = len(QUAD_ROWS[0]) * (width["quad"] + 1.0) / 2
 edges = [box.left for net, box, pins in bleeds[1:] if abs(box.left) > quad_half + 1.6]
 x_at = {net: min(edges, key=lambda edge: abs(edge - side * pair_x)) for net, side in (("x_p", -1), ("x_n", 1))}
-assert pairs[0]["d"].left + 0.35 <= x_at["x_p"] <= pairs[0]["d"].right - 0.35, "x riser off the pair's drain bar"
 
 # ----------------------------------------------------------------------------
 # Quad: two rows about a shared source channel
@@ -304,7 +303,12 @@ for row, tracks in zip(rows, (below, above)):
         drop(x, pins["g"].center().y, track(GATE[device], tracks[GATE[device]], x), "Metal2", "Metal2")
 for side, net in ((-1, "x_p"), (1, "x_n")):
     x = x_at[net]
-    drop(x, pairs[side > 0]["d"].center().y, track(net, x_track[net], x), "Metal1", "Metal2")
+    # A Metal2 jog along the drain bar reaches the riser where it lies beyond the pair.
+    bar = pairs[side > 0]["d"]
+    start = min(max(x, bar.left + 0.4), bar.right - 0.4)
+    via(start, bar.center().y, "Metal1", "Metal2")
+    wire("Metal2", 0.6, (start, bar.center().y), (x, bar.center().y))
+    drop(x, bar.center().y, track(net, x_track[net], x), "Metal2", "Metal2")
     drop(x, x_track[net], track(net, channel[net], x), "Metal2", "Metal2")
     strip = pcell("ptap1", w=um(1.0), l=um(rows[-1][0][1]["d"].top - rows[0][0][1]["d"].bottom))
     put(strip, side * (quad_half + 0.8) - strip.dbbox().width() / 2, rows[0][0][1]["d"].bottom)
