@@ -37,3 +37,8 @@ plots:
 
 clean:
 	rm -rf build measure/__pycache__ tests/__pycache__
+
+# Branch currents and saturation margins on the schematic, every corner of margins.toml
+.PHONY: diagnostic
+diagnostic: build
+	signoff sim signoff/margins.toml diagnostic -j 3 --out build/diagnostic

@@ -34,19 +34,14 @@ cifn   if_n  0     2p
 
 xdut   vdd 0 rf lo_p lo_n if_p if_n iref ilmix
 
+* Ports only, so the bench runs on the drawn core as well
 .save v(if_p) v(if_n) v(rf) v(rf_source)
-+ @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids]
-+ @n.xdut.xcore.xquad.xm3.nsg13_hv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_hv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 23p 4.6u 0 23p
-
-* Quad half currents
-let i_quad_p = @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids]
-let i_quad_n = @n.xdut.xcore.xquad.xm3.nsg13_hv_nmos[ids] + @n.xdut.xcore.xquad.xm4.nsg13_hv_nmos[ids]
-wrdata compression.txt v(if_p) v(if_n) v(rf) v(rf_source) i_quad_p i_quad_n
+wrdata compression.txt v(if_p) v(if_n) v(rf) v(rf_source)
 .endc
 
 .end

@@ -5,7 +5,7 @@ ilmix design review
 1. Findings
 ===========
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the whole ``signoff run`` of commit 8184914 on the schematic unless the row names another run.
+The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from ``signoff sim`` runs of each bench on the netlists of this release, on the schematic, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The quad-source node x swings at twice the LO frequency, and charging its capacitance takes current from the quad, so the quad starves near -17 dBm rather than at the planned edge.
      - high
      - Quad current of 0.85 mA a side, narrow long bleed devices and an I_Q rule that subtracts the charging current.
-     - The compression bench prints the least quad-half current at each level and corner. It falls below 2 uA between -12 and -8 dBm while the 1 dB point stays at -9.96 dBm or above.
+     - In the whole run of commit 8184914 the compression bench printed the least quad-half current at each level and corner. It fell below 2 uA between -12 and -8 dBm while the 1 dB point stayed at -9.96 dBm or above. That probe reads the core's devices, so the compression bench no longer prints it, and the diagnostic bench gives the quad-half current at -30 dBm only.
    * - R2
      - A DC sweep gives the model no transconductance, since the coupling capacitor blocks it, and would miss the coupling and C_x losses.
      - high
@@ -30,17 +30,17 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The quad current is the difference of two mirrored currents, and a tail mirror at 0.3 V against a diode near 0.8 V reads low.
      - high
      - The bleed reference is a tail replica at the tail's own drain voltage. The tail mirror read 8 % low and was widened to 65 units.
-     - The conversion bench prints tail, bleed and quad-half currents at every corner (0.831 to 0.862 mA a half in the CI run of commit 5ad152e). Outside CI, ff_cold with the bleed 3 % wide and the tail 5 % narrow gave -8.91 dBm (doc/notes/mirror-error-at-ff-cold.md).
+     - The diagnostic bench prints tail, bleed and quad-half currents at every corner and crossing (0.827 to 0.851 mA a half). The mirrors and replicas are whole units of the core's own fingers. Outside CI, ff_cold with the bleed 3 % wide and the tail 5 % narrow gave -8.91 dBm (doc/notes/mirror-error-at-ff-cold.md).
    * - R4
      - The headroom stack was summed at a loose corner and left out the tail's common-mode swing and the quad overdrive at the RF peak.
      - medium
-     - Margins are measured at every corner. The quad gate shift was cut to 0.4 V after the first run left -11.3 dBm at ss_cold.
-     - The conversion bench prints the least margin of tail, pair, quad and sinks. The least is the tail's 0.072 V at ff_hot (doc/notes/compression-at-low-supply.md).
+     - Margins are measured at every corner. The quad gate shift was cut to 0.4 V after the first run left -11.3 dBm at ss_cold. The tail's drain is referred to its saturation voltage by a stack of units, not to an rppd drop.
+     - The diagnostic bench prints the least margin of the tail, pair, quad, bleed, sinks and LO buffer, with the saturation voltage of each time point, at the five corners and three crossings. The least tail margin is 0.130 V at ss_cold, and the least pair margin 0.117 V at the slow MOS and fast passives crossing, hot.
    * - R5
      - The gain allowance is thin at the hot corners with fast resistors.
      - medium
      - Gain at every corner is measured and a larger pair brought typical to 13.5 dB.
-     - cg_corners reads 11.43 dB at ff_hot on the schematic. The run at the crossing of slow MOS with fast resistors is not made yet and is listed in signoff/pending.
+     - The crossing of slow MOS with fast passives at 85 C and 3.0 V read 10.68 dB and is now a row of signoff/crossings.toml. The LO buffer's loads of 1.0 kohm raised it to 11.28 dB on the schematic, and the compression at fast MOS with slow passives, cold, reads -10.96 dBm.
    * - R6
      - Separate compression transients per level would exceed the CPU budget on 2 cores.
      - medium
@@ -55,9 +55,9 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - A wide tail loads its node at 868 MHz, so the driven half carries more than half of the RF current and starves first.
      - medium
      - Held, with a smaller effect than feared. The tail is 1.3 mm at L of 1 um with a saturation voltage near 0.2 V, and PSP gives 0.28 pF on its drain rather than 2 pF.
-     - The conversion bench prints the driven half's share, 0.580 to 0.607 over the corners. The compression row includes it and reads -9.96 dBm or above.
+     - The diagnostic bench prints the driven half's share, 0.577 to 0.601 over the corners and crossings. The compression row includes it.
 
 2. Sound as planned
 ===================
 
-The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The supply power is 17.48 mW at typical and the noise estimate 14.68 dB.
+The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The supply power is 18.22 mW at typical and the noise estimate 14.55 dB.

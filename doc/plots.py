@@ -17,7 +17,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 def steps(log):
     """Per-step figures of one compression post log, as {name: [values by step]}."""
     found = {}
-    for name, index, value in re.findall(r"(?m)^(level|gain|quad_least)_(\d+)_\w+ = (\S+)$", log.read_text()):
+    for name, index, value in re.findall(r"(?m)^(level|gain)_(\d+)_\w+ = (\S+)$", log.read_text()):
         found.setdefault(name, {})[int(index)] = float(value)
     if not found or any(sorted(values) != list(range(len(values))) for values in found.values()):
         raise SystemExit(f"{log}: no whole set of per-step figures")
@@ -40,18 +40,6 @@ def main(run, folder):
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "compression.png")
-
-    # least quad-half current against input level
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner, curve in curves.items():
-        axes.semilogy(curve["level"], [max(value, 1e-6) for value in curve["quad_least"]], marker="o", markersize=3, label=corner)
-    axes.set_xlabel("RF input, available power (dBm)")
-    axes.set_ylabel("Least quad-half current (mA)")
-    axes.set_ylim(1e-6, 1)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "quad_current.png")
 
 
 if __name__ == "__main__":

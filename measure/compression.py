@@ -7,7 +7,7 @@ import math
 import numpy
 
 from measure import IF_FREQUENCY, RF_FREQUENCY, MeasureError, signoff
-from measure.spectrum import tone, trace, whole, whole_periods, window
+from measure.spectrum import tone, trace, whole, whole_periods
 
 # step schedule, seconds
 FIRST = 0.4e-6
@@ -83,28 +83,8 @@ def stepped_gains(time, if_p, if_n, rf_pin, rf_source, steps, first=FIRST, step=
     return levels, gains
 
 
-def least_currents(time, currents, steps, first=FIRST, step=STEP, settle=SETTLE):
-    """Least of the given currents over each step's read window."""
-    steps = whole(steps, "steps")
-    if len(currents) == 0:
-        raise MeasureError("no currents given")
-    traces = [trace(time, current) for current in currents]
-    time = traces[0][0]
-
-    least = []
-    for index in range(steps):
-        start, end = read_window(index, first, step, settle)
-        start, end = window(time, start, end - start)
-        inside = (time >= start) & (time <= end)
-        # The interpolated ends count too: a trace falling at the edge has its low there.
-        values = [numpy.concatenate((signal[inside], numpy.interp([start, end], time, signal)))
-                  for _, signal in traces]
-        least.append(float(min(value.min() for value in values)))
-    return least
-
-
 def figures():
-    """Compression point, then each step's level, gain and least quad current."""
+    """Compression point, then each step's level and gain."""
     vectors = signoff.load(FILE_NAME, ["time", "v(if_p)", "v(if_n)", "v(rf)", "v(rf_source)"])
     time = vectors["time"]
     steps = whole_steps(time)
@@ -112,14 +92,10 @@ def figures():
         raise MeasureError(f"the run ends at {time[-1]:.6g} s, before the first step does")
     levels, gains = stepped_gains(time, vectors["v(if_p)"], vectors["v(if_n)"], vectors["v(rf)"],
                                   vectors["v(rf_source)"], steps)
-    quad = [vectors[name] for name in sorted(vectors) if name.startswith("i_quad")]
-    least = least_currents(time, quad, steps) if quad else []
 
     rows = [("icp1db_dbm", compression_point(levels, gains))]
     for index in range(steps):
         rows += [(f"level_{index}_dbm", levels[index]), (f"gain_{index}_db", gains[index])]
-        if quad:
-            rows.append((f"quad_least_{index}_ma", least[index] * 1e3))
     return rows
 
 

@@ -15,7 +15,7 @@ FILE_NAME = "conversion.txt"
 
 def figures():
     """Conversion gain in dB and largest IF harmonic in dBc."""
-    vectors = signoff.load(FILE_NAME, ["time", "v(if_p)", "v(if_n)", "v(rf)", "source_p", "source_n", "tail"])
+    vectors = signoff.load(FILE_NAME, ["time", "v(if_p)", "v(if_n)", "v(rf)"])
     time = vectors["time"]
     output = vectors["v(if_p)"] - vectors["v(if_n)"]
 
@@ -28,18 +28,7 @@ def figures():
     gain_db = 20 * math.log10(abs(output_tone) / abs(input_tone))
 
     distortion_dbc = largest_harmonic_dbc(time, output, IF_FREQUENCY, START, PERIODS, HARMONICS)
-    share = driven_share(time, vectors, input_periods)
-    return [("cg_db", gain_db), ("if_hd_dbc", distortion_dbc), ("driven_share", share)]
-
-
-def driven_share(time, vectors, periods):
-    """The driven half's part of the pair's differential RF current."""
-    # equal degeneration resistors, so their drops stand for the currents
-    driven = tone(time, vectors["source_p"] - vectors["tail"], RF_FREQUENCY, START, periods)
-    grounded = tone(time, vectors["source_n"] - vectors["tail"], RF_FREQUENCY, START, periods)
-    if driven == grounded:
-        raise MeasureError("no differential RF current in the pair")
-    return abs(driven) / abs(driven - grounded)
+    return [("cg_db", gain_db), ("if_hd_dbc", distortion_dbc)]
 
 
 if __name__ == "__main__":

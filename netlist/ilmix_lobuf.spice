@@ -16,8 +16,8 @@ xm2    d_p   a_n   t   vss sg13_hv_nmos w=20u l=0.45u ng=2
 xmt    t     vb_tail vss vss sg13_hv_nmos w=560u l=1u ng=28  ; 1.4 mA, 28 units
 
 * Loads
-xrl1   vdd   d_n   vss rppd w=5u l=13.3u                  ; 700 ohm, 0.45 V peak a side at the quad gates
-xrl2   vdd   d_p   vss rppd w=5u l=13.3u
+xrl1   vdd   d_n   vss rppd w=5u l=19u                    ; 1.0 kohm, LO swing for gain at slow MOS with low loads
+xrl2   vdd   d_p   vss rppd w=5u l=19u
 
 * Output coupling to the quad gates
 xcop   d_p   lo_qp cap_cmim w=30u l=30u                   ; 1.35 pF, six times the two quad gates

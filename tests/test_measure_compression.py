@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from measure import MeasureError
-from measure.compression import (FIRST, SETTLE, STEP, compression_point, least_currents, read_window,
+from measure.compression import (FIRST, SETTLE, STEP, compression_point, read_window,
                                  stepped_gains, whole_steps)
 
 RF = 868.5e6
@@ -124,39 +124,3 @@ def test_real_schedule():
     assert (STEP - SETTLE) * IF == pytest.approx(1.0, abs=1e-12)
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP])) == 3
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP - 1e-9])) == 2
-
-
-# ----------------------------------------------------------------------------
-# least_currents
-# ----------------------------------------------------------------------------
-
-def quad_currents():
-    first, step = SCHEDULE["first"], SCHEDULE["step"]
-    time = numpy.linspace(0, first + 2 * step, 2301)
-    # Deep dips while settling, which the read windows must leave out.
-    knots = numpy.array([0.0, 0.03, 0.1, 0.35, 0.6, 0.625, 0.65, 0.9, 1.15]) * 1e-6
-    left = numpy.interp(time, knots, numpy.array([2, 0.1, 2, 1.0, 2, 0.1, 2, 1.6, 2]) * 1e-3)
-    right = numpy.interp(time, knots, numpy.array([2, 0.2, 2, 1.5, 2, 0.2, 2, 0.7, 2]) * 1e-3)
-    return time, left, right
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_least_currents_either_order(swap):
-    time, left, right = quad_currents()
-    currents = [right, left] if swap else [left, right]
-    assert least_currents(time, currents, 2, **SCHEDULE) == pytest.approx([1.0e-3, 0.7e-3], abs=1e-9)
-
-
-def test_least_currents_at_window_edge():
-    time = numpy.linspace(0, 0.6e-6, 601)
-    falling = 2e-3 - time * 1e3
-    least = least_currents(time, [falling], 1, **SCHEDULE)
-    assert least == pytest.approx([2e-3 - 0.6e-3], abs=1e-9)
-
-
-def test_least_currents_refused():
-    time, left, right = quad_currents()
-    with pytest.raises(MeasureError):
-        least_currents(time, [], 2, **SCHEDULE)
-    with pytest.raises(MeasureError):
-        least_currents(time, [left, right[:-1]], 2, **SCHEDULE)

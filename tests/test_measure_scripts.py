@@ -58,33 +58,14 @@ def test_conversion(tmp_path):
     phase = 2 * math.pi * IF * time + 0.5
     output = 0.04 * numpy.cos(phase) + 0.0004 * numpy.cos(3 * phase) + 0.00012 * numpy.cos(2 * phase + 1)
     write_table(tmp_path / "conversion.txt", {
-        "time": time, "v(if_p)": 1.6 + output / 2 + 0.02 * rf, "v(if_n)": 1.6 - output / 2 + 0.02 * rf, "v(rf)": rf,
-        "source_p": 0.35 + 0.3 * rf, "source_n": 0.35 - 0.2 * rf, "tail": 0.3 + 0.05 * rf})
+        "time": time, "v(if_p)": 1.6 + output / 2 + 0.02 * rf, "v(if_n)": 1.6 - output / 2 + 0.02 * rf, "v(rf)": rf})
 
     done = run("measure.conversion", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert [name for name, _ in found] == ["cg_db", "if_hd_dbc", "driven_share"]
+    assert [name for name, _ in found] == ["cg_db", "if_hd_dbc"]
     assert found[0][1] == pytest.approx(20 * math.log10(4), abs=0.01)
     assert found[1][1] == pytest.approx(-40.0, abs=0.01)
-
-    # drops of 0.25 and -0.25 times rf across the resistors
-    assert found[2][1] == pytest.approx(0.5, abs=1e-3)
-
-
-def test_conversion_unequal_halves(tmp_path):
-    time = numpy.concatenate(([0.0], dense(0.45e-6, 1.55e-6, 12), [1.55e-6]))
-    rf = 0.01 * numpy.cos(2 * math.pi * RF * time)
-    output = 0.04 * numpy.cos(2 * math.pi * IF * time)
-    write_table(tmp_path / "conversion.txt", {
-        "time": time, "v(if_p)": 1.6 + output / 2, "v(if_n)": 1.6 - output / 2, "v(rf)": rf,
-        "source_p": 0.35 + 0.2 * rf, "source_n": 0.35 - 0.1 * rf, "tail": 0.3 + 0.1 * rf})
-
-    done = run("measure.conversion", tmp_path)
-    assert done.returncode == 0, done.stderr
-
-    # halves of 0.1 and -0.2 times rf, so the driven half carries a third
-    assert dict(figures(done.stdout))["driven_share"] == pytest.approx(1 / 3, abs=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -94,9 +75,6 @@ def test_conversion_unequal_halves(tmp_path):
 LEVELS_DBM = [-30.0, -20.0, -10.0]
 GAINS_DB = [12.0, 11.6, 10.5]
 PIN_RATIO = 0.48
-QUAD_P_MA = [1.5, 1.0, 0.9]
-QUAD_N_MA = [1.2, 1.3, 0.6]
-RIPPLE_MA = 0.2
 
 
 def test_compression(tmp_path):
@@ -111,26 +89,22 @@ def test_compression(tmp_path):
     source = numpy.sqrt(8 * 50 * 1e-3 * 10 ** (numpy.array(LEVELS_DBM) / 10))[index]
     output = source * PIN_RATIO * 10 ** (numpy.array(GAINS_DB) / 20)[index]
     carrier = numpy.cos(2 * math.pi * RF * time - 0.4)
-    ripple = RIPPLE_MA * 1e-3 * numpy.cos(2 * math.pi * IF * time)
     if_wave = numpy.cos(2 * math.pi * IF * time + 1.2)
     write_table(tmp_path / "compression.txt", {
         "time": time, "v(if_p)": 1.6 + output / 2 * if_wave, "v(if_n)": 1.6 - output / 2 * if_wave,
-        "i_quad_p": numpy.array(QUAD_P_MA)[index] * 1e-3 + ripple, "v(rf)": source * PIN_RATIO * carrier,
-        "v(rf_source)": source * numpy.cos(2 * math.pi * RF * time - 0.3),
-        "i_quad_n": numpy.array(QUAD_N_MA)[index] * 1e-3 - ripple})
+        "v(rf)": source * PIN_RATIO * carrier, "v(rf_source)": source * numpy.cos(2 * math.pi * RF * time - 0.3)})
 
     done = run("measure.compression", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     expected = [("icp1db_dbm", -20 + 0.6 / 1.1 * 10)]
     for step in range(3):
-        expected += [(f"level_{step}_dbm", LEVELS_DBM[step]), (f"gain_{step}_db", GAINS_DB[step]),
-                     (f"quad_least_{step}_ma", min(QUAD_P_MA[step], QUAD_N_MA[step]) - RIPPLE_MA)]
+        expected += [(f"level_{step}_dbm", LEVELS_DBM[step]), (f"gain_{step}_db", GAINS_DB[step])]
     assert [name for name, _ in found] == [name for name, _ in expected]
     assert [value for _, value in found] == pytest.approx([value for _, value in expected], abs=0.01)
 
 
-def test_compression_without_quad_currents(tmp_path):
+def test_compression_one_step(tmp_path):
     time = numpy.concatenate(([0.0], dense(FIRST + SETTLE - 5e-9, FIRST + STEP, 5), [FIRST + STEP]))
     carrier = numpy.cos(2 * math.pi * RF * time)
     output = 0.1 * numpy.cos(2 * math.pi * IF * time)

@@ -1,6 +1,6 @@
 # ilmix
 
-ilmix is a double-balanced Gilbert down-conversion mixer for a zero-IF receiver in the 863 to 870 MHz band, built on the 3.3 V sg13_hv devices of IHP SG13G2. A degenerated NMOS pair turns the single-ended RF input into a differential current, and PMOS bleed sources supply 44 % of that pair's current. This current-reuse bleeding lets the pair run hot for linearity while the switching quad and its rppd loads carry only 0.85 mA a side, so the loads stay large for gain. A CML buffer drives the quad from the LO, source followers drive the channel filter's 2 pF, and one 50 uA reference current sets every bias.
+ilmix is a double-balanced Gilbert down-conversion mixer for a zero-IF receiver in the 863 to 870 MHz band, built on the 3.3 V sg13_hv devices of IHP SG13G2. A degenerated NMOS pair turns the single-ended RF input into a differential current, and PMOS bleed sources supply 45 % of that pair's current. This current-reuse bleeding lets the pair run hot for linearity while the switching quad and its rppd loads carry only 0.84 mA a side, so the loads stay large for gain. A CML buffer drives the quad from the LO, source followers drive the channel filter's 2 pF, and one 50 uA reference current sets every bias.
 
 ## 1. Blocks
 
@@ -30,23 +30,32 @@ The blocks are listed in the next table.
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/ilmix.toml` of commit 8184914, on the schematic with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The worst corner is named for each row.
+Every figure below comes from `signoff sim` runs of each bench at each corner on the netlists of this release, on the schematic with estimated wire loads. No whole `signoff run` was made of these netlists. No block is drawn yet, so no figure is from an extracted layout. The worst corner is named for each row.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Conversion gain, typical | at least 12 dB | 13.54 dB | tt |
-| Conversion gain, every corner | at least 10 dB | 11.43 dB | ff_hot |
-| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -72.8 dBc | tt |
-| Input 1 dB compression, every corner | at least -12 dBm | -9.96 dBm | ss_cold |
-| Input 1 dB compression, stretch | at least -9 dBm | -9.96 dBm, missed | ss_cold |
-| SSB noise figure estimate, typical | at most 15 dB | 14.68 dB | tt |
-| SSB noise figure estimate, stretch | at most 12 dB | 14.68 dB, missed | tt |
+| Conversion gain, typical | at least 12 dB | 13.87 dB | tt |
+| Conversion gain, every corner | at least 10 dB | 11.94 dB | ff_hot |
+| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -66.7 dBc | ss_hot |
+| Input 1 dB compression, every corner | at least -12 dBm | -10.33 dBm | ss_cold |
+| Input 1 dB compression, stretch | at least -9 dBm | -10.33 dBm, missed | ss_cold |
+| SSB noise figure estimate, typical | at most 15 dB | 14.55 dB | tt |
+| SSB noise figure estimate, stretch | at most 12 dB | 14.55 dB, missed | tt |
 | IF offset, 3 sigma of 30 samples | at most 30 mV | 24.0 mV | tt |
-| Supply power, 3.3 V, 27 C | at most 20 mW | 17.48 mW | tt |
+| Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | tt |
 | IIP3 from the model, every corner | at least -3 dBm | not measured | |
 | Model against transistors, every corner | within 0.5 dB | not measured | |
 
 The two model rows stay open because the Python model is not built yet. The compression and corner gain rows are meant after extraction of the core, and until the core is drawn they are measured on the schematic. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
+
+Two configurations hold limits of the project's own, and signoff notes that their limits are its own. signoff/crossings.toml runs the conversion and compression benches at the crossings of the specification's ranges (slow MOS with fast passives at 85 C and 3.0 V, fast MOS with slow passives at -40 C and 3.0 V, slow MOS with fast passives at -40 C and 3.6 V), and holds the two rows at risk there. signoff/margins.toml runs the diagnostic bench on the schematic at the five corners and the three crossings, and holds the tail to 0.1 V above its saturation voltage and every other margin to 0 V. Their figures are given in the next table.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Conversion gain, slow MOS with fast passives, hot | at least 10 dB | 11.28 dB | ss_bcs_hot |
+| Input 1 dB compression, fast MOS with slow passives, cold | at least -12 dBm | -10.96 dBm | ff_wcs_cold |
+| Least tail margin | at least 0.1 V | 0.130 V | ss_cold |
+| Least other margin (the pair's) | at least 0 V | 0.117 V | ss_bcs_hot |
 
 ## 3. Set-up and use
 
@@ -59,7 +68,7 @@ The project needs these tools, which the machine image provides.
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3.11 with numpy and pytest | the measurement package in measure/ and its tests |
 
-Two commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the measurement package, runs its tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
+Three commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the measurement package, runs its tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `.ci/run` installs the packages first and then calls `make test`.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state of this release.
 
@@ -68,6 +77,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 ## 4. Run time
 
 One conversion bench at typical simulates 1.5 us in 70,196 time points and took 33.4 s of CPU, or 0.48 ms a point, with the default sparse solver on one thread. The whole `signoff run` of commit 8184914, with the planted fault, took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run of commit f8b8163 (.ci/run on a clean clone with an empty HOME, pinned to 2 of the 8 cores with taskset) took 9 min 32 s, of which the spec check took 540 s and the fault check 23 s, and it gave the same figures.
+
+The two configurations of the project's own add about 13 minutes of CPU to a whole CI run, which was not timed after they were added. signoff/crossings.toml simulates one conversion and one compression bench, and signoff/margins.toml the diagnostic bench at eight corners, each near 65 s of CPU on the schematic.
 
 ## 5. Repository
 
@@ -78,6 +89,6 @@ The folders are listed in the next table.
 | netlist/ | one subcircuit a file |
 | bench/ | ngspice decks, one a bench |
 | measure/ | measurements made on the bench outputs (Fourier, compression point, noise assembly) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement package, their input files in tests/cases/, and the planted fault in tests/faults/ |
 | doc/ | the datasheet, the design review, design notes and the datasheet's plots with their generator |

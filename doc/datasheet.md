@@ -4,9 +4,9 @@
 
 ilmix is a double-balanced Gilbert down-conversion mixer IP for zero-IF receivers of frequency-hopped BFSK sensor nodes in the 863 to 870 MHz band. It is built on the 3.3 V sg13_hv MOS devices of IHP SG13G2 with the kit's rsil, rppd and cap_cmim passives, and it runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 44 % of each pair device's current. The pair then runs at 1.5 mA a side for linearity while the quad and its 1.4 kohm rppd loads carry 0.85 mA a side, which keeps 1.2 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 2.1 V.
+The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 45 % of each pair device's current. The pair then runs at 1.5 mA a side for linearity while the quad and its 1.4 kohm rppd loads carry 0.84 mA a side, which keeps 1.2 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 2.1 V.
 
-All figures in this datasheet come from the whole `signoff run signoff/ilmix.toml` of commit 8184914, on the schematic with estimated wire loads, unless a section names another run.
+All figures in this datasheet come from `signoff sim` runs of each bench at each corner on the netlists of this release, on the schematic with estimated wire loads, unless a section names another run. No whole `signoff run` was made of these netlists.
 
 ## 2. Pins
 
@@ -27,56 +27,86 @@ The rows of the specification are given in the next table with the figure at eac
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | 12 at tt, 10 elsewhere | 13.54 | 15.13 | 12.22 | 14.44 | 11.43 |
-| Largest IF harmonic at -30 dBm (dBc) | at most -30 | -72.8 | -73.2 | -75.2 | -98.0 | -82.5 |
-| Input 1 dB compression (dBm) | at least -12 | -7.24 | -9.96 | -9.45 | -8.25 | -7.15 |
+| Conversion gain (dB) | 12 at tt, 10 elsewhere | 13.87 | 15.37 | 12.53 | 14.75 | 11.94 |
+| Largest IF harmonic at -30 dBm (dBc) | at most -30 | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
+| Input 1 dB compression (dBm) | at least -12 | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
+
+The same rows at the crossings of the ranges are given in the next table. The gain at ss_bcs_hot and the compression at ff_wcs_cold are rows of signoff/crossings.toml, since the crossings hold the least gain and the worst compression of any case run.
+
+| Figure | Limit | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold |
+|---|---|---|---|---|
+| Supply and temperature | | 3.0 V, 85 C | 3.0 V, -40 C | 3.6 V, -40 C |
+| Conversion gain (dB) | 10 | 11.28 | 15.96 | 14.15 |
+| Largest IF harmonic at -30 dBm (dBc) | | -75.5 | -69.6 | -75.3 |
+| Input 1 dB compression (dBm) | -12 | -7.04 | -10.96 | -7.96 |
 
 The typical-only rows are given in the next table.
 
 | Figure | Limit | Value |
 |---|---|---|
-| SSB noise figure estimate | at most 15 dB | 14.68 dB |
+| SSB noise figure estimate | at most 15 dB | 14.55 dB |
 | IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 24.0 mV |
-| Supply power with the LO running, iref included | at most 20 mW | 17.48 mW |
+| Supply power with the LO running, iref included | at most 20 mW | 18.22 mW |
 
-The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -9.96 dBm (ss_cold) and 14.68 dB. IIP3 and the model's agreement with the transistors are not measured, because the model is not built yet.
+The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.33 dBm (ss_cold) and 14.55 dB. IIP3 and the model's agreement with the transistors are not measured, because the model is not built yet.
 
 The gain against the RF level at each corner is plotted below. The dashed line marks the -12 dBm limit.
 
 ![Conversion gain against RF level](plots/compression.png)
 
-The least current of either quad half over each level's read window is plotted below. It shows where the bleed starts to starve the quad, which happens 2 to 5 dB below the 1 dB point because a half that is off for part of each RF period still carries the other part.
+The least current of either quad half over each level's read window is plotted below, from the whole run of commit 8184914, since the compression bench no longer reads the core's devices. It shows where the bleed starts to starve the quad, which happens 2 to 5 dB below the 1 dB point because a half that is off for part of each RF period still carries the other part.
 
 ![Least quad-half current against RF level](plots/quad_current.png)
 
-Both plots were drawn by doc/plots.py from the run named in section 1.
+The gain plot was drawn by doc/plots.py from the run named in section 1.
 
 ## 4. Operating point
 
-The branch currents, averaged over the read window of the conversion bench, and the least margins of drain-source voltage over saturation voltage are given in the next table. The currents come from the CI run of commit 5ad152e, which took them from the transient rather than the operating point, and the other rows from the run named in section 1. The margins are the least over the read window of the conversion bench at -30 dBm, and the quad's margin is taken at the LO crossing, since the quad may enter triode at the LO peak.
+The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.5 to 1.5 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from `signoff sim signoff/margins.toml diagnostic`, the command of `make diagnostic`, on the netlists of section 3.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Tail current (mA) | 3.03 | 2.99 | 3.06 | 2.99 | 3.04 |
-| Bleed current a side (mA) | 0.667 | 0.660 | 0.668 | 0.665 | 0.667 |
-| Quad-half current (mA) | 0.849 | 0.835 | 0.862 | 0.831 | 0.854 |
-| Tail margin (V) | 0.130 | 0.168 | 0.123 | 0.137 | 0.072 |
-| Pair margin (V) | 0.199 | 0.230 | 0.180 | 0.218 | 0.128 |
-| Quad margin (V) | 0.945 | 0.556 | 0.417 | 1.471 | 0.816 |
-| Follower sink margin (V) | 0.761 | 0.394 | 0.322 | 1.214 | 0.641 |
-| Driven half's share of the RF current | 0.591 | 0.582 | 0.604 | 0.580 | 0.607 |
+| Tail current (mA) | 3.08 | 3.02 | 3.09 | 3.06 | 3.11 |
+| Bleed current a side (mA) | 0.698 | 0.684 | 0.699 | 0.697 | 0.705 |
+| Quad-half current (mA) | 0.842 | 0.827 | 0.847 | 0.836 | 0.851 |
+| LO peak at a quad gate (V) | 0.57 | 0.62 | 0.57 | 0.55 | 0.51 |
+| Tail margin (V) | 0.153 | 0.130 | 0.147 | 0.163 | 0.148 |
+| Pair margin (V) | 0.205 | 0.245 | 0.184 | 0.225 | 0.124 |
+| Quad margin at the LO crossing (V) | 0.923 | 0.584 | 0.413 | 1.423 | 0.745 |
+| Bleed margin (V) | 1.429 | 1.193 | 1.039 | 1.869 | 1.173 |
+| Follower sink margin (V) | 0.834 | 0.460 | 0.413 | 1.267 | 0.713 |
+| LO buffer tail margin (V) | 0.503 | 0.499 | 0.494 | 0.512 | 0.431 |
+| LO buffer pair margin at its crossing (V) | 1.217 | 0.886 | 0.738 | 1.701 | 1.032 |
+| Driven half's share of the RF current | 0.588 | 0.586 | 0.601 | 0.577 | 0.594 |
 
-The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 3.7 % over the corners.
+The same figures at the crossings of the ranges are given in the next table. The slow MOS with fast passives is named ss_bcs, and the fast MOS with slow passives ff_wcs.
+
+| Figure | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold |
+|---|---|---|---|
+| Tail current (mA) | 3.09 | 3.05 | 3.04 |
+| Bleed current a side (mA) | 0.699 | 0.690 | 0.690 |
+| Quad-half current (mA) | 0.845 | 0.834 | 0.829 |
+| LO peak at a quad gate (V) | 0.49 | 0.64 | 0.54 |
+| Tail margin (V) | 0.145 | 0.135 | 0.158 |
+| Pair margin (V) | 0.117 | 0.256 | 0.215 |
+| Quad margin at the LO crossing (V) | 0.748 | 0.567 | 1.436 |
+| Bleed margin (V) | 1.177 | 1.186 | 1.873 |
+| Follower sink margin (V) | 0.614 | 0.554 | 1.163 |
+| LO buffer tail margin (V) | 0.415 | 0.520 | 0.492 |
+| LO buffer pair margin at its crossing (V) | 1.046 | 0.863 | 1.720 |
+| Driven half's share of the RF current | 0.598 | 0.582 | 0.581 |
+
+The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 2.9 % over the corners and the crossings.
 
 The driven half of the pair carries about 0.6 of the differential RF current, not 0.5, because the tail node is loaded by the tail's drain and the pair's sources. The compression row includes this imbalance.
 
 ## 5. Bias
 
-The bias block derives every bias from iref. A reference diode sets vb_tail, which biases the tail (65 units), the LO buffer tail (28 units), the follower sinks (5 units each) and the replicas. A PMOS mirror from one unit feeds two stacks.
+The bias block derives every bias from iref. Every mirror device, diode and tail replica is a whole number of one unit per device type, taken from the core's own fingers. The NMOS unit is one finger of 20 um by 1 um (the tail's), and the PMOS unit one finger of 10 um by 2 um (the bleed's). A reference diode of one unit sets vb_tail, which biases the tail (65 units), the LO buffer tail (28 units), the follower sinks (5 units each) and the replicas. A PMOS diode of two units, fed by one NMOS unit, mirrors 25 uA a unit into the stacks.
 
-The first stack sets vb_rf. It carries 75 uA through a pair replica at the pair's current density, a replica of the degeneration, and 4.4 kohm of rppd, so the tail's drain sits at 0.33 V and the pair's gate one VGS above it.
+The first stack sets vb_rf. It carries 75 uA through a pair replica at the pair's current density and a replica of the degeneration into the node rft, which copies the tail's drain. A tail replica of two units sinks at rft, and a follower of one unit holds rft at the gate-source voltage of six units in series carrying 50 uA, less its own. The stack runs at about six times the unit's density, so rft sits a share of the overdrive above the tail's saturation voltage. It follows the tail over MOS corner and temperature, and no resistor corner enters it. The pair's gate sits one replica VGS and one degeneration drop above rft.
 
-The bleed reference is a tail replica at 1/40 that carries 75 uA through a pair replica into a PMOS diode. The bleed sources mirror that diode by 110/12.7.
+The bleed reference is a tail replica of 4 units, held at the tail's own drain voltage by a pair replica and a degeneration replica from vb_rf. It feeds 185 uA into a PMOS diode of 3 units, and the bleed sources of 11 units carry 11/3 of that, 0.68 mA a side.
 
 vb_lo is a level shift with no loop. A pair replica follows vb_rf down to the pair's source voltage, 0.4 V of rppd drop is added, and a quad replica at the crossing current density adds the quad's VGS. The quad's sources therefore sit 0.4 V above the pair's sources at the LO crossing over process and temperature. vb_lobuf is vb_lo through a 10 kohm filter.
 
@@ -93,7 +123,7 @@ The architecture was simulated before in a 0.35 um, 3 V process. The changes mad
 | ideal LO and bias | CML LO buffer and a mirror bias from iref | no ideal element inside the IP |
 | unloaded IF | followers into 2 pF a side | the channel filter's input |
 
-The plan's operating point was changed in five places, each recorded in doc/notes/ or in doc/design_review.rst. The pair is 160 um wide, twice the first cut, to reach the planned gm_eff. The tail's saturation voltage is near 0.2 V rather than 0.12 V, which keeps the tail at 1.3 mm and its drain capacitance near 0.28 pF. The LO reaches 0.45 V peak a side at the quad gates rather than 0.25 V. The quad gates sit 0.4 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V. The follower sinks share the tail's unit, so their saturation voltage is 0.21 V rather than 0.13 V, and their least margin is 0.32 V at ss_hot.
+The plan's operating point was changed in six places, each recorded in doc/notes/ or in doc/design_review.rst. The pair is 160 um wide, twice the first cut, to reach the planned gm_eff. The tail's saturation voltage is near 0.2 V rather than 0.12 V, which keeps the tail at 1.3 mm and its drain capacitance near 0.28 pF. The LO buffer's loads are 1.0 kohm, so the LO reaches 0.49 to 0.64 V peak a side at the quad gates rather than 0.25 V, which buys gain at slow MOS with fast passives, hot. The quad gates sit 0.4 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V. The follower sinks share the tail's unit, so their saturation voltage is 0.21 V rather than 0.13 V, and their least margin is 0.41 V at ss_hot. The followers are 80 um wide, twice the first cut, for noise. The tail's drain is referred to its saturation voltage by a stack of units rather than to an rppd drop, as in section 5.
 
 ## 7. Verification
 
@@ -106,8 +136,11 @@ Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF sourc
 | noise | .ac and .noise with the quad held by DC, as in section 8 | tt |
 | offset | transient with no RF and the LO running, mean over 173 whole LO periods after 0.4 us | tt, 30 samples |
 | power | transient with the LO running, mean supply current over 173 whole LO periods | tt |
+| diagnostic | transient of 1.5 us at -30 dBm on the schematic, branch currents, the driven half's share and the saturation margins of section 4 | all and the crossings |
 
-The measurements on the waveforms are made by the package measure/, whose tests run in CI. A planted fault (the bleed diode's width typed as 1.27 um) must fail the typical gain row, and signoff's fault check confirms that it does.
+The row benches (conversion, compression, offset and power) read only ports and nets of the top level, so they run unchanged once the core is drawn and extracted. The diagnostic bench reads nets and devices inside the core, so signoff/margins.toml, which lists no layout, runs it on the schematic. signoff/crossings.toml holds the gain at slow MOS with fast passives (85 C, 3.0 V) and the compression at fast MOS with slow passives (-40 C, 3.0 V) to the specification's limits, with limits of the project's own.
+
+The measurements on the waveforms are made by the package measure/, whose tests run in CI. A planted fault (the bleed diode's width typed as 3 um in place of 30 um) must fail the typical gain row, and signoff's fault check confirms that it does.
 
 ## 8. Noise estimate
 
@@ -115,7 +148,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 A second .noise run at 2 MHz with the output at the IF pins gives the IF-side noise. Only the quad, its loads and the followers are counted there, because the transconductor's low-frequency noise is commutated to the LO harmonics. That noise is referred to the input through a conversion gain of 2/pi times the held gain, corrected by the ratio of the IF and RF transimpedances from a test current at the quad drains.
 
-The held noise figure at typical is 10.2 dB, and the estimate is 14.68 dB against the 15 dB limit. The estimate leaves out the quad's own noise during the LO transitions, which the Terrovitis-Meyer expression adds and which the model will compute.
+The held noise figure at typical is 10.2 dB, and the estimate is 14.55 dB against the 15 dB limit. The estimate leaves out the quad's own noise during the LO transitions, which the Terrovitis-Meyer expression adds and which the model will compute.
 
 ## 9. Open items
 
@@ -126,5 +159,5 @@ The items below are open, and each has a row in signoff/pending.
 | Python model, IIP3 and agreement rows | not built |
 | Layout of ilmix_core, extraction, its analog configuration and the own rule scripts | not built |
 | Planted layout fault and the fault that moves a figure of the model | not built, they come with their parts |
-| Runs at the crossings of the ranges | not run |
+| Least quad-half current at each compression level | not printed, since the probe reads the core's devices |
 | I/Q pair with a quadrature LO divider | the next product |
