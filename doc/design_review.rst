@@ -50,7 +50,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - An offset budget near the limit fails for some seeds, since 30 samples give a standard error of 13 % on sigma.
      - medium
      - Loads of 5 um by 27 um and long follower sinks.
-     - offset_mismatch reads 24.0 mV at 3 sigma of 30 samples. Outside CI, ``make offset-200`` gave 21.9 mV at 3 sigma of 200 samples, above the 20 mV internal budget (doc/notes/offset-200-samples.md).
+     - offset_mismatch reads 20.3 mV at 3 sigma of 30 samples (24.0 mV on the netlists of commit 8184914). Outside CI, ``make offset-200`` gave 21.9 mV at 3 sigma of 200 samples on the netlists of commit 8184914, above the 20 mV internal budget (doc/notes/offset-200-samples.md), and was not run again.
    * - S1
      - A wide tail loads its node at 868 MHz, so the driven half carries more than half of the RF current and starves first.
      - medium

@@ -41,7 +41,7 @@ Every figure below comes from `signoff sim` runs of each bench at each corner on
 | Input 1 dB compression, stretch | at least -9 dBm | -10.33 dBm, missed | ss_cold |
 | SSB noise figure estimate, typical | at most 15 dB | 14.55 dB | tt |
 | SSB noise figure estimate, stretch | at most 12 dB | 14.55 dB, missed | tt |
-| IF offset, 3 sigma of 30 samples | at most 30 mV | 24.0 mV | tt |
+| IF offset, 3 sigma of 30 samples | at most 30 mV | 20.3 mV | tt |
 | Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | tt |
 | IIP3 from the model, every corner | at least -3 dBm | not measured | |
 | Model against transistors, every corner | within 0.5 dB | not measured | |

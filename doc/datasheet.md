@@ -45,7 +45,7 @@ The typical-only rows are given in the next table.
 | Figure | Limit | Value |
 |---|---|---|
 | SSB noise figure estimate | at most 15 dB | 14.55 dB |
-| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 24.0 mV |
+| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 20.3 mV |
 | Supply power with the LO running, iref included | at most 20 mW | 18.22 mW |
 
 The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.33 dBm (ss_cold) and 14.55 dB. IIP3 and the model's agreement with the transistors are not measured, because the model is not built yet.

@@ -16,3 +16,5 @@ Every mirror device, diode and tail replica in the bias block, the LO buffer tai
 The bleed ratio is now 11 bleed units over 3 diode units fed by 4 of the tail's 65 units, which gives the bleed 0.68 mA a side against 0.667 mA before (45 % of the pair current, against 44 %). The pair replica and the degeneration replica of the bleed branch were scaled to the new 185 uA (two pair-replica fingers, 160 ohm of rsil), so the replica still sits at the tail's own drain voltage. With 100 uA in the quad gate bias sink, the follower that copies the pair's source carries 50 uA and was narrowed to keep the pair's W/L density.
 
 The pair and quad replicas (xmrf, xmpb, xmsf, xmqr) are not mirror devices. They copy a gate-source voltage of a device with another length, so they keep the length and density of the device that they copy.
+
+The diagnostic bench of signoff/margins.toml, run on the final netlists, gives a bleed current of 0.698 mA and a quad-half current of 0.842 mA at tt. Over the five corners and the three crossings the quad-half current lies between 0.827 and 0.851 mA, a spread of 2.9 % against 3.7 % over the five corners before. The offset bench at tt reads 20.3 mV at 3 sigma of 30 samples, against 24.0 mV before.
