@@ -5,7 +5,7 @@ ilmix design review
 1. Findings
 ===========
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from ``signoff sim`` runs of each bench on the netlists of this release, on the schematic, unless the row names another run.
+The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the whole ``signoff run`` of each configuration on commit 4d1c76f, on the schematic, unless the row names another run.
 
 .. list-table::
    :header-rows: 1

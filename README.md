@@ -30,7 +30,7 @@ The blocks are listed in the next table.
 
 ## 2. Results
 
-Every figure below comes from `signoff sim` runs of each bench at each corner on the netlists of this release, on the schematic with estimated wire loads. No whole `signoff run` was made of these netlists. No block is drawn yet, so no figure is from an extracted layout. The worst corner is named for each row.
+Every figure below comes from the whole `signoff run` of each configuration on commit 4d1c76f, on the schematic with estimated wire loads, and equals the figures of the `signoff sim` runs made while designing. No block is drawn yet, so no figure is from an extracted layout. The worst corner is named for each row.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -78,7 +78,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 One conversion bench at typical simulates 1.5 us in 70,196 time points and took 33.4 s of CPU, or 0.48 ms a point, with the default sparse solver on one thread. The whole `signoff run` of commit 8184914, with the planted fault, took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run of commit f8b8163 (.ci/run on a clean clone with an empty HOME, pinned to 2 of the 8 cores with taskset) took 9 min 32 s, of which the spec check took 540 s and the fault check 23 s, and it gave the same figures.
 
-The two configurations of the project's own add about 13 minutes of CPU to a whole CI run, which was not timed after they were added. signoff/crossings.toml simulates one conversion and one compression bench, and signoff/margins.toml the diagnostic bench at eight corners, each near 65 s of CPU on the schematic.
+The whole `signoff run` of each configuration on commit 4d1c76f was made on 3 cores. Its spec checks took 762 s for signoff/ilmix.toml (and 42 s for the fault), 253 s for signoff/crossings.toml and 211 s for signoff/margins.toml. The whole CI run was not timed again after the two configurations of the project's own were added.
 
 ## 5. Repository
 

@@ -6,7 +6,7 @@ ilmix is a double-balanced Gilbert down-conversion mixer IP for zero-IF receiver
 
 The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 45 % of each pair device's current. The pair then runs at 1.5 mA a side for linearity while the quad and its 1.4 kohm rppd loads carry 0.84 mA a side, which keeps 1.2 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 2.1 V.
 
-All figures in this datasheet come from `signoff sim` runs of each bench at each corner on the netlists of this release, on the schematic with estimated wire loads, unless a section names another run. No whole `signoff run` was made of these netlists.
+All figures in this datasheet come from the whole `signoff run` of each configuration on commit 4d1c76f, on the schematic with estimated wire loads, unless a section names another run.
 
 ## 2. Pins
 
@@ -62,7 +62,7 @@ The gain plot was drawn by doc/plots.py from the run named in section 1.
 
 ## 4. Operating point
 
-The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.5 to 1.5 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from `signoff sim signoff/margins.toml diagnostic`, the command of `make diagnostic`, on the netlists of section 3.
+The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.5 to 1.5 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from the whole run of signoff/margins.toml named in section 1, and `make diagnostic` gives the same.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
