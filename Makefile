@@ -52,9 +52,9 @@ diagnostic: build
 offset-200: build layout
 	signoff sim signoff/ilmix.toml offset --corner tt --samples 200 --out build/offset-200
 
-# Datasheet curves from the last whole run
+# Datasheet curves from the last whole runs of ilmix.toml and margins.toml
 plots:
-	python3 doc/plots.py build/signoff/ilmix/report.json doc/plots
+	python3 doc/plots.py build/signoff doc/plots
 
 # Picture of the drawn core
 layout-plot: layout

@@ -83,15 +83,21 @@ def stepped_gains(time, if_p, if_n, rf_pin, rf_source, steps, first=FIRST, step=
     return levels, gains
 
 
-def figures():
-    """Compression point, then each step's level and gain."""
-    vectors = signoff.load(FILE_NAME, ["time", "v(if_p)", "v(if_n)", "v(rf)", "v(rf_source)"])
+def stepped_run(file_name, more=()):
+    """Vectors, whole steps, levels and gains of a stepped-level run's table."""
+    vectors = signoff.load(file_name, ["time", "v(if_p)", "v(if_n)", "v(rf)", "v(rf_source)", *more])
     time = vectors["time"]
     steps = whole_steps(time)
     if steps == 0:
         raise MeasureError(f"the run ends at {time[-1]:.6g} s, before the first step does")
     levels, gains = stepped_gains(time, vectors["v(if_p)"], vectors["v(if_n)"], vectors["v(rf)"],
                                   vectors["v(rf_source)"], steps)
+    return vectors, steps, levels, gains
+
+
+def figures():
+    """Compression point, then each step's level and gain."""
+    _, steps, levels, gains = stepped_run(FILE_NAME)
 
     rows = [("icp1db_dbm", compression_point(levels, gains))]
     for index in range(steps):

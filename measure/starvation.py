@@ -5,7 +5,7 @@
 import numpy
 
 from measure import MeasureError, signoff
-from measure.compression import FIRST, SETTLE, STEP, read_window, stepped_gains, whole_steps
+from measure.compression import FIRST, SETTLE, STEP, read_window, stepped_run
 from measure.spectrum import trace, whole, window
 
 FILE_NAME = "starvation.txt"
@@ -34,14 +34,8 @@ def least_currents(time, currents, steps, first=FIRST, step=STEP, settle=SETTLE)
 
 def figures():
     """Each step's available level and the least current of either quad half."""
-    vectors = signoff.load(FILE_NAME, ["time", "v(if_p)", "v(if_n)", "v(rf)", "v(rf_source)"] + HALVES)
-    time = vectors["time"]
-    steps = whole_steps(time)
-    if steps == 0:
-        raise MeasureError(f"the run ends at {time[-1]:.6g} s, before the first step does")
-    levels, _ = stepped_gains(time, vectors["v(if_p)"], vectors["v(if_n)"], vectors["v(rf)"],
-                              vectors["v(rf_source)"], steps)
-    least = least_currents(time, [vectors[name] for name in HALVES], steps)
+    vectors, steps, levels, _ = stepped_run(FILE_NAME, HALVES)
+    least = least_currents(vectors["time"], [vectors[name] for name in HALVES], steps)
 
     rows = []
     for index in range(steps):
