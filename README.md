@@ -4,7 +4,7 @@ ilmix is a double-balanced Gilbert down-conversion mixer for a zero-IF receiver 
 
 ## 1. Blocks
 
-The signal path is shown below. Each block is one hand-written ngspice subcircuit in netlist/.
+The signal path is shown below. Each block is one hand-written ngspice subcircuit in netlist/, and the Gilbert core (ilmix_gm, ilmix_bleed and ilmix_quad) is also drawn from the kit's PCells by one KLayout script, so that every sign-off run simulates it extracted.
 
 ```
  rf ──Cc──┐                          vdd ─┬─ ilmix_bleed ─┐
@@ -25,37 +25,46 @@ The blocks are listed in the next table.
 | ilmix_lobuf | CML LO buffer with input and output coupling and the quad gate bias resistors |
 | ilmix_bias | reference diode, mirrors, and replicas that set vb_rf, vb_bleed and vb_lo |
 | ilmix_ifbuf | NMOS source followers with NMOS sinks |
-| ilmix_core | ilmix_gm, ilmix_bleed and ilmix_quad, the unit to be drawn |
+| ilmix_core | ilmix_gm, ilmix_bleed and ilmix_quad, drawn by layout/ilmix_core.py |
 | ilmix | the top level |
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run` of each configuration on commit 4d1c76f, on the schematic with estimated wire loads, and equals the figures of the `signoff sim` runs made while designing. No block is drawn yet, so no figure is from an extracted layout. The worst corner is named for each row.
+Every figure in the first table comes from the CI run of commit acce31a (.ci/run on a clean clone with an empty HOME, on 8 cores), with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. The worst corner is named for each row.
+
+| Row | Limit | Extracted | Schematic | Where |
+|---|---|---|---|---|
+| Conversion gain, typical | at least 12 dB | 13.75 dB | 13.87 dB | tt |
+| Conversion gain, every corner | at least 10 dB | 11.79 dB | 11.93 dB | ff_hot |
+| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -71.9 dBc | -66.7 dBc | ss_hot |
+| Input 1 dB compression, every corner | at least -12 dBm | -10.22 dBm | -10.33 dBm | ss_cold |
+| Input 1 dB compression, stretch | at least -9 dBm | -10.22 dBm, missed | -10.33 dBm, missed | ss_cold |
+| SSB noise figure estimate, typical | at most 15 dB | 13.62 dB | 14.55 dB | tt |
+| SSB noise figure estimate, stretch | at most 12 dB | 13.62 dB, missed | 14.55 dB, missed | tt |
+| IF offset, 3 sigma of 30 samples | at most 30 mV | 13.96 mV | 20.3 mV | tt |
+| Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | 18.22 mW | tt |
+| IIP3 from the model, every corner | at least -3 dBm | not measured | | |
+| Model against transistors, every corner | within 0.5 dB | not measured | | |
+
+The two model rows stay open because the Python model is not built yet. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
+
+The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches 19 devices and 10 ports after parallel fingers are merged and shorted dummies dropped, its extraction gives 698 fF of wiring, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Conversion gain with ilmix_core extracted | at least 10 dB | 13.75 dB | 15.26 dB | 12.37 dB | 11.79 dB |
+
+Two configurations hold limits of the project's own, and signoff notes that their limits are its own. signoff/crossings.toml runs the conversion and compression benches, with the core extracted, at the crossings of the specification's ranges where a row is at risk (slow MOS with fast passives at 85 C and 3.0 V for the gain, fast MOS with slow passives at -40 C and 3.0 V for the compression). signoff/margins.toml runs the diagnostic and starvation benches on the schematic at the five corners and three crossings. It holds the tail to 0.1 V above its saturation voltage, every other margin to 0 V, and the least quad-half current at -30 dBm to 0.1 mA. Their figures from the same CI run are given in the next table.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Conversion gain, typical | at least 12 dB | 13.87 dB | tt |
-| Conversion gain, every corner | at least 10 dB | 11.94 dB | ff_hot |
-| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -66.7 dBc | ss_hot |
-| Input 1 dB compression, every corner | at least -12 dBm | -10.33 dBm | ss_cold |
-| Input 1 dB compression, stretch | at least -9 dBm | -10.33 dBm, missed | ss_cold |
-| SSB noise figure estimate, typical | at most 15 dB | 14.55 dB | tt |
-| SSB noise figure estimate, stretch | at most 12 dB | 14.55 dB, missed | tt |
-| IF offset, 3 sigma of 30 samples | at most 30 mV | 20.3 mV | tt |
-| Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | tt |
-| IIP3 from the model, every corner | at least -3 dBm | not measured | |
-| Model against transistors, every corner | within 0.5 dB | not measured | |
+| Conversion gain, slow MOS with fast passives, hot, extracted | at least 10 dB | 11.11 dB | ss_bcs_hot |
+| Input 1 dB compression, fast MOS with slow passives, cold, extracted | at least -12 dBm | -10.82 dBm | ff_wcs_cold |
+| Least tail margin, schematic | at least 0.1 V | 0.130 V | ss_cold |
+| Least other margin (the pair's), schematic | at least 0 V | 0.111 V | ss_bcs_hot |
+| Least quad-half current at -30 dBm, schematic | at least 0.1 mA | 0.218 mA | ff_wcs_cold |
 
-The two model rows stay open because the Python model is not built yet. The compression and corner gain rows are meant after extraction of the core, and until the core is drawn they are measured on the schematic. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
-
-Two configurations hold limits of the project's own, and signoff notes that their limits are its own. signoff/crossings.toml runs the conversion and compression benches at the crossings of the specification's ranges (slow MOS with fast passives at 85 C and 3.0 V, fast MOS with slow passives at -40 C and 3.0 V, slow MOS with fast passives at -40 C and 3.6 V), and holds the two rows at risk there. signoff/margins.toml runs the diagnostic bench on the schematic at the five corners and the three crossings, and holds the tail to 0.1 V above its saturation voltage and every other margin to 0 V. Their figures are given in the next table.
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Conversion gain, slow MOS with fast passives, hot | at least 10 dB | 11.28 dB | ss_bcs_hot |
-| Input 1 dB compression, fast MOS with slow passives, cold | at least -12 dBm | -10.96 dBm | ff_wcs_cold |
-| Least tail margin | at least 0.1 V | 0.130 V | ss_cold |
-| Least other margin (the pair's) | at least 0 V | 0.117 V | ss_bcs_hot |
+The project's own rule script measures LU.b and the wide-line spacing rules on the drawn core. In the same CI run every N+ area outside NWell lay within 12.6 um of a substrate tie (limit 20 um), and the least space beside a wide line was 0.83 um on Metal1, 0.50 um on Metal2 and 0.32 um on Metal3, with no wide line on the other metals.
 
 ## 3. Set-up and use
 
@@ -67,19 +76,19 @@ The project needs these tools, which the machine image provides.
 | ngspice 45 | the simulator, with the kit's OSDI models |
 | IHP SG13G2 kit under $PDK_ROOT | device models, and the PCells of the drawn core |
 | KLayout 0.30 | draws the core from the kit's PCells, and its picture |
-| Python 3.11 with numpy and pytest | the measurement package in measure/ and its tests |
+| Python 3.11 with numpy, pytest and the klayout module | the measurement and rule packages and their tests |
 
 Four commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state of this release.
 
-`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole run (it needs matplotlib).
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib).
 
 ## 4. Run time
 
-One conversion bench at typical simulates 1.5 us in 70,196 time points and took 33.4 s of CPU, or 0.48 ms a point, with the default sparse solver on one thread. The whole `signoff run` of commit 8184914, with the planted fault, took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run of commit f8b8163 (.ci/run on a clean clone with an empty HOME, pinned to 2 of the 8 cores with taskset) took 9 min 32 s, of which the spec check took 540 s and the fault check 23 s, and it gave the same figures.
+One conversion bench at typical simulates 1.5 us. On the schematic it took 70,196 time points and 50 s of CPU (0.71 ms a point), and with the core extracted 65,227 points and 178 s (2.73 ms a point), 3.8 times as much a point. Both runs were made on this machine with other simulations beside them, with the default sparse solver on one thread. KLU took 162 s for the extracted run and gave the same figures, which was not worth a second solver setting.
 
-The whole `signoff run` of each configuration on commit 4d1c76f was made on 3 cores. Its spec checks took 762 s for signoff/ilmix.toml (and 42 s for the fault), 253 s for signoff/crossings.toml and 211 s for signoff/margins.toml. The whole CI run was not timed again after the two configurations of the project's own were added.
+The CI run of commit acce31a (.ci/run on a clean clone with an empty HOME, on 8 cores) took 26 min 8 s and 178 min of CPU. `make signoff` runs the four configurations side by side, so that their long compression runs overlap. Their spec checks took 1359 s for signoff/ilmix.toml (and 185 s for its planted fault), 1176 s for signoff/crossings.toml, 590 s for signoff/ilmix_core.toml (and 30 s for DRC) and 523 s for signoff/margins.toml. An extracted compression run at a cold corner takes about 11.5 min alone and sets the length of the two longest checks. No machine with only 2 cores was tried. By its CPU time the run would take about 90 minutes there.
 
 ## 5. Repository
 
@@ -88,9 +97,10 @@ The folders are listed in the next table.
 | Folder | Contents |
 |---|---|
 | netlist/ | one subcircuit a file |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and the mixer and RF steps that they include |
 | layout/ | the script that draws ilmix_core from the kit's PCells |
-| measure/ | measurements made on the bench outputs (Fourier, compression point, noise assembly) |
+| measure/ | measurements made on the bench outputs (Fourier, compression point, quad current, margins, noise assembly) |
+| rules/ | the project's own measurement of LU.b and the wide-line spacing rules on a GDS |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement package, their input files in tests/cases/, and the planted fault in tests/faults/ |
+| tests/ | tests of the measurement and rule packages, their input files in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, design notes and the datasheet's plots with their generator |

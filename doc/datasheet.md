@@ -6,7 +6,7 @@ ilmix is a double-balanced Gilbert down-conversion mixer IP for zero-IF receiver
 
 The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 45 % of each pair device's current. The pair then runs at 1.5 mA a side for linearity while the quad and its 1.4 kohm rppd loads carry 0.84 mA a side, which keeps 1.2 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 2.1 V.
 
-All figures in this datasheet come from the whole `signoff run` of each configuration on commit 4d1c76f, on the schematic with estimated wire loads, unless a section names another run.
+The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. Figures marked extracted come from the CI run of commit acce31a, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only). Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. A section that names another run says so.
 
 ## 2. Pins
 
@@ -23,61 +23,70 @@ The pins of the top-level subcircuit ilmix are listed in the next table, in port
 
 ## 3. Characteristics
 
-The rows of the specification are given in the next table with the figure at each corner. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.0 V, 85 C), with the slow or fast resistor and capacitor corners beside the slow or fast MOS.
+The rows of the specification are given in the next table with the extracted figure at each corner and the schematic figure below it. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.0 V, 85 C), with the slow or fast resistor and capacitor corners beside the slow or fast MOS.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | 12 at tt, 10 elsewhere | 13.87 | 15.37 | 12.53 | 14.75 | 11.94 |
-| Largest IF harmonic at -30 dBm (dBc) | at most -30 | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
-| Input 1 dB compression (dBm) | at least -12 | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
+| Conversion gain, extracted (dB) | 12 at tt, 10 elsewhere | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
+| Conversion gain, schematic (dB) | | 13.87 | 15.37 | 12.53 | 14.75 | 11.93 |
+| Largest IF harmonic at -30 dBm, extracted (dBc) | at most -30 | -74.3 | -72.0 | -71.9 | -72.8 | -77.8 |
+| Largest IF harmonic at -30 dBm, schematic (dBc) | | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
+| Input 1 dB compression, extracted (dBm) | at least -12 | -7.37 | -10.22 | -9.51 | -8.34 | -7.06 |
+| Input 1 dB compression, schematic (dBm) | | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
 
-The same rows at the crossings of the ranges are given in the next table. The gain at ss_bcs_hot and the compression at ff_wcs_cold are rows of signoff/crossings.toml, since the crossings hold the least gain and the worst compression of any case run.
+Extraction costs 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated. It moves the compression point by less than 0.15 dB either way.
+
+The same rows at the crossings of the ranges are given in the next table. The gain at ss_bcs_hot and the compression at ff_wcs_cold are rows of signoff/crossings.toml with the core extracted, since the crossings hold the least gain and the worst compression of any case run. The other figures of the table are schematic.
 
 | Figure | Limit | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold |
 |---|---|---|---|---|
 | Supply and temperature | | 3.0 V, 85 C | 3.0 V, -40 C | 3.6 V, -40 C |
-| Conversion gain (dB) | 10 | 11.28 | 15.96 | 14.15 |
-| Largest IF harmonic at -30 dBm (dBc) | | -75.5 | -69.6 | -75.3 |
-| Input 1 dB compression (dBm) | -12 | -7.04 | -10.96 | -7.96 |
+| Conversion gain, extracted (dB) | 10 | 11.11 | | |
+| Conversion gain, schematic (dB) | | 11.28 | 15.96 | 14.15 |
+| Largest IF harmonic at -30 dBm, schematic (dBc) | | -75.5 | -69.6 | -75.3 |
+| Input 1 dB compression, extracted (dBm) | -12 | | -10.82 | |
+| Input 1 dB compression, schematic (dBm) | | -7.04 | -10.96 | -7.96 |
 
 The typical-only rows are given in the next table.
 
-| Figure | Limit | Value |
-|---|---|---|
-| SSB noise figure estimate | at most 15 dB | 14.55 dB |
-| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 20.3 mV |
-| Supply power with the LO running, iref included | at most 20 mW | 18.22 mW |
+| Figure | Limit | Extracted | Schematic |
+|---|---|---|---|
+| SSB noise figure estimate | at most 15 dB | 13.62 dB | 14.55 dB |
+| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 13.96 mV | 20.3 mV |
+| Supply power with the LO running, iref included | at most 20 mW | 18.22 mW | 18.22 mW |
 
-The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.33 dBm (ss_cold) and 14.55 dB. IIP3 and the model's agreement with the transistors are not measured, because the model is not built yet.
+Extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic, where they keep 0.45 dB and 9.7 mV of margin.
+
+The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.22 dBm (ss_cold, extracted) and 13.62 dB (extracted). IIP3 and the model's agreement with the transistors are not measured, because the model is not built yet.
 
 The gain against the RF level at each corner is plotted below. The dashed line marks the -12 dBm limit.
 
 ![Conversion gain against RF level](plots/compression.png)
 
-The least current of either quad half over each level's read window is plotted below, from the whole run of commit 8184914, since the compression bench no longer reads the core's devices. It shows where the bleed starts to starve the quad, which happens 2 to 5 dB below the 1 dB point because a half that is off for part of each RF period still carries the other part.
+The least current of either quad half over each level's read window is plotted below for the corners and the crossings (dashed). It comes from the starvation bench, which steps the RF through -30, -15 and -12 dBm on the schematic, since it reads the core's devices. It shows where the bleed starts to starve the quad, from -15 dBm at the cold corners, 4 to 5 dB below the 1 dB point, because a half that is off for part of each RF period still carries the rest.
 
 ![Least quad-half current against RF level](plots/quad_current.png)
 
-The gain plot was drawn by doc/plots.py from the run named in section 1.
+Both plots were drawn by doc/plots.py from the CI run of commit acce31a.
 
 ## 4. Operating point
 
-The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.5 to 1.5 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from the whole run of signoff/margins.toml named in section 1, and `make diagnostic` gives the same.
+The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.5 to 1.5 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from signoff/margins.toml in the CI run of commit acce31a, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes, so the pair's margins read up to 10 mV below those of the schematic run of section 1.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Tail current (mA) | 3.08 | 3.02 | 3.09 | 3.06 | 3.11 |
 | Bleed current a side (mA) | 0.698 | 0.684 | 0.699 | 0.697 | 0.705 |
-| Quad-half current (mA) | 0.842 | 0.827 | 0.847 | 0.836 | 0.851 |
+| Quad-half current (mA) | 0.841 | 0.827 | 0.847 | 0.836 | 0.851 |
 | LO peak at a quad gate (V) | 0.57 | 0.62 | 0.57 | 0.55 | 0.51 |
-| Tail margin (V) | 0.153 | 0.130 | 0.147 | 0.163 | 0.148 |
-| Pair margin (V) | 0.205 | 0.245 | 0.184 | 0.225 | 0.124 |
-| Quad margin at the LO crossing (V) | 0.923 | 0.584 | 0.413 | 1.423 | 0.745 |
-| Bleed margin (V) | 1.429 | 1.193 | 1.039 | 1.869 | 1.173 |
-| Follower sink margin (V) | 0.834 | 0.460 | 0.413 | 1.267 | 0.713 |
+| Tail margin (V) | 0.153 | 0.130 | 0.147 | 0.162 | 0.147 |
+| Pair margin (V) | 0.197 | 0.235 | 0.177 | 0.217 | 0.119 |
+| Quad margin at the LO crossing (V) | 0.933 | 0.596 | 0.422 | 1.433 | 0.752 |
+| Bleed margin (V) | 1.427 | 1.191 | 1.034 | 1.869 | 1.170 |
+| Follower sink margin (V) | 0.834 | 0.460 | 0.412 | 1.267 | 0.713 |
 | LO buffer tail margin (V) | 0.503 | 0.499 | 0.494 | 0.512 | 0.431 |
-| LO buffer pair margin at its crossing (V) | 1.217 | 0.886 | 0.738 | 1.701 | 1.032 |
-| Driven half's share of the RF current | 0.588 | 0.586 | 0.601 | 0.577 | 0.594 |
+| LO buffer pair margin at its crossing (V) | 1.215 | 0.885 | 0.736 | 1.699 | 1.030 |
+| Driven half's share of the RF current | 0.588 | 0.586 | 0.601 | 0.577 | 0.593 |
 
 The same figures at the crossings of the ranges are given in the next table. The slow MOS with fast passives is named ss_bcs, and the fast MOS with slow passives ff_wcs.
 
@@ -87,13 +96,13 @@ The same figures at the crossings of the ranges are given in the next table. The
 | Bleed current a side (mA) | 0.699 | 0.690 | 0.690 |
 | Quad-half current (mA) | 0.845 | 0.834 | 0.829 |
 | LO peak at a quad gate (V) | 0.49 | 0.64 | 0.54 |
-| Tail margin (V) | 0.145 | 0.135 | 0.158 |
-| Pair margin (V) | 0.117 | 0.256 | 0.215 |
-| Quad margin at the LO crossing (V) | 0.748 | 0.567 | 1.436 |
-| Bleed margin (V) | 1.177 | 1.186 | 1.873 |
+| Tail margin (V) | 0.145 | 0.134 | 0.157 |
+| Pair margin (V) | 0.111 | 0.244 | 0.208 |
+| Quad margin at the LO crossing (V) | 0.754 | 0.581 | 1.444 |
+| Bleed margin (V) | 1.173 | 1.184 | 1.873 |
 | Follower sink margin (V) | 0.614 | 0.554 | 1.163 |
 | LO buffer tail margin (V) | 0.415 | 0.520 | 0.492 |
-| LO buffer pair margin at its crossing (V) | 1.046 | 0.863 | 1.720 |
+| LO buffer pair margin at its crossing (V) | 1.044 | 0.861 | 1.718 |
 | Driven half's share of the RF current | 0.598 | 0.582 | 0.581 |
 
 The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 2.9 % over the corners and the crossings.
@@ -110,7 +119,24 @@ The bleed reference is a tail replica of 4 units, held at the tail's own drain v
 
 vb_lo is a level shift with no loop. A pair replica follows vb_rf down to the pair's source voltage, 0.4 V of rppd drop is added, and a quad replica at the crossing current density adds the quad's VGS. The quad's sources therefore sit 0.4 V above the pair's sources at the LO crossing over process and temperature. vb_lobuf is vb_lo through a 10 kohm filter.
 
-## 6. Changes from the original design
+## 6. Layout
+
+The Gilbert core, ilmix_core, is drawn by layout/ilmix_core.py from the kit's PCells (sg13_hv_nmos, sg13_hv_pmos, rsil, rppd, cmim, ptap1 and ntap1), with its wiring typed out in the script. `make layout` writes build/layout/ilmix_core.gds, and the GDS is never committed. The core measures 217.4 um by 152.6 um (33,169 um2). Its arrangement is given in the next table, from the bottom of the cell upwards.
+
+| Part | Arrangement |
+|---|---|
+| Tail | one row of 65 fingers on the core's axis, between two substrate strips |
+| Pair and degeneration | mirrored about the axis, each rsil under its device |
+| Bleed sources | one row in one NWell over a 1 um ntap1 strip, x_p and x_n fingers alternating, a dummy tied to vdd at each end |
+| Quad | two rows about a shared x_p and x_n source channel, each device in two halves of two fingers, ordered 1 2 3 4 and 4 3 2 1, a dummy tied to vss at each end of a row |
+| Loads | each rppd in two parallel strips of 2.5 um, ordered out_p, out_n, out_n, out_p |
+| Capacitors and gate bias | the RF coupling and AC-ground cmim, the gate bias rppd and the IF cmim in two side columns, mirrored |
+
+Every port is labelled on metal in the top cell, vss on Metal3, rf on TopMetal1 and the others on Metal2. The extraction (capacitance only) gives 698 fF of wiring, of which each quad-source node carries 64 fF, each IF output 36 to 38 fF and each pair gate 34 to 48 fF. The extracted netlist has one device a finger, 121 NMOS, 24 PMOS, 6 rppd, 2 rsil and 4 cmim, and LVS matches it to the schematic's 19 devices after parallel fingers are merged and the shorted dummies dropped. The drawing is shown below, as rendered by doc/layout_plot.py.
+
+![ilmix_core layout](plots/layout.png)
+
+## 7. Changes from the original design
 
 The architecture was simulated before in a 0.35 um, 3 V process. The changes made for SG13G2 are listed in the next table.
 
@@ -125,7 +151,7 @@ The architecture was simulated before in a 0.35 um, 3 V process. The changes mad
 
 The plan's operating point was changed in six places, each recorded in doc/notes/ or in doc/design_review.rst. The pair is 160 um wide, twice the first cut, to reach the planned gm_eff. The tail's saturation voltage is near 0.2 V rather than 0.12 V, which keeps the tail at 1.3 mm and its drain capacitance near 0.28 pF. The LO buffer's loads are 1.0 kohm, so the LO reaches 0.49 to 0.64 V peak a side at the quad gates rather than 0.25 V, which buys gain at slow MOS with fast passives, hot. The quad gates sit 0.4 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V. The follower sinks share the tail's unit, so their saturation voltage is 0.21 V rather than 0.13 V, and their least margin is 0.41 V at ss_hot. The followers are 80 um wide, twice the first cut, for noise. The tail's drain is referred to its saturation voltage by a stack of units rather than to an rppd drop, as in section 5.
 
-## 7. Verification
+## 8. Verification
 
 Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF source at 868.5 MHz, two antiphase 50 ohm LO sources at 866.5 MHz and -3 dBm each, and a 50 uA reference drawn from vdd, and each IF pin carries 2 pF. The input power is the available power of the source, P = Vs^2 / (8 x 50 ohm) with Vs the peak EMF. The conversion gain is the differential IF amplitude at 2 MHz over the RF amplitude at the rf pin. The benches are listed in the next table.
 
@@ -133,31 +159,34 @@ Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF sourc
 |---|---|---|
 | conversion | transient of 1.5 us at -30 dBm, tones over two whole IF periods after 0.5 us, harmonics 2 to 5 | all |
 | compression | one transient with the RF stepped every 0.6 us through -30, -15, -12, -10, -8, -6 and -4 dBm, each read over one IF period after 0.1 us, 1 dB point interpolated | all |
-| noise | .ac and .noise with the quad held by DC, as in section 8 | tt |
+| noise | .ac and .noise with the quad held by DC, as in section 9 | tt |
 | offset | transient with no RF and the LO running, mean over 173 whole LO periods after 0.4 us | tt, 30 samples |
 | power | transient with the LO running, mean supply current over 173 whole LO periods | tt |
 | diagnostic | transient of 1.5 us at -30 dBm on the schematic, branch currents, the driven half's share and the saturation margins of section 4 | all and the crossings |
+| starvation | the compression bench's RF steps through -30, -15 and -12 dBm on the schematic, least current of either quad half over each read window | all and the crossings |
 
-The row benches (conversion, compression, offset and power) read only ports and nets of the top level, so they run unchanged once the core is drawn and extracted. The diagnostic bench reads nets and devices inside the core, so signoff/margins.toml, which lists no layout, runs it on the schematic. signoff/crossings.toml holds the gain at slow MOS with fast passives (85 C, 3.0 V) and the compression at fast MOS with slow passives (-40 C, 3.0 V) to the specification's limits, with limits of the project's own.
+The benches of the whole mixer share bench/mixer.inc (the netlists, supply, reference, LO sources, source impedance and IF loads), and the two stepped benches share bench/rf_steps.inc. The row benches (conversion, compression, offset and power) read only ports and nets of the top level, so they run on the extracted core. The diagnostic and starvation benches read nets and devices inside the core, so signoff/margins.toml, which lists no layout, runs them on the schematic. signoff/crossings.toml holds the gain at slow MOS with fast passives (85 C, 3.0 V) and the compression at fast MOS with slow passives (-40 C, 3.0 V) to the specification's limits with the core extracted, with limits of the project's own.
 
-The measurements on the waveforms are made by the package measure/, whose tests run in CI. A planted fault (the bleed diode's width typed as 3 um in place of 30 um) must fail the typical gain row, and signoff's fault check confirms that it does.
+The drawn core is signed off in signoff/ilmix_core.toml, which requires zero DRC errors in the kit's KLayout deck, an LVS match, and the core's conversion gain at four corners with the core extracted. The project's own script (`make rules`, run in CI) measures two of the kit's rules on the same GDS as worded, LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, because the kit's deck misses a space between two wide lines and passes an N+ area that is only partly near a tie. On the drawn core the farthest N+ point lies 12.6 um from a tie.
 
-## 8. Noise estimate
+The measurements on the waveforms are made by the package measure/, whose tests run in CI. Two faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, and the quad's cross-connection drawn straight in the layout script must fail LVS. signoff's fault check confirms both.
+
+## 9. Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the SSB noise figure is an estimate. The noise bench holds the quad with its gates at vb_lo plus and minus 0.5 V. A .noise run at 868.5 MHz with the output at the quad drains gives the input-referred noise of the source, the transconductor, the bleed, the held quad and the loads. Its noise factor is multiplied by pi^2/4 (3.9 dB), the switching loss of an ideal commutating mixer, which converts the signal with 2/pi and folds the noise of every odd LO sideband.
 
-A second .noise run at 2 MHz with the output at the IF pins gives the IF-side noise. Only the quad, its loads and the followers are counted there, because the transconductor's low-frequency noise is commutated to the LO harmonics. That noise is referred to the input through a conversion gain of 2/pi times the held gain, corrected by the ratio of the IF and RF transimpedances from a test current at the quad drains.
+A second .noise run at 2 MHz with the output at the IF pins gives the IF-side noise. Only the quad, its loads, the followers and their sinks are counted there, because the transconductor's low-frequency noise is commutated to the LO harmonics. Extraction renames and splits the core's devices, so the post script finds these devices by the nets of their terminals, and it fails unless each class has the schematic's number of fingers and total width. That noise is referred to the input through a conversion gain of 2/pi times the held gain, corrected by the ratio of the IF and RF transimpedances from a test current at the quad drains.
 
-The held noise figure at typical is 10.2 dB, and the estimate is 14.55 dB against the 15 dB limit. The estimate leaves out the quad's own noise during the LO transitions, which the Terrovitis-Meyer expression adds and which the model will compute.
+The estimate at typical is 14.55 dB on the schematic and 13.62 dB with the core extracted, against the 15 dB limit. The kit's models give the multi-finger pair and bleed more gate, bulk and well resistance noise as one schematic instance each than as the single fingers of the extracted core, which accounts for the difference. The estimate leaves out the quad's own noise during the LO transitions, which the Terrovitis-Meyer expression adds and which the model will compute.
 
-## 9. Open items
+## 10. Open items
 
 The items below are open, and each has a row in signoff/pending.
 
 | Item | State |
 |---|---|
 | Python model, IIP3 and agreement rows | not built |
-| Layout of ilmix_core, extraction, its analog configuration and the own rule scripts | not built |
-| Planted layout fault and the fault that moves a figure of the model | not built, they come with their parts |
-| Least quad-half current at each compression level | not printed, since the probe reads the core's devices |
+| Planted fault that moves a figure of the model | not built, it comes with the model |
 | I/Q pair with a quadrature LO divider | the next product |
+| Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
+| Resistor body capacitance in the extraction | left on floating nodes, worked by hand as negligible |

@@ -1,6 +1,6 @@
 # Drawn core: shorts and notches of the first cut
 
-The first drawing of ilmix_core failed LVS and DRC in three places before it passed. Each is listed with its cause and its fix, and a fourth section records why the core's row is not yet measured.
+The first drawing of ilmix_core failed LVS and DRC in three places before it passed. Each is listed with its cause and its fix, and a fourth section records why the core's row was at first not measured.
 
 ## 1. x_p shorted to x_n in the quad's source channel
 
@@ -20,15 +20,8 @@ The common-centroid loads, as parallel halves, first took out_p from the out_p t
 
 The loads and IF capacitors now take the outputs from a second pair of tracks above the quad's tracks, which no quad riser reaches. The side risers join each pair of tracks.
 
-## 4. The core's row is not measured yet
+## 4. The core's row was not measured
 
-The whole run of the core's configuration ends open, not passed. The conversion bench still probes the tail node and device currents inside ilmix_core, which the flat extracted netlist does not hold, so ngspice stops at every corner. signoff also counts the row as not measured while the LO buffer, the bias and the followers are listed cells without a layout.
+The first whole run of the core's configuration ended open, not passed. The conversion bench still probed the tail node and device currents inside ilmix_core, which the flat extracted netlist does not hold, so ngspice stopped at every corner. signoff also counted the row as not measured while the LO buffer, the bias and the followers were listed cells without a layout, because in an analog configuration a listed cell without a layout is not taken as judged.
 
-A copy of the deck without those probes, with the three schematic blocks included by the deck and only the core's children listed, was run at the four corners of the core's limits. The extracted core then met the row at every corner, as the next table shows.
-
-| Corner | Conversion gain |
-|---|---|
-| tt | 13.42 dB |
-| ss_cold | 15.02 dB |
-| ss_hot | 12.06 dB |
-| ff_hot | 11.29 dB |
+The row benches now probe only ports and top-level nets, and they include bench/mixer.inc, which includes every block's netlist. In signoff/ilmix.toml, where every block is listed, signoff drops the deck's own copies and simulates its own. In signoff/ilmix_core.toml only the core and its children are listed, and the three schematic blocks come from those lines. The CI run of commit acce31a then measured the row at its four corners, 11.79 dB at ff_hot the least, and ended SIGNOFF PASS.
