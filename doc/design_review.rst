@@ -5,7 +5,7 @@ ilmix design review
 1. Findings
 ===========
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the whole ``signoff run`` of each configuration on commit 4d1c76f, on the schematic, unless the row names another run.
+The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. A review of the first landing (cases L1 to L5) ran the shortest benches at the crossings of the ranges and read every netlist and bench, and a second review of the layout and model plans (cases R8 to R12) read signoff's help and code and worked its cases by hand. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the CI run of commit acce31a, with the core drawn and extracted in every configuration but signoff/margins.toml, which runs the schematic, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The quad-source node x swings at twice the LO frequency, and charging its capacitance takes current from the quad, so the quad starves near -17 dBm rather than at the planned edge.
      - high
      - Quad current of 0.85 mA a side, narrow long bleed devices and an I_Q rule that subtracts the charging current.
-     - In the whole run of commit 8184914 the compression bench printed the least quad-half current at each level and corner. It fell below 2 uA between -12 and -8 dBm while the 1 dB point stayed at -9.96 dBm or above. That probe reads the core's devices, so the compression bench no longer prints it, and the diagnostic bench gives the quad-half current at -30 dBm only.
+     - The starvation bench prints the least quad-half current at -30, -15 and -12 dBm at the five corners and three crossings, on the schematic, since it reads the core's devices. It falls to 2.3 uA at -15 dBm at ff_wcs_cold, while the extracted 1 dB point there is -10.82 dBm. signoff/margins.toml holds the floor at -30 dBm to 0.1 mA (0.218 mA least). The extracted core cannot be probed there (doc/notes/quad-starvation-edge.md).
    * - R2
      - A DC sweep gives the model no transconductance, since the coupling capacitor blocks it, and would miss the coupling and C_x losses.
      - high
@@ -35,29 +35,79 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The headroom stack was summed at a loose corner and left out the tail's common-mode swing and the quad overdrive at the RF peak.
      - medium
      - Margins are measured at every corner. The quad gate shift was cut to 0.4 V after the first run left -11.3 dBm at ss_cold. The tail's drain is referred to its saturation voltage by a stack of units, not to an rppd drop.
-     - The diagnostic bench prints the least margin of the tail, pair, quad, bleed, sinks and LO buffer, with the saturation voltage of each time point, at the five corners and three crossings. The least tail margin is 0.130 V at ss_cold, and the least pair margin 0.117 V at the slow MOS and fast passives crossing, hot.
+     - The diagnostic bench prints the least margin of the tail, pair, quad, bleed, sinks and LO buffer, with the saturation voltage of each time point, at the five corners and three crossings. The least tail margin is 0.130 V at ss_cold, and the least pair margin 0.111 V at the slow MOS and fast passives crossing, hot.
    * - R5
      - The gain allowance is thin at the hot corners with fast resistors.
      - medium
      - Gain at every corner is measured and a larger pair brought typical to 13.5 dB.
-     - The crossing of slow MOS with fast passives at 85 C and 3.0 V read 10.68 dB and is now a row of signoff/crossings.toml. The LO buffer's loads of 1.0 kohm raised it to 11.28 dB on the schematic, and the compression at fast MOS with slow passives, cold, reads -10.96 dBm.
+     - cg_corners reads 11.79 dB at ff_hot with the core extracted. The crossing of slow MOS with fast passives at 85 C and 3.0 V is a row of signoff/crossings.toml and reads 11.11 dB extracted (case L1).
    * - R6
      - Separate compression transients per level would exceed the CPU budget on 2 cores.
      - medium
      - One stepped transient per corner with seven levels, and the fault aimed at the typical gain row.
-     - The whole run took 3 min 2 s on 8 cores and 19 min 42 s of CPU. The whole CI run, pinned to 2 cores with taskset, took 9 min 32 s. Both are stated in the README. No machine with only 2 cores was tried.
+     - With the core extracted, the CI run took 26 min 8 s on 8 cores and 178 min of CPU, with the four configurations side by side (case R10). No machine with only 2 cores was tried.
    * - R7
      - An offset budget near the limit fails for some seeds, since 30 samples give a standard error of 13 % on sigma.
      - medium
      - Loads of 5 um by 27 um and long follower sinks.
-     - offset_mismatch reads 20.3 mV at 3 sigma of 30 samples (24.0 mV on the netlists of commit 8184914). Outside CI, ``make offset-200`` gave 21.9 mV at 3 sigma of 200 samples on the netlists of commit 8184914, above the 20 mV internal budget (doc/notes/offset-200-samples.md), and was not run again.
+     - offset_mismatch reads 13.96 mV at 3 sigma of 30 samples with the core extracted and 20.3 mV on the schematic of commit 4d1c76f. Outside CI, ``make offset-200`` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda), within the 20 mV internal budget. The quad leads the fall from the schematic, since the kit draws its length mismatch once an instance (doc/notes/offset-200-samples.md, doc/notes/offset-after-extraction.md).
    * - S1
      - A wide tail loads its node at 868 MHz, so the driven half carries more than half of the RF current and starves first.
      - medium
      - Held, with a smaller effect than feared. The tail is 1.3 mm at L of 1 um with a saturation voltage near 0.2 V, and PSP gives 0.28 pF on its drain rather than 2 pF.
      - The diagnostic bench prints the driven half's share, 0.577 to 0.601 over the corners and crossings. The compression row includes it.
+   * - L1
+     - At the crossings of the ranges, slow MOS with fast passives at 85 C and 3.0 V gave 10.68 dB of gain and fast MOS with slow passives at -40 C and 3.0 V gave -10.63 dBm of compression on the schematic, too little margin for extraction.
+     - high
+     - The LO buffer's loads went from 700 ohm to 1.0 kohm and the followers from 40 to 80 um, with the core's sizes kept. Longer loads and a wider pair were tried and cost more compression than they gave gain (doc/notes/crossings.md).
+     - signoff/crossings.toml, run in CI with the core extracted, holds the two crossings at risk. They read 11.11 dB and -10.82 dBm. The third crossing (slow MOS, fast passives, -40 C, 3.6 V) read 14.15 dB and -7.96 dBm on the schematic and is not a row.
+   * - L2
+     - The tail's drain sat at 75 uA times 4.4 kohm of rppd, so it moved with the resistor corner while the tail's saturation voltage moved with the MOS corner, leaving 0.058 V of tail margin at the slow MOS and fast passives crossing.
+     - medium
+     - A tail replica of two units sinks at the reference node, and a follower of one unit holds it at the gate-source voltage of six units in series less its own, so the tail's drain tracks its saturation voltage with no resistor in the reference (doc/notes/tail-drain-reference.md).
+     - signoff/margins.toml holds the tail margin to 0.1 V at the five corners and three crossings. The least is 0.130 V at ss_cold.
+   * - L3
+     - The bleed diode was one 12.7 um finger against bleed fingers of 10 um, and the tail replica three 10.8 um fingers against the tail's 20 um, ratios that rest on narrow-width effects and cannot be drawn as matched arrays.
+     - medium
+     - Every mirror and replica in the core, the bias, the LO buffer and the followers is a whole number of one unit a device type, the tail's 20 um by 1 um NMOS finger and the bleed's 10 um by 2 um PMOS finger (doc/notes/mirror-units.md).
+     - By reading the netlists. The diagnostic bench gives quad-half currents of 0.827 to 0.851 mA over the corners and crossings.
+   * - L4
+     - The saturation voltages behind the printed margins came from the operating point at rest, while the LO moves them through each period.
+     - low
+     - The diagnostic bench saves each device's vdss in the transient and takes each margin at the instant where it is least.
+     - signoff/margins.toml, as in L2. At tt the quad's vdss moves between 0.109 and 0.368 V over an LO period.
+   * - L5
+     - The noise estimate kept 0.32 dB of margin at typical, too little to survive extraction.
+     - medium
+     - The followers were widened to 80 um, which costs no other row, and brought the schematic estimate to 14.55 dB. The leading contributors are the pair (58 % of the RF stage), the degeneration and the bleed (doc/notes/noise-margin.md).
+     - nf_typical reads 13.62 dB with the core extracted and 14.55 dB on the schematic of commit 4d1c76f (doc/notes/noise-after-extraction.md).
+   * - R8
+     - Once the core is drawn its netlist is flat and renumbered, so the benches' probes of inner nets and devices (v(xdut.xcore.xgm.tail) and the like) void every run of both configurations.
+     - high
+     - The row benches read only ports and top-level nets. Branch currents, margins, the driven share and the quad current under RF moved to the diagnostic and starvation benches, which signoff/margins.toml runs on the schematic (doc/notes/probes-after-extraction.md).
+     - The CI run of commit acce31a, in which every row of signoff/ilmix.toml, signoff/ilmix_core.toml and signoff/crossings.toml was measured on the extracted core.
+   * - R9
+     - The noise post script chose the IF-side devices by the names of their blocks, which extracted devices lose, so the quad and the loads would drop out of the estimate with no failure.
+     - high
+     - Devices are classed as quad, load, follower or sink by the nets of their terminals, with either end of a MOS taken as drain, and the run fails unless each class has the schematic's number of fingers and total width. A first try failed on the drawn core with 8 of 16 quad fingers found, because the extractor swaps drain and source on half of them (doc/notes/noise-after-extraction.md).
+     - Tests with a schematic case, an extracted case of one device a finger with swapped ends and a load in strips, and a case with one quad finger astray, which must fail. The CI run found all 16 quad fingers and four load strips on the extracted core.
+   * - R10
+     - The extracted core has one device a finger, so a run costs several times more, and CI with DRC, LVS, the crossings and the analog configuration could pass 30 minutes.
+     - medium
+     - The rate was measured first: 2.73 ms a point extracted against 0.71 ms on the schematic for the conversion bench at tt. The crossings run only the bench at risk at each, the faults aim at the typical gain row and at LVS, and the four configurations run side by side.
+     - The CI run of commit acce31a took 26 min 8 s on 8 cores. Its figures are stated in the README.
+   * - R11
+     - The held cubic of the model cannot see the quad's starvation or the pair's headroom at the LO crossing, and a fit past the starvation edge spoils IIP3.
+     - medium
+     - The model is not built yet.
+     - Not built yet, listed in signoff/pending.
+   * - R12
+     - The dynamic range rests on a third-order product that one blocker does not make.
+     - medium
+     - The model is not built yet.
+     - Not built yet, listed in signoff/pending.
 
 2. Sound as planned
 ===================
 
-The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The supply power is 18.22 mW at typical and the noise estimate 14.55 dB.
+The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The supply power is 18.22 mW at typical, and the noise estimate 14.55 dB on the schematic and 13.62 dB with the core extracted.

@@ -46,7 +46,7 @@ Every figure in the first table comes from the CI run of commit acce31a (.ci/run
 | IIP3 from the model, every corner | at least -3 dBm | not measured | | |
 | Model against transistors, every corner | within 0.5 dB | not measured | | |
 
-The two model rows stay open because the Python model is not built yet. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
+The two model rows stay open because the Python model is not built yet. The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, and doc/datasheet.md gives the figures at each corner.
 
 The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches 19 devices and 10 ports after parallel fingers are merged and shorted dummies dropped, its extraction gives 698 fF of wiring, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
 
@@ -82,7 +82,7 @@ Four commands do the work on a fresh machine. `make sim` runs every bench at the
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state of this release.
 
-`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib).
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). The post scripts changed after the CI run of commit acce31a were run again on that run's saved outputs and printed the same figures.
 
 ## 4. Run time
 

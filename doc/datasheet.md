@@ -55,7 +55,7 @@ The typical-only rows are given in the next table.
 | IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 13.96 mV | 20.3 mV |
 | Supply power with the LO running, iref included | at most 20 mW | 18.22 mW | 18.22 mW |
 
-Extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic, where they keep 0.45 dB and 9.7 mV of margin.
+Extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic, where they keep 0.45 dB and 9.7 mV of margin. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda), and the quad's length mismatch leads the change (doc/notes/offset-after-extraction.md).
 
 The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.22 dBm (ss_cold, extracted) and 13.62 dB (extracted). IIP3 and the model's agreement with the transistors are not measured, because the model is not built yet.
 
