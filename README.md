@@ -82,13 +82,13 @@ Four commands do the work on a fresh machine. `make sim` runs every bench at the
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, which is the state of this release.
 
-`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). The post scripts changed after the CI run of commit acce31a were run again on that run's saved outputs and printed the same figures.
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib).
 
 ## 4. Run time
 
 One conversion bench at typical simulates 1.5 us. On the schematic it took 70,196 time points and 50 s of CPU (0.71 ms a point), and with the core extracted 65,227 points and 178 s (2.73 ms a point), 3.8 times as much a point. Both runs were made on this machine with other simulations beside them, with the default sparse solver on one thread. KLU took 162 s for the extracted run and gave the same figures, which was not worth a second solver setting.
 
-The CI run of commit acce31a (.ci/run on a clean clone with an empty HOME, on 8 cores) took 26 min 8 s and 178 min of CPU. `make signoff` runs the four configurations side by side, so that their long compression runs overlap. Their spec checks took 1359 s for signoff/ilmix.toml (and 185 s for its planted fault), 1176 s for signoff/crossings.toml, 590 s for signoff/ilmix_core.toml (and 30 s for DRC) and 523 s for signoff/margins.toml. An extracted compression run at a cold corner takes about 11.5 min alone and sets the length of the two longest checks. No machine with only 2 cores was tried. By its CPU time the run would take about 90 minutes there.
+The CI run of commit acce31a (.ci/run on a clean clone with an empty HOME, on 8 cores) took 26 min 8 s and 178 min of CPU. `make signoff` runs the four configurations side by side, so that their long compression runs overlap. Their spec checks took 1359 s for signoff/ilmix.toml (and 185 s for its planted fault), 1176 s for signoff/crossings.toml, 590 s for signoff/ilmix_core.toml (and 30 s for DRC) and 523 s for signoff/margins.toml. An extracted compression run at a cold corner takes about 11.5 min alone and sets the length of the two longest checks. No machine with only 2 cores was tried. By its CPU time the run would take about 90 minutes there. The later commits change documents, the plot script and the shared reader of the stepped benches' post scripts. Those post scripts were run again on that CI run's saved outputs and printed the same figures, and the whole CI was not run again.
 
 ## 5. Repository
 
