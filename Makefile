@@ -34,15 +34,60 @@ test: build layout
 	python3 -m pytest -q tests
 	$(MAKE) rules
 	$(MAKE) signoff
+	@echo "Minutes by configuration and bench:"
+	@$(MAKE) --no-print-directory run-time
 	@echo "Open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# The configurations run side by side, so that their long compression runs overlap.
+# ----------------------------------------------------------------------------
+# Sign-off lanes
+# ----------------------------------------------------------------------------
+# On 6 cores or more the mixer's configuration takes all cores but two, and
+# the other configurations run on two lanes of one core each, side by side.
+# Below 6 cores the configurations run one after another on every core. So no
+# more runs than cores go at once, and each run's time is its CPU time.
+# GNU time records each configuration's wall and CPU seconds in build/run-time.
+
+CORES        := $(shell nproc)
+LANE_MIXER   := ilmix
+LANE_FIRST   := crossings
+LANE_SECOND  := ilmix_core margins
+MIXER_CORES  := $(shell expr $(CORES) - 2)
+JOBS         ?= $(CORES)
+
+ifneq ($(sort $(LANE_MIXER) $(LANE_FIRST) $(LANE_SECOND)),$(sort $(CONFIGS)))
+$(error the sign-off lanes do not hold every configuration in signoff/: $(sort $(CONFIGS)))
+endif
+
+.PHONY: lane-mixer lane-first lane-second run-time
+
 signoff: layout
-	$(MAKE) --no-print-directory -O -k -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+	@rm -rf build/run-time
+	@mkdir -p build/run-time
+ifeq ($(shell test $(CORES) -ge 6 && echo wide),wide)
+	$(MAKE) --no-print-directory -O -k -j 3 lane-mixer lane-first lane-second
+else
+	$(MAKE) --no-print-directory -k -j 1 $(CONFIGS:%=signoff-%) JOBS=$(CORES)
+endif
+
+# Each lane runs its configurations one after another, and goes on past a failure.
+LANE = status=0; for config in $(1); do $(MAKE) --no-print-directory signoff-$$config JOBS=$(2) || status=1; done; exit $$status
+
+lane-mixer:
+	@$(call LANE,$(LANE_MIXER),$(MIXER_CORES))
+
+lane-first:
+	@$(call LANE,$(LANE_FIRST),1)
+
+lane-second:
+	@$(call LANE,$(LANE_SECOND),1)
 
 $(CONFIGS:%=signoff-%): signoff-%:
-	signoff run signoff/$*.toml
+	/usr/bin/time -f "%e %U %S" -o build/run-time/$*.time signoff run -j $(JOBS) signoff/$*.toml
+
+# Minutes by configuration and bench of the last whole sign-off
+run-time:
+	python3 doc/run_time.py build
 
 # Branch currents and saturation margins on the schematic, every corner of margins.toml
 diagnostic: build
