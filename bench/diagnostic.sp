@@ -36,7 +36,8 @@ vrf    rf_source 0 sin(0 20m 868.5meg)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 23p 1.5u 0 23p
+* Settle of 0.3 us, then one IF period read
+tran 23p 0.8u 0 23p
 
 * Currents
 let tail_i     = @n.xdut.xcore.xgm.xmt.nsg13_hv_nmos[ids]

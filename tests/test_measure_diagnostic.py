@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from measure import MeasureError
-from measure.diagnostic import driven_share, least, least_at_crossings, lo_peak, mean
+from measure import IF_FREQUENCY, MeasureError
+from measure.diagnostic import END, START, driven_share, least, least_at_crossings, lo_peak, mean
 
 ROOT = Path(__file__).resolve().parent.parent
 RF = 868.5e6
@@ -33,22 +33,26 @@ def test_mean_of_offset_sine():
     assert mean(time, signal) == pytest.approx(3e-3, rel=1e-4)
 
 
+def test_window_holds_an_if_period():
+    assert END - START >= 1 / IF_FREQUENCY * (1 - 1e-9)
+
+
 def test_mean_sees_only_the_window():
     time = grid()
-    signal = numpy.where(time < 0.5e-6, 10.0, 2.0)
+    signal = numpy.where(time < START, 10.0, 2.0)
     assert mean(time, signal) == pytest.approx(2.0, abs=1e-3)
 
 
 def test_least_at_window_end():
     time = grid()
     falling = 1.0 - time * 1e5
-    # least at the end of the window, 1.5 us, not at the end of the data
-    assert least(time, falling) == pytest.approx(1.0 - 0.15, abs=1e-9)
+    # least at the end of the window, not at the end of the data
+    assert least(time, falling) == pytest.approx(1.0 - END * 1e5, abs=1e-9)
 
 
 def test_least_skips_settling():
     time = grid()
-    signal = numpy.where(time < 0.4e-6, -1.0, 0.2 + 0.05 * numpy.cos(2 * math.pi * 2e6 * time))
+    signal = numpy.where(time < START - 0.1e-6, -1.0, 0.2 + 0.05 * numpy.cos(2 * math.pi * 2e6 * time))
     assert least(time, signal) == pytest.approx(0.15, abs=1e-4)
 
 
@@ -117,8 +121,8 @@ def test_lo_peak_is_half_the_difference():
 # post script
 # ----------------------------------------------------------------------------
 
-def columns():
-    time = grid()
+def columns(stop=1.6e-6):
+    time = grid(stop)
     drive = numpy.sin(2 * math.pi * LO * time)
     rf = 0.01 * numpy.cos(2 * math.pi * RF * time)
     wave = numpy.cos(2 * math.pi * 2e6 * time)
@@ -171,6 +175,15 @@ def test_script_missing_vector(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "lo_buffer" in done.stderr
+
+
+def test_script_run_ends_before_the_window(tmp_path):
+    _, table = columns(stop=END - 0.1e-6)
+    write_table(tmp_path / "diagnostic.txt", table)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "outside the data" in done.stderr
 
 
 def test_script_missing_file(tmp_path):
