@@ -10,7 +10,7 @@ from measure.spectrum import tone, trace, whole_periods, window
 # One whole IF period after the settle
 # The least margins under RF fall at the RF peaks within an IF beat, so the
 # window holds a whole beat. The LO buffer pair's margin settles last, within
-# 1 mV of its long-run value by 0.3 us at every corner of the margins.
+# 1.2 mV of its long-run value by 0.3 us at every corner of the margins.
 START = 0.3e-6
 END = 0.8e-6
 FILE_NAME = "diagnostic.txt"
