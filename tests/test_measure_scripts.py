@@ -12,6 +12,7 @@ import numpy
 import pytest
 
 from measure.compression import FIRST, SETTLE, STEP
+from measure.conversion import PERIODS, START
 
 ROOT = Path(__file__).resolve().parent.parent
 RF = 868.5e6
@@ -53,7 +54,8 @@ def figures(stdout):
 # ----------------------------------------------------------------------------
 
 def test_conversion(tmp_path):
-    time = numpy.concatenate(([0.0], dense(0.45e-6, 1.55e-6, 11), [1.55e-6]))
+    stop = START + PERIODS / IF + 0.05e-6
+    time = numpy.concatenate(([0.0], dense(START - 0.05e-6, stop, 11), [stop]))
     rf = 0.01 * numpy.cos(2 * math.pi * RF * time + 0.2)
     phase = 2 * math.pi * IF * time + 0.5
     output = 0.04 * numpy.cos(phase) + 0.0004 * numpy.cos(3 * phase) + 0.00012 * numpy.cos(2 * phase + 1)
@@ -81,7 +83,7 @@ def test_compression(tmp_path):
     # Dense points in the read windows only, and a part of a fourth step.
     edges = [FIRST + (index + 1) * STEP for index in range(3)]
     windows = [dense(edge - STEP + SETTLE - 5e-9, edge, index) for index, edge in enumerate(edges)]
-    time = numpy.union1d(numpy.concatenate(windows + [edges]), numpy.arange(0, 2.5e-6, 10e-9))
+    time = numpy.union1d(numpy.concatenate(windows + [edges]), numpy.arange(0, FIRST + 3.5 * STEP, 10e-9))
     for edge in edges:
         time = time[(time == edge) | (abs(time - edge) > NOMINAL / 4)]
     index = numpy.clip(numpy.ceil((time - FIRST) / STEP).astype(int) - 1, 0, 2)
