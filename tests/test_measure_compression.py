@@ -63,7 +63,7 @@ def test_point_refused(levels, gains, match):
 # stepped_gains on a scaled schedule
 # ----------------------------------------------------------------------------
 
-# Shorter settling than the real schedule, the read window still one IF period.
+# Shorter start-up than the real schedule, the read window still one IF period.
 SCHEDULE = {"first": 0.05e-6, "step": 0.55e-6, "settle": 0.05e-6}
 STEP_LEVELS_DBM = [-30.0, -20.0, -10.0]
 STEP_GAINS_DB = [12.0, 11.5, 10.2]
@@ -119,8 +119,8 @@ def test_stepped_gains_window_not_one_period():
 
 
 def test_real_schedule():
-    assert read_window(0) == pytest.approx((0.5e-6, 1.0e-6), abs=1e-18)
-    assert read_window(2) == pytest.approx((1.7e-6, 2.2e-6), abs=1e-18)
+    assert read_window(0) == pytest.approx((0.25e-6, 0.75e-6), abs=1e-18)
+    assert read_window(2) == pytest.approx((1.35e-6, 1.85e-6), abs=1e-18)
     assert (STEP - SETTLE) * IF == pytest.approx(1.0, abs=1e-12)
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP])) == 3
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP - 1e-9])) == 2
