@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import re
+from pathlib import Path
 
 import numpy
 import pytest
@@ -11,6 +13,7 @@ from measure import MeasureError
 from measure.compression import (FIRST, SETTLE, STEP, compression_point, read_window,
                                  stepped_gains, whole_steps)
 
+ROOT = Path(__file__).resolve().parent.parent
 RF = 868.5e6
 IF = 2e6
 
@@ -124,3 +127,52 @@ def test_real_schedule():
     assert (STEP - SETTLE) * IF == pytest.approx(1.0, abs=1e-12)
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP])) == 3
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP - 1e-9])) == 2
+
+
+# ----------------------------------------------------------------------------
+# decks against the schedule
+# ----------------------------------------------------------------------------
+
+SPICE_SCALE = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+COMPRESSION_STEPS = 7
+STARVATION_STEPS = 3
+
+
+def spice_number(text):
+    """A SPICE number with an optional u, n or p suffix."""
+    found = re.fullmatch(r"([-+0-9.e]+)([unp]?)", text.strip().lower())
+    assert found, text
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+
+
+def stop_time(deck):
+    """Stop time of the one tran line of a bench deck."""
+    lines = re.findall(r"(?m)^\s*tran\s+(\S+)\s+(\S+)", (ROOT / "bench" / deck).read_text())
+    assert len(lines) == 1, deck
+    return spice_number(lines[0][1])
+
+
+def step_knots():
+    """Times and EMF peaks of the pwl in bench/rf_steps.inc."""
+    text = (ROOT / "bench" / "rf_steps.inc").read_text()
+    body = re.search(r"pwl\(time,(.*?)\)", text, re.S).group(1).replace("+", " ")
+    values = [spice_number(item) for item in body.split(",")]
+    return values[0::2], values[1::2]
+
+
+def test_steps_follow_the_schedule():
+    times, peaks = step_knots()
+    assert len(times) == 2 * COMPRESSION_STEPS
+    # Each level holds from its change, 2 ns of ramp after the step edge, to the next edge.
+    for index in range(COMPRESSION_STEPS):
+        start = 0.0 if index == 0 else FIRST + index * STEP + 2e-9
+        assert times[2 * index] == pytest.approx(start, abs=1e-15)
+        assert times[2 * index + 1] == pytest.approx(FIRST + (index + 1) * STEP, abs=1e-15)
+        assert peaks[2 * index] == peaks[2 * index + 1]
+    assert (numpy.diff(peaks[0::2]) > 0).all()
+    assert 2e-9 < SETTLE
+
+
+def test_decks_stop_after_their_steps():
+    assert stop_time("compression.sp") == pytest.approx(FIRST + COMPRESSION_STEPS * STEP, abs=1e-15)
+    assert stop_time("starvation.sp") == pytest.approx(FIRST + STARVATION_STEPS * STEP, abs=1e-15)

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -68,6 +69,12 @@ def test_conversion(tmp_path):
     assert [name for name, _ in found] == ["cg_db", "if_hd_dbc"]
     assert found[0][1] == pytest.approx(20 * math.log10(4), abs=0.01)
     assert found[1][1] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_conversion_deck_ends_with_the_window():
+    lines = re.findall(r"(?m)^\s*tran\s+\S+\s+([0-9.]+)u\b", (ROOT / "bench" / "conversion.sp").read_text())
+    assert len(lines) == 1
+    assert float(lines[0]) * 1e-6 == pytest.approx(START + PERIODS / IF, abs=1e-15)
 
 
 # ----------------------------------------------------------------------------
