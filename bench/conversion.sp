@@ -13,7 +13,6 @@ vrf    rf_source 0 sin(0 20m 868.5meg)
 .save v(if_p) v(if_n) v(rf)
 
 * Settled by 0.05 us at tt and ss_cold, read over one IF period after 0.25 us
-
 .control
 set wr_singlescale
 set wr_vecnames

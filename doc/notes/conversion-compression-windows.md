@@ -1,0 +1,74 @@
+# Shorter windows of the conversion, compression and starvation benches
+
+## 1. Purpose
+
+The conversion bench simulated 1.5 us and read its tones over two IF periods after 0.5 us. The compression bench stepped the RF every 0.6 us and read each level over one IF period after 0.1 us, the first level after 0.4 us of start-up, in 4.6 us. The starvation bench shares those steps and stopped after the -12 dBm step at 2.2 us. The core is simulated extracted at about 2.7 ms of CPU a time point, so these windows set much of the CI time. The windows were shortened where the figures move by less than the bounds set for this change, which are 0.02 dB of conversion gain, 0.05 dB of input 1 dB compression, and a largest IF harmonic still far below its -30 dBc limit.
+
+## 2. Method
+
+Every run was made with `signoff sim` at one corner, with the core extracted for the conversion and compression benches and on the schematic for the starvation bench, as in CI. The runs of the old windows are on commit 60216e3. The new conversion deck is on commit 840a29d, and the new compression and starvation decks are on commit c965f51, whose decks and scripts the later commits of this change keep. The time points are the data rows of each run's log. The elapsed seconds are the time from the deck being written to the last line of the log, on a machine shared with up to three other simulations, so they vary with the load, and the time points are the fairer measure of CPU.
+
+The settling was read from the waveforms of the old runs with the functions of the spectrum module, as the gain over one IF period starting at several times. For the conversion bench the reference is the bench's own figure, two IF periods after 0.5 us. For the compression bench each later level is read from several offsets after its change, and compared with the read from 100 ns, the old settle. The first level is read from several starts and compared with the read that ends where the level ends.
+
+## 3. Conversion bench
+
+The gain and the largest harmonic read over one IF period from each start are given in the next table, as differences from the two-period read after 0.5 us.
+
+| Start | Gain at tt | Harmonic at tt | Gain at ss_cold | Harmonic at ss_cold |
+|---|---|---|---|---|
+| 0.05 us | +0.0008 dB | -2.80 dB | +0.0000 dB | -1.86 dB |
+| 0.10 us | +0.0006 dB | -1.08 dB | +0.0001 dB | -1.61 dB |
+| 0.15 us | +0.0005 dB | +0.74 dB | +0.0000 dB | +0.49 dB |
+| 0.20 us | +0.0002 dB | +0.68 dB | -0.0002 dB | +0.24 dB |
+| 0.25 us | +0.0000 dB | -0.18 dB | -0.0002 dB | +0.15 dB |
+| 0.50 us | -0.0000 dB | -0.01 dB | -0.0000 dB | +0.07 dB |
+| 1.00 us | +0.0000 dB | +0.01 dB | +0.0001 dB | -0.07 dB |
+
+The gain has settled to within 0.001 dB from 0.05 us at both corners. The harmonic lies between -77 and -71 dBc at every start and wanders by up to 3 dB, which is the floor of the read rather than a settling tail, more than 40 dB below its limit. The bench now simulates 0.75 us and reads one IF period after 0.25 us, as the model's own conversion deck does, which leaves five times the settling that either corner needed.
+
+## 4. Compression bench
+
+After each level change the gain settles within about 20 ns at tt, ss_cold and ff_hot, with a time constant near 3 ns. The read from the change itself is up to 0.12 dB low, from 10 ns it is within 0.007 dB, and from 20 ns on it agrees with the read from 100 ns to 0.0006 dB or better at every level. The 1 dB point computed with every level read from one offset is given in the next table, from the old runs.
+
+| Offset after each change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 ns | -7.4029 dBm | -10.2903 dBm | -7.0796 dBm |
+| 10 ns | -7.3696 dBm | -10.2230 dBm | -7.0581 dBm |
+| 20 ns | -7.3686 dBm | -10.2196 dBm | -7.0579 dBm |
+| 50 ns | -7.3689 dBm | -10.2195 dBm | -7.0581 dBm |
+| 100 ns | -7.3692 dBm | -10.2194 dBm | -7.0583 dBm |
+
+The first level, read from 0.05 us to 0.5 us of start-up, stays within 0.0008 dB of its last read at tt and within 0.0002 dB at ss_cold. The steps now come every 0.55 us and each is read over one IF period after 50 ns, the first from 0.25 us, so the run ends at 4.05 us in place of 4.6 us. A settle of 50 ns leaves more than twice the 20 ns that the gain needs, at a cost of 30 ns a step over the least that would do.
+
+The -4 dBm step stays. Without it the sweep would end at -6 dBm, where ff_hot has fallen 1.28 dB, so its 1 dB point at -7.06 dBm would lie only 1.06 dB below the end of the sweep. The first compression sweep failed in just this way, with ff_hot 0.03 dB short of the 1 dB fall at its last level, and the -4 dBm step was added to fix it, as the note "Compression sweep ended below the knee at ff_hot" records. The measurement refuses a sweep that ends before the gain falls 1 dB, so a later design whose knee rose above -6 dBm would fail the row rather than pass it. Dropping the step would therefore never hide a failure, but a design that gains linearity at the corners, which the -9 dBm stretch row asks for, would stop CI until the sweep was extended. Removing it would shorten the run by a further 0.55 us, about 24,000 time points at each corner. The figure does not depend on the step, since every corner's 1 dB point is interpolated between the -8 and -6 dBm steps, or below them.
+
+## 5. Starvation bench
+
+The starvation bench includes the same step source and reads its windows through the compression script's schedule, so it now stops at 1.85 us, after the -12 dBm step. Its least quad-half currents moved by less than 0.1 uA at tt and ss_cold.
+
+## 6. Trials
+
+Every run of this change is listed in the next table. The old runs are on commit 60216e3, the new conversion runs on commit 840a29d and the new compression and starvation runs on commit c965f51.
+
+| Bench and corner | Window | Time points | Elapsed | Figure | Difference |
+|---|---|---|---|---|---|
+| conversion, tt | 1.5 us, old | 65,227 | 140 s | cg_db 13.7451 dB, if_hd_dbc -74.33 dBc | |
+| conversion, tt | 0.75 us, new | 32,618 | 74 s | cg_db 13.7451 dB, if_hd_dbc -74.51 dBc | 0.0000 dB, -0.18 dB |
+| conversion, ss_cold | 1.5 us, old | 65,701 | 143 s | cg_db 15.2584 dB, if_hd_dbc -72.01 dBc | |
+| conversion, ss_cold | 0.75 us, new | 32,856 | 74 s | cg_db 15.2581 dB, if_hd_dbc -71.85 dBc | -0.0003 dB, +0.15 dB |
+| compression, tt | 4.6 us, old | 202,279 | 426 s | icp1db_dbm -7.3692 dBm | |
+| compression, tt | 4.05 us, new | 178,208 | 415 s | icp1db_dbm -7.3690 dBm | +0.0002 dB |
+| compression, ss_cold | 4.6 us, old | 205,983 | 465 s | icp1db_dbm -10.2194 dBm | |
+| compression, ss_cold | 4.05 us, new | 181,544 | 446 s | icp1db_dbm -10.2180 dBm | +0.0014 dB |
+| compression, ff_hot | 4.6 us, old | 200,493 | 440 s | icp1db_dbm -7.0583 dBm | |
+| compression, ff_hot | 4.05 us, new | 176,567 | 400 s | icp1db_dbm -7.0586 dBm | -0.0003 dB |
+| starvation, tt | 2.2 us, old | 115,412 | 72 s | quad_least 0.33096, 0.05284, 0.00237 mA | |
+| starvation, tt | 1.85 us, new | 97,244 | 53 s | quad_least 0.33095, 0.05283, 0.00237 mA | under 0.02 uA |
+| starvation, ss_cold | 2.2 us, old | 121,399 | 77 s | quad_least 0.24274, 0.00663, 0.0000066 mA | |
+| starvation, ss_cold | 1.85 us, new | 102,280 | 62 s | quad_least 0.24265, 0.00663, 0.0000066 mA | under 0.1 uA |
+
+The time points fall by half for the conversion bench, by 12 % for the compression bench and by 16 % for the starvation bench. The elapsed seconds of the compression runs fell by only 3 to 9 %, because the cost of a time point varied from run to run on the shared machine, between 2.1 and 2.5 ms. The gain of every compression step agrees between the old and new runs to 0.0003 dB.
+
+## 7. Not tried
+
+The new windows were not run at ss_hot, ff_cold or the crossings, and the conversion bench was not run at ff_hot. No longer trial schedule was run, because every level had settled within 20 ns of the 100 ns that the old schedule allowed, and the first level was flat from 0.05 us. Settles shorter than 50 ns and a start-up shorter than 0.25 us were not run, nor was the compression sweep without its -4 dBm step. CPU seconds were not measured apart from the elapsed seconds above.
