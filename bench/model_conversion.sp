@@ -3,8 +3,8 @@
 * ============================================================================
 * Run by the model command, which puts the kit header and the cells after
 * this title line. The bench of the conversion row at -30 dBm, read over
-* one IF period after 0.25 us, which gives the same gain as two periods
-* after 0.5 us to 0.001 dB.
+* one IF period after 50 ns, which gives the same gain as one period after
+* 0.25 us to 0.001 dB.
 
 .include netlist/ilmix.spice
 .include bench/sources.inc
@@ -17,8 +17,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(if_p) v(if_n) v(rf)
-tran 23p 0.75u 0 23p
+tran 23p 550n 0 23p
 wrdata conversion.txt v(if_p) v(if_n) v(rf)
+rusage cputime
 .endc
 
 .end

@@ -15,13 +15,15 @@ vrf    rf_source rf_step dc 0 ac 1
 brf    rf_step 0 v = v(envelope) * sin(6.283185307179586 * 868.5meg * time)
 rrf    rf_source rf 50
 
-* Envelope, 80 ns a level, peak EMF of -40 -35 -30 -25 -20 and -17 dBm for
+* Envelope, 29 ns a level, peak EMF of -40 -35 -30 -25 -20 and -17 dBm for
 * the cubic, then -14 -10 -6 and -3 dBm for the held core's large signal
-venv   envelope 0 pwl(0 6.3246m 80n 6.3246m 80.01n 11.247m 160n 11.247m
-+                     160.01n 20.000m 240n 20.000m 240.01n 35.566m 320n 35.566m
-+                     320.01n 63.246m 400n 63.246m 400.01n 89.337m 480n 89.337m
-+                     480.01n 126.19m 560n 126.19m 560.01n 200.00m 640n 200.00m
-+                     640.01n 316.98m 720n 316.98m 720.01n 447.74m 800n 447.74m)
+* Each level is read over nine RF periods after 18 ns, when its step's
+* ringing has fallen below 1e-4 of the output.
+venv   envelope 0 pwl(0 6.3246m 29n 6.3246m 29.01n 11.247m 58n 11.247m
++                     58.01n 20.000m 87n 20.000m 87.01n 35.566m 116n 35.566m
++                     116.01n 63.246m 145n 63.246m 145.01n 89.337m 174n 89.337m
++                     174.01n 126.19m 203n 126.19m 203.01n 200.00m 232n 200.00m
++                     232.01n 316.98m 261n 316.98m 261.01n 447.74m 290n 447.74m)
 
 * Quad held, one pair on
 vqp    lo_qp vb_lo dc 0.5 ac 0
@@ -100,8 +102,9 @@ end
 
 * Cubic fit, RF amplitude stepped
 save v(out_p) v(out_n) v(rf) v(envelope)
-tran 23p 800n 0 23p
+tran 23p 290n 0 23p
 wrdata fit.txt v(out_p) v(out_n) v(rf) v(envelope)
+rusage cputime
 .endc
 
 .end

@@ -12,8 +12,8 @@ from measure.spectrum import tone, whole_periods
 from model import IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, ModelError, amplitude_from_dbm
 
 # Stepped RF of the held-core transient, as written in its deck
-STEP_LENGTH = 80e-9
-STEP_SETTLE = 30e-9
+STEP_LENGTH = 29e-9
+STEP_SETTLE = 18e-9
 STEP_LEVELS_DBM = (-40, -35, -30, -25, -20, -17)
 LARGE_LEVELS_DBM = (-14, -10, -6, -3)
 
@@ -21,8 +21,8 @@ LARGE_LEVELS_DBM = (-14, -10, -6, -3)
 STEP_TOLERANCE = 1e-3
 
 # LO transient, read after the coupling settles
-LO_START = 50e-9
-LO_PERIODS = 40
+LO_START = 30e-9
+LO_PERIODS = 20
 
 # Steering ramp of the switching deck
 RAMP_LENGTH = 100e-9
@@ -37,9 +37,13 @@ GATE_FREQUENCY = 100e6
 # LO harmonics written for the commutation run
 GATE_HARMONICS = 7
 
-# Conversion transients, one IF period after settling
-CONVERSION_START = 0.25e-6
+# Conversion transient, one IF period after settling
+CONVERSION_START = 50e-9
 CONVERSION_PERIODS = 1
+
+# Commutation run: its own IF above the LO, one period after settling
+COMMUTATION_IF = 4e6
+COMMUTATION_START = 30e-9
 
 # Peak EMF of the commutation run's RF source, -30 dBm
 COMMUTATION_EMF = 20e-3
@@ -282,12 +286,13 @@ def write_gates(folder, harmonics=GATE_HARMONICS):
 def commutation(folder, a1, load):
     """Commutation coefficient of the quad under the LO: IF current at the quad drains over a1 A.
 
-    load is the differential load at the IF, which turns the drains' IF voltage into current.
+    load is the differential load at the run's own IF, COMMUTATION_IF, which turns the
+    drains' IF voltage into current.
     """
     table = load_table(folder, "commutation.txt", ["time", "v(out_p)", "v(out_n)", "v(rf)"])
     try:
-        output = tone(table["time"], table["v(out_p)"] - table["v(out_n)"], IF_FREQUENCY,
-                      CONVERSION_START, CONVERSION_PERIODS)
+        output = tone(table["time"], table["v(out_p)"] - table["v(out_n)"], COMMUTATION_IF,
+                      COMMUTATION_START, 1)
     except MeasureError as error:
         raise ModelError(f"commutation.txt: {error}") from None
     if output == 0 or a1 <= 0 or load == 0:
@@ -334,11 +339,69 @@ def _blocks(path):
                     if line.startswith("frequency =")]
 
 
-def _density(path, devices):
+def _contributions(path):
+    """Output noise density of each device and the printed total, from 'print all'.
+
+    The same reading as measure.noise.contributions, whose search for a
+    device's parts grows with the square of the device count and takes
+    seconds a table on the extracted core. A name is a part when it
+    continues the name of another vector after an underscore.
+    """
     try:
-        return noise.selected_density(path, devices) ** 2
-    except MeasureError as error:
-        raise ModelError(str(error)) from None
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = [line for line in handle.read().split("\n") if line.strip()]
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    values = {}
+    for line in lines:
+        name, separator, text = line.rpartition("=")
+        name = name.strip()
+        if not separator or not name:
+            raise ModelError(f"{path}: unreadable line {line!r}")
+        try:
+            value = float(text.split(",")[0])
+        except ValueError:
+            raise ModelError(f"{path}: {name} = {text.strip()} is not a number") from None
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"{path}: {name} = {text.strip()} is no noise density")
+        values[name] = value
+    if "onoise_spectrum" not in values:
+        raise ModelError(f"{path}: no onoise_spectrum")
+
+    # device totals, without their parts
+    names = {name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name: values[name] for name in values if name in names
+              and not any(name[:index] in names for index, letter in enumerate(name) if letter == "_")}
+    if not totals:
+        raise ModelError(f"{path}: no device contributions")
+    return totals, values["onoise_spectrum"]
+
+
+def _densities(path, groups):
+    """Device totals, printed total and each group's squared density, from one noise table."""
+    totals, printed = _contributions(path)
+    whole = math.sqrt(sum(value ** 2 for value in totals.values()))
+    if abs(whole - printed) > noise.COMPLETENESS * printed:
+        raise ModelError(f"{path}: device totals give {whole:.4g}, the run printed {printed:.4g}")
+
+    # one total for each chosen device
+    by_path = {}
+    for name, value in totals.items():
+        found = noise.NOISE_NAME.match(name)
+        if found:
+            by_path.setdefault(found.group(1), []).append(value)
+    densities = {}
+    for group, devices in groups.items():
+        if not devices:
+            raise ModelError(f"{path}: no {group} device chosen")
+        chosen = []
+        for device in devices:
+            values = by_path.get(device, [])
+            if len(values) != 1:
+                raise ModelError(f"{path}: device {device} has {len(values)} noise totals, not one")
+            chosen += values
+        densities[group] = sum(value ** 2 for value in chosen)
+    return totals, printed, densities
 
 
 def noise_densities(folder, deck, schematics):
@@ -354,18 +417,12 @@ def noise_densities(folder, deck, schematics):
 
     # RF side: every device but the IF classes and the source
     path = os.path.join(folder, "noise_rf.txt")
-    try:
-        totals, printed = noise.contributions(path)
-    except MeasureError as error:
-        raise ModelError(str(error)) from None
+    totals, _, selected = _densities(path, {"IF-side": chosen})
     whole = sum(value ** 2 for value in totals.values())
-    if abs(math.sqrt(whole) - printed) > noise.COMPLETENESS * printed:
-        raise ModelError(f"{path}: device totals miss the printed total")
     if "onoise_rrf" not in totals:
         raise ModelError(f"{path}: no noise of the source resistor rrf")
     source = totals["onoise_rrf"] ** 2
-    if_side = _density(path, chosen)
-    rf_side = whole - source - if_side
+    rf_side = whole - source - selected["IF-side"]
     if rf_side < 0:
         raise ModelError(f"{path}: the RF-side devices add up to less than zero")
 
@@ -376,8 +433,9 @@ def noise_densities(folder, deck, schematics):
         block_path = os.path.join(folder, f"noise_if_{index}.txt")
         with open(block_path, "w", encoding="utf-8") as handle:
             handle.write("\n".join(block) + "\n")
+        _, _, selected = _densities(block_path, classes)
         for name in noise.IF_CLASSES:
-            densities[name].append(_density(block_path, classes[name]))
+            densities[name].append(selected[name])
     if len(frequencies) < 2:
         raise ModelError("noise_if.txt: fewer than two frequencies")
     return {"rf_output": rf_side, "source_output": source, "frequencies": numpy.array(frequencies),
