@@ -40,7 +40,7 @@ set numdgt=10
 save v(out_p) v(out_n) v(rf) v(lo_qp) v(lo_qn)
 tran 23p 280n 0 23p
 wrdata commutation.txt v(out_p) v(out_n) v(rf) v(lo_qp) v(lo_qn)
-rusage cputime
+rusage totalcputime
 .endc
 
 .end

@@ -19,7 +19,7 @@ set numdgt=10
 save v(if_p) v(if_n) v(rf)
 tran 23p 550n 0 23p
 wrdata conversion.txt v(if_p) v(if_n) v(rf)
-rusage cputime
+rusage totalcputime
 .endc
 
 .end

@@ -104,7 +104,7 @@ end
 save v(out_p) v(out_n) v(rf) v(envelope)
 tran 23p 290n 0 23p
 wrdata fit.txt v(out_p) v(out_n) v(rf) v(envelope)
-rusage cputime
+rusage totalcputime
 .endc
 
 .end

@@ -18,7 +18,7 @@ set numdgt=10
 save v(xdut.lo_qp) v(xdut.lo_qn)
 tran 23p 55n 0 23p
 wrdata lo.txt v(xdut.lo_qp) v(xdut.lo_qn)
-rusage cputime
+rusage totalcputime
 .endc
 
 .end
