@@ -10,10 +10,10 @@
 vdd    vdd   0     {vdd}
 iref   vdd   iref  50u
 
-* RF at -30 dBm available, 870.5 MHz
-* The RF sits 4 MHz above the LO, so that one IF period is 250 ns; the
-* coefficient reads 0.011 dB above that of a 2 MHz IF at tt.
-vrf    rf_source 0 sin(0 20m 870.5meg)
+* RF at -30 dBm available, 868.5 MHz
+* An IF of 4 MHz read the coefficient 0.011 dB high at tt and 0.03 dB high
+* at ss_hot, so the run keeps the mixer's 2 MHz IF.
+vrf    rf_source 0 sin(0 20m 868.5meg)
 rrf    rf_source rf 50
 
 * Quad gates, as the LO buffer drives them
@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(out_p) v(out_n) v(rf) v(lo_qp) v(lo_qn)
-tran 23p 280n 0 23p
+tran 23p 530n 0 23p
 wrdata commutation.txt v(out_p) v(out_n) v(rf) v(lo_qp) v(lo_qn)
 rusage totalcputime
 .endc

@@ -98,8 +98,7 @@ def compute(folder, decks, celsius, supply):
     # waveform, because the steering taken point by point from the slow ramp
     # reads 0.3 to 0.6 dB high (doc/notes/model-gain-agreement.md).
     quasi_static = coefficient
-    load_commutation = blocks.at_frequency(frequencies, load, blocks.COMMUTATION_IF)
-    coefficient = blocks.commutation(folder, cubic.a1, load_commutation)
+    coefficient = blocks.commutation(folder, cubic.a1, load_if)
     gain = mixer.conversion_gain(cubic.a1, coefficient, output_if, held["pin_share"])
     transistors = blocks.transistor_gain(folder)
     figures["cg_db"] = _decibel(gain)

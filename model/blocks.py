@@ -41,8 +41,7 @@ GATE_HARMONICS = 7
 CONVERSION_START = 50e-9
 CONVERSION_PERIODS = 1
 
-# Commutation run: its own IF above the LO, one period after settling
-COMMUTATION_IF = 4e6
+# Commutation run, one IF period after settling
 COMMUTATION_START = 30e-9
 
 # Peak EMF of the commutation run's RF source, -30 dBm
@@ -286,13 +285,12 @@ def write_gates(folder, harmonics=GATE_HARMONICS):
 def commutation(folder, a1, load):
     """Commutation coefficient of the quad under the LO: IF current at the quad drains over a1 A.
 
-    load is the differential load at the run's own IF, COMMUTATION_IF, which turns the
-    drains' IF voltage into current.
+    load is the differential load at the IF, which turns the drains' IF voltage into current.
     """
     table = load_table(folder, "commutation.txt", ["time", "v(out_p)", "v(out_n)", "v(rf)"])
     try:
-        output = tone(table["time"], table["v(out_p)"] - table["v(out_n)"], COMMUTATION_IF,
-                      COMMUTATION_START, 1)
+        output = tone(table["time"], table["v(out_p)"] - table["v(out_n)"], IF_FREQUENCY,
+                      COMMUTATION_START, CONVERSION_PERIODS)
     except MeasureError as error:
         raise ModelError(f"commutation.txt: {error}") from None
     if output == 0 or a1 <= 0 or load == 0:

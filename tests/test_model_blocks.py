@@ -83,10 +83,10 @@ def test_gates_rebuild_the_lo(tmp_path):
 
 def test_commutation_of_a_known_tone(tmp_path):
     # 10 mV of IF across 2 kohm is 5 uA; a1 of 4 mS times 20 mV is 80 uA, so c = 0.0625
-    time = numpy.arange(0, 0.3e-6, 20e-12)
-    out = 5e-3 * numpy.cos(2 * math.pi * blocks.COMMUTATION_IF * time)
+    time = numpy.arange(0, 0.6e-6, 20e-12)
+    out = 5e-3 * numpy.cos(2 * math.pi * 2e6 * time)
     _table(tmp_path / "commutation.txt", ["time", "v(out_p)", "v(out_n)", "v(rf)"],
-           [time, 2 + out, 2 - out, 0.02 * numpy.cos(2 * math.pi * 870.5e6 * time)])
+           [time, 2 + out, 2 - out, 0.02 * numpy.cos(2 * math.pi * 868.5e6 * time)])
     assert blocks.commutation(str(tmp_path), 4e-3, 2000) == pytest.approx(0.0625, rel=1e-4)
     with pytest.raises(ModelError):
         blocks.commutation(str(tmp_path), 0, 2000)
