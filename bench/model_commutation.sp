@@ -11,6 +11,8 @@ vdd    vdd   0     {vdd}
 iref   vdd   iref  50u
 
 * RF at -30 dBm available, 868.5 MHz
+* An IF of 4 MHz read the coefficient 0.011 dB high at tt and 0.03 dB high
+* at ss_hot, so the run keeps the mixer's 2 MHz IF.
 vrf    rf_source 0 sin(0 20m 868.5meg)
 rrf    rf_source rf 50
 
@@ -36,8 +38,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(out_p) v(out_n) v(rf) v(lo_qp) v(lo_qn)
-tran 23p 0.75u 0 23p
+tran 23p 530n 0 23p
 wrdata commutation.txt v(out_p) v(out_n) v(rf) v(lo_qp) v(lo_qn)
+rusage totalcputime
 .endc
 
 .end
