@@ -50,8 +50,8 @@ test: build layout
 
 CORES        := $(shell nproc)
 LANE_MIXER   := ilmix
-LANE_FIRST   := crossings
-LANE_SECOND  := ilmix_core margins
+LANE_FIRST   := crossings ilmix_core
+LANE_SECOND  := margins
 MIXER_CORES  := $(shell expr $(CORES) - 2)
 JOBS         ?= $(CORES)
 

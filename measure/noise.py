@@ -115,9 +115,12 @@ def contributions(path):
         raise MeasureError(f"{path}: no onoise_spectrum")
 
     # device totals, without their parts
-    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
-    totals = {name: values[name] for name in names
-              if not any(name.startswith(other + "_") for other in names if other != name)}
+    # A name is a part when a name that ends before one of its underscores is
+    # a vector too. Looking up each such prefix keeps the read linear in the
+    # device count, which matters on the extracted core.
+    names = {name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name: values[name] for name in values if name in names
+              and not any(name[:index] in names for index, letter in enumerate(name) if letter == "_")}
     if not totals:
         raise MeasureError(f"{path}: no device contributions")
     return totals, values["onoise_spectrum"]
@@ -191,14 +194,15 @@ def if_devices(deck, schematics):
     return [device.path for device in devices if if_class(device) is not None]
 
 
-def selected_density(path, devices):
-    """Root sum square of the given devices' totals, checked against the printed total."""
+def selected_densities(path, groups):
+    """Device totals, and the root sum square of each group's devices, from one read of a table.
+
+    groups maps a name to a list of device paths. The totals are checked against the printed total.
+    """
     totals, printed = contributions(path)
     whole = math.sqrt(sum(value ** 2 for value in totals.values()))
     if abs(whole - printed) > COMPLETENESS * printed:
         raise MeasureError(f"{path}: device totals give {whole:.4g}, the run printed {printed:.4g}")
-    if not devices:
-        raise MeasureError(f"{path}: no device chosen")
 
     # one total for each chosen device
     by_path = {}
@@ -206,13 +210,23 @@ def selected_density(path, devices):
         found = NOISE_NAME.match(name)
         if found:
             by_path.setdefault(found.group(1), []).append(value)
-    chosen = []
-    for device in devices:
-        values = by_path.get(device, [])
-        if len(values) != 1:
-            raise MeasureError(f"{path}: device {device} has {len(values)} noise totals, not one")
-        chosen += values
-    return math.sqrt(sum(value ** 2 for value in chosen))
+    densities = {}
+    for group, devices in groups.items():
+        if not devices:
+            raise MeasureError(f"{path}: no device chosen for {group}")
+        chosen = []
+        for device in devices:
+            values = by_path.get(device, [])
+            if len(values) != 1:
+                raise MeasureError(f"{path}: device {device} has {len(values)} noise totals, not one")
+            chosen += values
+        densities[group] = math.sqrt(sum(value ** 2 for value in chosen))
+    return totals, densities
+
+
+def selected_density(path, devices):
+    """Root sum square of the given devices' totals, checked against the printed total."""
+    return selected_densities(path, {"the IF side": devices})[1]["the IF side"]
 
 
 def figures():

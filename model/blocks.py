@@ -337,69 +337,13 @@ def _blocks(path):
                     if line.startswith("frequency =")]
 
 
-def _contributions(path):
-    """Output noise density of each device and the printed total, from 'print all'.
-
-    The same reading as measure.noise.contributions, whose search for a
-    device's parts grows with the square of the device count and takes
-    seconds a table on the extracted core. A name is a part when it
-    continues the name of another vector after an underscore.
-    """
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = [line for line in handle.read().split("\n") if line.strip()]
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-    values = {}
-    for line in lines:
-        name, separator, text = line.rpartition("=")
-        name = name.strip()
-        if not separator or not name:
-            raise ModelError(f"{path}: unreadable line {line!r}")
-        try:
-            value = float(text.split(",")[0])
-        except ValueError:
-            raise ModelError(f"{path}: {name} = {text.strip()} is not a number") from None
-        if not (math.isfinite(value) and value >= 0):
-            raise ModelError(f"{path}: {name} = {text.strip()} is no noise density")
-        values[name] = value
-    if "onoise_spectrum" not in values:
-        raise ModelError(f"{path}: no onoise_spectrum")
-
-    # device totals, without their parts
-    names = {name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"}
-    totals = {name: values[name] for name in values if name in names
-              and not any(name[:index] in names for index, letter in enumerate(name) if letter == "_")}
-    if not totals:
-        raise ModelError(f"{path}: no device contributions")
-    return totals, values["onoise_spectrum"]
-
-
 def _densities(path, groups):
-    """Device totals, printed total and each group's squared density, from one noise table."""
-    totals, printed = _contributions(path)
-    whole = math.sqrt(sum(value ** 2 for value in totals.values()))
-    if abs(whole - printed) > noise.COMPLETENESS * printed:
-        raise ModelError(f"{path}: device totals give {whole:.4g}, the run printed {printed:.4g}")
-
-    # one total for each chosen device
-    by_path = {}
-    for name, value in totals.items():
-        found = noise.NOISE_NAME.match(name)
-        if found:
-            by_path.setdefault(found.group(1), []).append(value)
-    densities = {}
-    for group, devices in groups.items():
-        if not devices:
-            raise ModelError(f"{path}: no {group} device chosen")
-        chosen = []
-        for device in devices:
-            values = by_path.get(device, [])
-            if len(values) != 1:
-                raise ModelError(f"{path}: device {device} has {len(values)} noise totals, not one")
-            chosen += values
-        densities[group] = sum(value ** 2 for value in chosen)
-    return totals, printed, densities
+    """Device totals and each group's squared density, from one read of a noise table."""
+    try:
+        totals, densities = noise.selected_densities(path, groups)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    return totals, {group: density ** 2 for group, density in densities.items()}
 
 
 def noise_densities(folder, deck, schematics):
@@ -415,7 +359,7 @@ def noise_densities(folder, deck, schematics):
 
     # RF side: every device but the IF classes and the source
     path = os.path.join(folder, "noise_rf.txt")
-    totals, _, selected = _densities(path, {"IF-side": chosen})
+    totals, selected = _densities(path, {"IF-side": chosen})
     whole = sum(value ** 2 for value in totals.values())
     if "onoise_rrf" not in totals:
         raise ModelError(f"{path}: no noise of the source resistor rrf")
@@ -431,7 +375,7 @@ def noise_densities(folder, deck, schematics):
         block_path = os.path.join(folder, f"noise_if_{index}.txt")
         with open(block_path, "w", encoding="utf-8") as handle:
             handle.write("\n".join(block) + "\n")
-        _, _, selected = _densities(block_path, classes)
+        _, selected = _densities(block_path, classes)
         for name in noise.IF_CLASSES:
             densities[name].append(selected[name])
     if len(frequencies) < 2:

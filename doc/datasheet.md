@@ -139,7 +139,7 @@ Both plots were drawn by doc/plots.py from the CI run of commit acce31a.
 
 ## 4. Operating point
 
-The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.5 to 1.5 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from signoff/margins.toml in the CI run of commit acce31a, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes, so the pair's margins read up to 10 mV below those of the schematic run of section 1.
+The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.3 to 0.8 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from signoff/margins.toml in the CI run of commit acce31a, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes, so the pair's margins read up to 10 mV below those of the schematic run of section 1.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -243,12 +243,12 @@ Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF sourc
 
 | Bench | Method | Corners |
 |---|---|---|
-| conversion | transient of 1.5 us at -30 dBm, tones over two whole IF periods after 0.5 us, harmonics 2 to 5 | all |
-| compression | one transient with the RF stepped every 0.6 us through -30, -15, -12, -10, -8, -6 and -4 dBm, each read over one IF period after 0.1 us, 1 dB point interpolated | all |
+| conversion | transient of 0.75 us at -30 dBm, tones over one whole IF period after 0.25 us, harmonics 2 to 5 | all |
+| compression | one transient with the RF stepped every 0.55 us through -30, -15, -12, -10, -8, -6 and -4 dBm, each read over one IF period 50 ns after its change and the first after 0.25 us, 1 dB point interpolated | all |
 | noise | .ac and .noise with the quad held by DC, as in section 9 | tt |
-| offset | transient with no RF and the LO running, mean over 173 whole LO periods after 0.4 us | tt, 30 samples |
-| power | transient with the LO running, mean supply current over 173 whole LO periods | tt |
-| diagnostic | transient of 1.5 us at -30 dBm on the schematic, branch currents, the driven half's share and the saturation margins of section 4 | all and the crossings |
+| offset | transient of 0.15 us with no RF and the LO running, mean over 43 whole LO periods after 0.1 us | tt, 30 samples |
+| power | transient of 0.3 us with the LO running, mean supply current over 43 whole LO periods after 0.25 us | tt |
+| diagnostic | transient of 0.8 us at -30 dBm on the schematic, read over one IF period after 0.3 us, branch currents, the driven half's share and the saturation margins of section 4 | all and the crossings |
 | starvation | the compression bench's RF steps through -30, -15 and -12 dBm on the schematic, least current of either quad half over each read window | all and the crossings |
 | model | a Python command that runs five decks of its own and computes the model's figures, as in section 10 | all |
 
@@ -272,11 +272,11 @@ The model in model/ is Python that computes the mixer's figures from block runs 
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| model_held.sp | bias, core and followers, quad held by DC with one pair on | the held gain and rf port at 868.5 MHz (.ac), the transimpedances from the quad drains, the source nodes' capacitance from a gate driven at 100 MHz, .noise at 868.5 MHz and from 1 kHz to 10 MHz, and a transient with the RF stepped through -40 to -17 dBm and on to -3 dBm |
+| model_held.sp | bias, core and followers, quad held by DC with one pair on | the held gain and rf port at 868.5 MHz (.ac), the transimpedances from the quad drains, the source nodes' capacitance from a gate driven at 100 MHz, .noise at 868.5 MHz and from 1 kHz to 10 MHz, and a transient with the RF stepped every 29 ns through -40 to -17 dBm and on to -3 dBm, each level read over nine RF periods after 18 ns |
 | model_switch.sp | the same, gate difference ramped from -1 to +1 V and back, a small 868.5 MHz tone | the quad's steering against gate difference |
-| model_lo.sp | whole mixer, no RF | the LO at the quad gates |
-| model_commutation.sp | held deck's circuit, gates driven by the LO of model_lo.sp, -30 dBm | the quad's commutation coefficient under the LO |
-| model_conversion.sp | whole mixer at -30 dBm, read over one IF period after 0.25 us | the transistors' conversion gain beside the model's |
+| model_lo.sp | whole mixer, no RF, 55 ns | the LO at the quad gates over 20 LO periods after 30 ns |
+| model_commutation.sp | held deck's circuit, gates driven by the LO of model_lo.sp, -30 dBm | the quad's commutation coefficient under the LO, read over one IF period after 30 ns |
+| model_conversion.sp | whole mixer at -30 dBm, read over one IF period after 50 ns | the transistors' conversion gain beside the model's |
 
 ### 10.1 Parameters
 

@@ -38,7 +38,7 @@ The changes to the decks are given in the next table, with the CPU seconds of ea
 | model_conversion.sp | 0.75 us, one IF period read after 0.25 us | 0.55 us, one IF period read after 50 ns | 70.6 | 50.8 |
 | Python | every noise table read once for each class | every noise table read once | 31.2 | 0.9 |
 
-Three of these need a word. The held levels ring for about 15 ns after each step at 1e-4 of the output, and the IIP3 rests on the two highest cubic levels to about 1e-5, so the settle could not go below 18 ns. The IIP3 also moves by up to 0.04 dB from one read window to the next, because the 23 ps step slips against the RF period once in about 17 periods and the reads sample that slip differently, and the baseline's own figure carries that spread as well. The Python spent 31 s a corner reading the 18 noise tables, since measure.noise reads a table in a time that grows with the square of its vector count and was called once for each of the four IF classes of each table. The model now reads each table once, in linear time, with the same checks and the same result to rounding.
+Three of these need a word. The held levels ring for about 15 ns after each step at 1e-4 of the output, and the IIP3 rests on the two highest cubic levels to about 1e-5, so the settle could not go below 18 ns. The IIP3 also moves by up to 0.04 dB from one read window to the next, because the 23 ps step slips against the RF period once in about 17 periods and the reads sample that slip differently, and the baseline's own figure carries that spread as well. The Python spent 31 s a corner reading the 18 noise tables, since measure.noise reads a table in a time that grows with the square of its vector count and was called once for each of the four IF classes of each table. The model now reads each table once, and measure.noise now finds a device's parts by looking up the prefixes of its name, in linear time, with the same checks and the same result to rounding. The noise bench of the noise row shares that reader.
 
 ## 4. Bounds and figures
 
@@ -112,4 +112,4 @@ The patch tests/faults/bleed_reference_units.patch was applied to a scratch work
 
 ## 7. Not tried
 
-The step bound stayed at 23 ps and the [spice] options were not touched. The following levers were not tried. The LO waveform could be read from the conversion run in place of a run of its own, which would save about 5 s but would read the LO with the RF present. The commutation coefficient could be read at the quad drains of the conversion run itself, which would save the whole commutation run of about 45 s but would take the model's commutation from the very run that it is held against. The held levels could be fewer, or their steps smoothed to ring less. The quadratic reading of noise tables in measure.noise, whose other users were not timed, was left as it was. The other corners, ff_cold and ff_hot, were not run.
+The step bound stayed at 23 ps and the [spice] options were not touched. The following levers were not tried. The LO waveform could be read from the conversion run in place of a run of its own, which would save about 5 s but would read the LO with the RF present. The commutation coefficient could be read at the quad drains of the conversion run itself, which would save the whole commutation run of about 45 s but would take the model's commutation from the very run that it is held against. The held levels could be fewer, or their steps smoothed to ring less. The other corners, ff_cold and ff_hot, were not run.
