@@ -14,7 +14,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 23p 4.05u 0 23p
+tran 23p 3.9u 0 23p
 wrdata compression.txt v(if_p) v(if_n) v(rf) v(rf_source)
 .endc
 

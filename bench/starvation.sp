@@ -18,7 +18,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 23p 1.85u 0 23p
+tran 23p 1.7u 0 23p
 
 * Quad half currents
 let quad_p_i = @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids]

@@ -7,7 +7,7 @@ import math
 from measure import IF_FREQUENCY, RF_FREQUENCY, MeasureError, signoff
 from measure.spectrum import largest_harmonic_dbc, tone, whole_periods
 
-START = 0.25e-6
+START = 0.1e-6
 PERIODS = 1
 HARMONICS = 5
 FILE_NAME = "conversion.txt"

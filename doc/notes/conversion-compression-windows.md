@@ -72,3 +72,18 @@ The time points fall by half for the conversion bench, by 12 % for the compressi
 ## 7. Not tried
 
 The new windows were not run at ss_hot, ff_cold or the crossings, and the conversion bench was not run at ff_hot. No longer trial schedule was run, because every level had settled within 20 ns of the 100 ns that the old schedule allowed, and the first level was flat from 0.05 us. Settles shorter than 50 ns and a start-up shorter than 0.25 us were not run, nor was the compression sweep without its -4 dBm step. CPU seconds were not measured apart from the elapsed seconds above.
+
+## 8. Second cut, after the first whole CI
+
+The first whole CI of this change, on commit 9f703c7, took 125 CPU minutes, under the 130 of the issue, with little room. Since every read of section 3 had settled to 0.001 dB from 0.05 us, and the first compression level to 0.0008 dB from 0.05 us, both start-ups were cut further. The conversion bench now simulates 0.6 us and reads one IF period after 0.1 us. The compression bench reads its first level after 0.1 us, so each step comes 0.15 us earlier and the run ends at 3.9 us. The starvation bench, which shares the steps, now stops at 1.7 us. A read from 0.1 us still leaves twice the 0.05 us that section 3 found settled.
+
+The runs of the second cut are given in the next table, against the decks of commit 9f703c7 (section 6). Each was one `signoff sim` at one corner, with the two runs side by side.
+
+| Bench and corner | Window | Time points | Elapsed | Figure | Difference |
+|---|---|---|---|---|---|
+| conversion, tt | 0.75 us, first cut | 32,618 | 74 s | cg_db 13.7451 dB, if_hd_dbc -74.51 dBc | |
+| conversion, tt | 0.6 us, second cut | 26,096 | 77 s | cg_db 13.7457 dB, if_hd_dbc -75.41 dBc | +0.0006 dB, -0.90 dB |
+| compression, ss_cold | 4.05 us, first cut | 181,544 | 446 s | icp1db_dbm -10.2180 dBm | |
+| compression, ss_cold | 3.9 us, second cut | 174,975 | 534 s | icp1db_dbm -10.2203 dBm | -0.0023 dB |
+
+The gain moved by 0.0006 dB and the 1 dB point by 0.0023 dB, within the bounds of 0.02 and 0.05 dB. The harmonic moved by 0.9 dB, within the scatter of section 3. The elapsed seconds of the compression run rose although its time points fell by 3.6 %, since the cost of a time point on this machine varied from 2.5 to 3.1 ms between the two sessions. The starvation bench was not run alone on the second cut. The whole CI of the second cut, which runs every bench at every corner, is the one that the README's run-time section gives.
