@@ -77,7 +77,7 @@ The new windows were not run at ss_hot, ff_cold or the crossings, and the conver
 
 The first whole CI of this change, on commit 9f703c7, took 125 CPU minutes, under the 130 of the issue, with little room. Since every read of section 3 had settled to 0.001 dB from 0.05 us, and the first compression level to 0.0008 dB from 0.05 us, both start-ups were cut further. The conversion bench now simulates 0.6 us and reads one IF period after 0.1 us. The compression bench reads its first level after 0.1 us, so each step comes 0.15 us earlier and the run ends at 3.9 us. The starvation bench, which shares the steps, now stops at 1.7 us. A read from 0.1 us still leaves twice the 0.05 us that section 3 found settled.
 
-The runs of the second cut are given in the next table, against the decks of commit 9f703c7 (section 6). Each was one `signoff sim` at one corner, with the two runs side by side.
+The runs of the second cut are given in the next table, against the decks of commit 9f703c7 (section 6). Each was one `signoff sim` at one corner, the conversion and compression runs side by side.
 
 | Bench and corner | Window | Time points | Elapsed | Figure | Difference |
 |---|---|---|---|---|---|
@@ -85,5 +85,7 @@ The runs of the second cut are given in the next table, against the decks of com
 | conversion, tt | 0.6 us, second cut | 26,096 | 77 s | cg_db 13.7457 dB, if_hd_dbc -75.41 dBc | +0.0006 dB, -0.90 dB |
 | compression, ss_cold | 4.05 us, first cut | 181,544 | 446 s | icp1db_dbm -10.2180 dBm | |
 | compression, ss_cold | 3.9 us, second cut | 174,975 | 534 s | icp1db_dbm -10.2203 dBm | -0.0023 dB |
+| starvation, tt | 1.85 us, first cut | 97,244 | 53 s | quad_least 0.33095, 0.05283, 0.00237 mA | |
+| starvation, tt | 1.7 us, second cut | 89,815 | 66 s | quad_least 0.32972, 0.05283, 0.00237 mA | -1.23 uA at -30 dBm |
 
-The gain moved by 0.0006 dB and the 1 dB point by 0.0023 dB, within the bounds of 0.02 and 0.05 dB. The harmonic moved by 0.9 dB, within the scatter of section 3. The elapsed seconds of the compression run rose although its time points fell by 3.6 %, since the cost of a time point on this machine varied from 2.5 to 3.1 ms between the two sessions. The starvation bench was not run alone on the second cut. The whole CI of the second cut, which runs every bench at every corner, is the one that the README's run-time section gives.
+The gain moved by 0.0006 dB and the 1 dB point by 0.0023 dB, within the bounds of 0.02 and 0.05 dB. The harmonic moved by 0.9 dB, within the scatter of section 3. The elapsed seconds of the compression run rose although its time points fell by 3.6 %, since the cost of a time point on this machine varied from 2.5 to 3.1 ms between the two sessions. The least quad-half current at -30 dBm fell by 1.23 uA, 0.4 %, because the least of a window that starts at 0.1 us catches the end of the bias settle that the gain no longer shows. The row's limit is 0.1 mA against a least figure near 0.22 mA, so a read from 0.1 us errs on the safe side, and it was kept. The starvation run was made alone, after the other two. The whole CI of the second cut, which runs every bench at every corner, is the one that the README's run-time section gives.
