@@ -9,12 +9,12 @@
 vrf    rf_source 0 0
 
 .save v(if_p) v(if_n)
-.tran 23p 0.15u 0 23p
+.tran 23p 0.1u 0 23p
 
-* Mean over 43 whole LO periods after 0.1 us
-* The differential settle is done by 0.1 us. On four samples this mean lay
-* within 2 uV of the one over 173 periods after 0.4 us of a 0.6 us run.
-.meas tran vos_v avg par('v(if_p) - v(if_n)') from=0.1u to=0.149625u
+* Mean over 43 whole LO periods after 50 ns
+* The differential settle is done by 50 ns. On the row's 30 samples this
+* mean lay within 7.2 uV of the one over 43 periods after 0.1 us.
+.meas tran vos_v avg par('v(if_p) - v(if_n)') from=0.05u to=0.099625u
 .meas tran vos_mv param='1000 * vos_v'
 
 .end

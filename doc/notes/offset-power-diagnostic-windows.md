@@ -137,4 +137,17 @@ The offset row's 30 samples fall from about 28 min to about 7 min of CPU at the 
 
 ## 7. Not tried
 
-The offset was read on four samples only, none beyond 4.6 mV, and not on the 30 samples of the row. The power was read at tt alone, its row's only corner. A diagnostic window shorter than one IF period was not tried, since the least margins fall at the RF peaks within a beat. The starvation, conversion and compression benches were not touched. The step bound of 23 ps was kept in all three decks.
+In the first cut the offset was read on four samples only, none beyond 4.6 mV, and not on the 30 samples of the row, which section 8 then ran. The power was read at tt alone, its row's only corner. A diagnostic window shorter than one IF period was not tried, since the least margins fall at the RF peaks within a beat. The starvation, conversion and compression benches were not touched. The step bound of 23 ps was kept in all three decks.
+
+## 8. Second cut of the offset bench
+
+The first whole CI of this change, on commit 9f703c7, took 125 CPU minutes against the 130 of the issue, so the offset start of 50 ns that section 3 had left untaken was tried on all 30 samples of the row. Two trial .meas lines, never committed, read the mean over 43 LO periods from 50 ns beside the bench's own read from 0.1 us, in one `signoff sim` of the offset bench at tt with its 30 samples on six cores. The two reads differed by 7.1 uV at most, on sample 30, whose offset is 9.2 mV, and by 2.7 uV in the mean of their magnitudes. Sample 29, the largest at 10.0 mV, moved by 1.6 uV. The difference does not follow the sample's offset, as in section 3.
+
+The deck now simulates 0.1 us and reads 43 whole LO periods from 50 ns. Its run on the same 30 samples gave each sample's early read of the trial to the printed digit. The figures of the two runs are given in the next table.
+
+| Deck | Time points a sample | Seconds of the 30 samples | 3 sigma of 30 samples | Largest move of a sample |
+|---|---|---|---|---|
+| 0.15 us, read from 0.1 us | 6,531 | 580 | 13.9624 mV | |
+| 0.1 us, read from 50 ns | 4,357 | 475 | 13.9678 mV | 7.1 uV |
+
+The seconds are those of each sample's log, from creation to last write, with six samples running at once. The time points fell by a third but the seconds by 18 %, since each sample spends about 8 s loading the models and finding its operating point before the transient. The saving is about 1.8 CPU minutes in CI. A start below 50 ns was not tried, since the settle of section 3 from 25 ns reached 8.1 uV on four samples.
