@@ -5,7 +5,7 @@
 * Mixer, supply, LO and IF loads
 .include bench/mixer.inc
 
-* RF stepped every 0.55 us
+* RF stepped every 0.53 us
 .include bench/rf_steps.inc
 
 * Ports only, so the bench runs on the drawn core as well
@@ -14,7 +14,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 23p 3.9u 0 23p
+tran 23p 3.25u 0 23p
 wrdata compression.txt v(if_p) v(if_n) v(rf) v(rf_source)
 .endc
 

@@ -10,9 +10,9 @@ from measure import IF_FREQUENCY, RF_FREQUENCY, MeasureError, signoff
 from measure.spectrum import tone, trace, whole, whole_periods
 
 # step schedule, seconds
-FIRST = 0.05e-6
-STEP = 0.55e-6
-SETTLE = 0.05e-6
+FIRST = 0.07e-6
+STEP = 0.53e-6
+SETTLE = 0.03e-6
 
 SOURCE_OHM = 50.0
 FILE_NAME = "compression.txt"

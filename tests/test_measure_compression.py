@@ -123,7 +123,7 @@ def test_stepped_gains_window_not_one_period():
 
 def test_real_schedule():
     assert read_window(0) == pytest.approx((0.1e-6, 0.6e-6), abs=1e-18)
-    assert read_window(2) == pytest.approx((1.2e-6, 1.7e-6), abs=1e-18)
+    assert read_window(2) == pytest.approx((1.16e-6, 1.66e-6), abs=1e-18)
     assert (STEP - SETTLE) * IF == pytest.approx(1.0, abs=1e-12)
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP])) == 3
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP - 1e-9])) == 2
@@ -134,7 +134,7 @@ def test_real_schedule():
 # ----------------------------------------------------------------------------
 
 SPICE_SCALE = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
-COMPRESSION_STEPS = 7
+COMPRESSION_STEPS = 6
 STARVATION_STEPS = 3
 
 

@@ -244,7 +244,7 @@ Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF sourc
 | Bench | Method | Corners |
 |---|---|---|
 | conversion | transient of 0.6 us at -30 dBm, tones over one whole IF period after 0.1 us, harmonics 2 to 5 | all |
-| compression | one transient with the RF stepped every 0.55 us through -30, -15, -12, -10, -8, -6 and -4 dBm, each read over one IF period 50 ns after its change and the first after 0.1 us, 1 dB point interpolated | all |
+| compression | one transient with the RF stepped every 0.53 us through -30, -15, -12, -10, -8 and -6 dBm, each read over one IF period 30 ns after its change and the first after 0.1 us, 1 dB point interpolated | all |
 | noise | .ac and .noise with the quad held by DC, as in section 9 | tt |
 | offset | transient of 0.1 us with no RF and the LO running, mean over 43 whole LO periods after 50 ns | tt, 30 samples |
 | power | transient of 0.3 us with the LO running, mean supply current over 43 whole LO periods after 0.25 us | tt |

@@ -89,3 +89,26 @@ The runs of the second cut are given in the next table, against the decks of com
 | starvation, tt | 1.7 us, second cut | 89,815 | 66 s | quad_least 0.32972, 0.05283, 0.00237 mA | -1.23 uA at -30 dBm |
 
 The gain moved by 0.0006 dB and the 1 dB point by 0.0023 dB, within the bounds of 0.02 and 0.05 dB. The harmonic moved by 0.9 dB, within the scatter of section 3. The elapsed seconds of the compression run rose although its time points fell by 3.6 %, since the cost of a time point on this machine varied from 2.5 to 3.1 ms between the two sessions. The least quad-half current at -30 dBm fell by 1.23 uA, 0.4 %, because the least of a window that starts at 0.1 us catches the end of the bias settle that the gain no longer shows. The row's limit is 0.1 mA against a least figure near 0.22 mA, so a read from 0.1 us errs on the safe side, and it was kept. The starvation run was made alone, after the other two. The whole CI of the second cut, which runs every bench at every corner, is the one that the README's run-time section gives.
+
+## 9. Third cut, after the second whole CI
+
+The second whole CI, on commit 17681bf, took 131.7 CPU minutes, over the 130 of the issue, although the benches were shorter than in the first. The time of a time point moved by 4 to 5 % between the CI runs on this machine, so a budget met by a few minutes is not met. The compression runs, five in signoff/ilmix.toml and one in signoff/crossings.toml, took 53.7 of those minutes, so the sweep was cut again in two ways.
+
+The -4 dBm step, which section 4 kept, was dropped. The sweep now ends at -6 dBm, where every corner's gain has already fallen by more than 1 dB (1.28 dB at ff_hot, the corner of the highest 1 dB point), and every corner's 1 dB point is interpolated below -6 dBm as before. The records of the LO drive and the reference current in the datasheet's pins section put the 1 dB point between -13.1 and -7.0 dBm, also below the end of the sweep. A later design whose knee rose above -6 dBm would make the measurement stop with an error, as section 4 explains, so the cut hides no failure, but it would then need the step back. The architecture allows a small-signal level and at most six levels about the knee, and the sweep now has the small-signal level and five.
+
+The settle after each change fell from 50 ns to 30 ns, which still leaves half as much again as the 20 ns that section 4 found every level to need. So a step is now 0.53 us, the first level is read from 0.1 us as before, and the run ends at 3.25 us in place of 3.9 us. The starvation bench now stops at 1.66 us.
+
+The runs of the third cut are given in the next table against the second CI run, all at one corner each, with the three compression runs and the starvation run side by side.
+
+| Bench and corner | Window | Time points | Elapsed | Figure | Difference |
+|---|---|---|---|---|---|
+| compression, tt | 3.9 us, CI of 17681bf | 171,663 | | icp1db_dbm -7.3712 dBm | |
+| compression, tt | 3.25 us, third cut | 142,546 | 450 s | icp1db_dbm -7.37097 dBm | +0.0002 dB |
+| compression, ss_cold | 3.9 us, CI of 17681bf | 174,975 | | icp1db_dbm -10.2203 dBm | |
+| compression, ss_cold | 3.25 us, third cut | 145,178 | 464 s | icp1db_dbm -10.2201 dBm | +0.0002 dB |
+| compression, ff_hot | 3.9 us, CI of 17681bf | 170,001 | | icp1db_dbm -7.06061 dBm | |
+| compression, ff_hot | 3.25 us, third cut | 141,461 | 431 s | icp1db_dbm -7.06058 dBm | +0.00003 dB |
+| starvation, ss_cold | 1.7 us, CI of 17681bf | 94,543 | | quad_least 0.242652, 0.00663442, 0.00000664 mA | |
+| starvation, ss_cold | 1.66 us, third cut | 92,219 | 88 s | quad_least 0.24265, 0.0066344, 0.0000066441 mA | under 0.01 uA |
+
+The 1 dB point moved by 0.0002 dB at most, and the gain of every remaining level agrees with the CI run to the printed digit of 0.001 dB. The compression runs have 17 % fewer time points. The elapsed seconds of the CI runs are not given, since they ran beside seven other simulations.
