@@ -32,23 +32,23 @@ A Python model of the mixer's errors and noise, in model/, fits its parameters a
 
 ## 2. Results
 
-Every figure in the first table comes from the CI run of commit acce31a (.ci/run on a clean clone with an empty HOME, on 8 cores), the model's two rows from the CI run of commit 22c949f, which added the model and gave the same figures for every transistor row, both with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. The worst corner is named for each row.
+Every figure in the extracted column of the first table comes from the CI run of commit 847fea1 (.ci/run on a clean clone with an empty HOME, on 8 cores), with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. The worst corner is named for each row.
 
 | Row | Limit | Extracted | Schematic | Where |
 |---|---|---|---|---|
 | Conversion gain, typical | at least 12 dB | 13.75 dB | 13.87 dB | tt |
 | Conversion gain, every corner | at least 10 dB | 11.79 dB | 11.93 dB | ff_hot |
-| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -71.9 dBc | -66.7 dBc | ss_hot |
+| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -73.2 dBc | -66.7 dBc | ss_hot |
 | Input 1 dB compression, every corner | at least -12 dBm | -10.22 dBm | -10.33 dBm | ss_cold |
 | Input 1 dB compression, stretch | at least -9 dBm | -10.22 dBm, missed | -10.33 dBm, missed | ss_cold |
 | SSB noise figure estimate, typical | at most 15 dB | 13.62 dB | 14.55 dB | tt |
 | SSB noise figure estimate, stretch | at most 12 dB | 13.62 dB, missed | 14.55 dB, missed | tt |
-| IF offset, 3 sigma of 30 samples | at most 30 mV | 13.96 mV | 20.3 mV | tt |
+| IF offset, 3 sigma of 30 samples | at most 30 mV | 13.97 mV | 20.3 mV | tt |
 | Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | 18.22 mW | tt |
-| IIP3 from the model, every corner | at least -3 dBm | 3.56 dBm | | ff_cold |
+| IIP3 from the model, every corner | at least -3 dBm | 3.55 dBm | | ff_cold |
 | Model against transistors, every corner | within 0.5 dB | -0.019 dB | | ss_cold |
 
-The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. The model's IIP3 is that of a cubic fitted to the held core, so it leaves out the quad's own distortion, and a two-tone transient of the whole mixer at tt gave 0.90 dBm with the core extracted, 4.1 dB below the model's 5.00 dBm (doc/notes/two-tone-iip3.md). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the pair's headroom at the LO crossing, which the model's compression leaves out, and the second-order limit of its dynamic range. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
+The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. The model's IIP3 is that of a cubic fitted to the held core, so it leaves out the quad's own distortion, and a two-tone transient of the whole mixer at tt gave 0.90 dBm with the core extracted, 4.1 dB below the model's 5.00 dBm of the CI run of commit 22c949f (doc/notes/two-tone-iip3.md). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the pair's headroom at the LO crossing, which the model's compression leaves out, and the second-order limit of its dynamic range. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
 
 The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches 19 devices and 10 ports after parallel fingers are merged and shorted dummies dropped, its extraction gives 698 fF of wiring, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
 
@@ -82,7 +82,7 @@ The project needs these tools, which the machine image provides.
 
 Four commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list. In the CI run of commit 22c949f all four configurations ended SIGNOFF PASS, and the rows left in signoff/pending (parts not built, findings on the tools and missed stretch rows) gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit 847fea1, signoff/crossings.toml, signoff/ilmix_core.toml and signoff/margins.toml ended SIGNOFF PASS. signoff/ilmix.toml ended SIGNOFF OPEN, because the five rows of the I/Q pair have no bench yet, and those five are in signoff/pending with the pair's benches as not built. Every row of the mixer itself passed in that run. The other rows left in signoff/pending (findings on the tools and missed stretch rows) gate nothing.
 
 `make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run.
 
@@ -96,9 +96,45 @@ Five targets outside CI make the records of doc/datasheet.md sections 2 and 10 a
 
 ## 4. Run time
 
-One conversion bench at typical simulates 1.5 us. On the schematic it took 70,196 time points and 50 s of CPU (0.71 ms a point), and with the core extracted 65,227 points and 178 s (2.73 ms a point), 3.8 times as much a point. Both runs were made on this machine with other simulations beside them, with the default sparse solver on one thread. KLU took 162 s for the extracted run and gave the same figures, which was not worth a second solver setting.
+The CI run of commit 847fea1 (.ci/run on a clean clone with an empty HOME, on 8 cores) took 20.1 minutes of wall time and 121.9 CPU minutes for `make test`, as GNU time measured it. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
-The CI run of commit acce31a (.ci/run on a clean clone with an empty HOME, on 8 cores) took 26 min 8 s and 178 min of CPU. The CI run of commit 22c949f, which added the model bench and its planted fault, took 38 min 40 s and 221 min of CPU, over the 30 minute aim. `make signoff` runs the four configurations side by side, so that their long compression runs overlap. In that run the spec checks took 1541 s for signoff/ilmix.toml (and 750 s for its two planted faults), 1188 s for signoff/crossings.toml, 598 s for signoff/ilmix_core.toml (and 25 s for DRC) and 542 s for signoff/margins.toml. The model bench took 6.2 to 8.4 min a corner with other runs beside it, and its planted fault runs it again at the five corners, so signoff/ilmix.toml, whose faults follow its spec check, sets the length of the whole run. An extracted compression run at a cold corner takes about 11.5 min alone. No machine with only 2 cores was tried. By its CPU time the run would take about 110 minutes there. The later commits change documents, the plot and record scripts, and add the two-tone record, whose bench, post script and tests came from their own branch. `python3 -m pytest -q tests` passed on them (311 tests), and the whole CI was not run again.
+| Configuration | Bench | Runs | CPU minutes |
+|---|---|---|---|
+| signoff/ilmix.toml | all | | 90.3 |
+| | compression | 5 | 37.5 |
+| | model | 5 | 19.4 |
+| | model, planted fault bleed_reference_units | 5 | 17.6 |
+| | offset | 30 | 7.5 |
+| | conversion | 5 | 6.8 |
+| | conversion, planted fault bleed_diode_decimal | 1 | 1.1 |
+| | power | 1 | 0.6 |
+| | noise | 1 | 0.0 |
+| signoff/margins.toml | all | | 14.8 |
+| | starvation | 8 | 10.4 |
+| | diagnostic | 8 | 4.5 |
+| signoff/crossings.toml | all | | 9.6 |
+| | compression | 1 | 8.2 |
+| | conversion | 1 | 1.3 |
+| signoff/ilmix_core.toml | all | | 5.8 |
+| | conversion | 4 | 5.5 |
+
+The four configurations took 120.5 CPU minutes, and the tests, the drawing of the core and the rule script the other 1.4. The benches' minutes add to within 1 % of the CPU minutes of signoff/ilmix.toml, signoff/margins.toml and signoff/crossings.toml, and signoff/ilmix_core.toml spends 0.3 minutes besides its benches, on DRC, LVS and extraction. In the CI run of 9f703c7 the benches' minutes overshot GNU time's by about 8 %, for a reason that was not looked into.
+
+`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores, and each run's span is close to its CPU time. signoff/ilmix.toml sets the length of the whole run, 19.5 minutes of the 20.1. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 7.5 minutes), the run would take about 70 minutes on 2 cores, an estimate that was not run.
+
+The earlier CI runs are given in the next table, each on a clean clone with an empty HOME and on 8 cores.
+
+| Commit | Wall minutes | CPU minutes | What changed |
+|---|---|---|---|
+| acce31a | 26.1 | 178 | the drawn core in every bench |
+| 22c949f | 38.7 | 221 | the model bench and its planted fault |
+| 9f703c7 | 21.1 | 125.0 | shorter read windows of every transient bench, a lighter model bench, the sign-off lanes |
+| 17681bf | 21.4 | 131.7 | conversion and first compression level read from 0.1 us, offset from 50 ns |
+| 847fea1 | 20.1 | 121.9 | compression sweep ends at -6 dBm and settles 30 ns a step |
+
+A time point of the extracted whole mixer cost 2.9 to 3.7 ms of CPU in the run of 847fea1. The same decks took 4 to 14 % more CPU minutes in the run of 17681bf than in the run before it, so 17681bf took more CPU than 9f703c7 although its runs are shorter, and a budget met by a few minutes in one run is not met. Each cut of the read windows was tried at one corner before the whole CI, and the notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches" and "Run time of the model bench" record those trials, the figures before and after, and what was not tried. Every row's figure in the CI run of 847fea1 lies within 0.02 dB of gain, 0.05 dB of compression or IIP3 and 0.05 mV of offset of the CI run of acce31a, or for the model's rows of 22c949f, as far as the datasheet's printed digits show. The largest IF harmonic reads 1.0 to 1.6 dB lower at every corner, which is the scatter of its read and not a settling tail.
+
+The model bench took 200 to 246 s a corner in this run, over the aim of 3 CPU minutes a corner set for it, and 145 to 170 s a corner on a machine running two benches. Its two transients of a whole IF period, the model's commutation and the transistors' conversion, take about two thirds of it, and each is held to one IF period by the read and to a 23 ps step by the gain. The note "Run time of the model bench" lists the levers not taken.
 
 ## 5. Repository
 

@@ -6,7 +6,7 @@ ilmix is a double-balanced Gilbert down-conversion mixer IP for zero-IF receiver
 
 The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 45 % of each pair device's current. The pair then runs at 1.5 mA a side for linearity while the quad and its 1.4 kohm rppd loads carry 0.84 mA a side, which keeps 1.2 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 2.1 V.
 
-The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. Figures marked extracted come from the CI run of commit acce31a, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only), and the model's figures from the CI run of commit 22c949f, whose netlists and row benches are those of acce31a and whose row figures are the same. Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. A section that names another run says so.
+The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. Figures marked extracted in section 3 come from the CI run of commit 847fea1, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only), with the read windows of section 8. Figures marked extracted elsewhere come from the CI run of commit acce31a, whose netlists are those of 847fea1 and whose benches read longer windows, and the model's figures of section 10 from the CI run of commit 22c949f, before the model's decks were shortened. Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. A section that names another run says so.
 
 ## 2. Pins
 
@@ -95,12 +95,12 @@ The rows of the specification are given in the next table with the extracted fig
 |---|---|---|---|---|---|---|
 | Conversion gain, extracted (dB) | 12 at tt, 10 elsewhere | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
 | Conversion gain, schematic (dB) | | 13.87 | 15.37 | 12.53 | 14.75 | 11.93 |
-| Largest IF harmonic at -30 dBm, extracted (dBc) | at most -30 | -74.3 | -72.0 | -71.9 | -72.8 | -77.8 |
+| Largest IF harmonic at -30 dBm, extracted (dBc) | at most -30 | -75.4 | -73.6 | -73.2 | -73.9 | -78.8 |
 | Largest IF harmonic at -30 dBm, schematic (dBc) | | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
-| Input 1 dB compression, extracted (dBm) | at least -12 | -7.37 | -10.22 | -9.51 | -8.34 | -7.06 |
+| Input 1 dB compression, extracted (dBm) | at least -12 | -7.37 | -10.22 | -9.50 | -8.34 | -7.06 |
 | Input 1 dB compression, schematic (dBm) | | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
-| IIP3 from the model, extracted (dBm) | at least -3 | 5.00 | 4.10 | 6.04 | 3.56 | 5.46 |
-| Model conversion gain less the transistors', extracted (dB) | within 0.5 | -0.008 | -0.019 | -0.014 | -0.007 | -0.002 |
+| IIP3 from the model, extracted (dBm) | at least -3 | 4.98 | 4.11 | 6.04 | 3.55 | 5.43 |
+| Model conversion gain less the transistors', extracted (dB) | within 0.5 | -0.009 | -0.019 | -0.011 | -0.008 | -0.002 |
 
 Extraction costs 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated. It moves the compression point by less than 0.15 dB either way.
 
@@ -120,12 +120,12 @@ The typical-only rows are given in the next table.
 | Figure | Limit | Extracted | Schematic |
 |---|---|---|---|
 | SSB noise figure estimate | at most 15 dB | 13.62 dB | 14.55 dB |
-| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 13.96 mV | 20.3 mV |
+| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 13.97 mV | 20.3 mV |
 | Supply power with the LO running, iref included | at most 20 mW | 18.22 mW | 18.22 mW |
 
 Extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic, where they keep 0.45 dB and 9.7 mV of margin. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda), and the quad's length mismatch leads the change (doc/notes/offset-after-extraction.md).
 
-The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.22 dBm (ss_cold, extracted) and 13.62 dB (extracted). The two model rows come from the model bench of section 10 in the CI run of commit 22c949f, and both are met at every corner.
+The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.22 dBm (ss_cold, extracted) and 13.62 dB (extracted). The two model rows come from the model bench of section 10, and both are met at every corner.
 
 The gain against the RF level at each corner is plotted below. The dashed line marks the -12 dBm limit.
 
@@ -139,21 +139,21 @@ Both plots were drawn by doc/plots.py from the CI run of commit acce31a.
 
 ## 4. Operating point
 
-The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.3 to 0.8 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from signoff/margins.toml in the CI run of commit acce31a, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes, so the pair's margins read up to 10 mV below those of the schematic run of section 1.
+The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.3 to 0.8 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from signoff/margins.toml in the CI run of commit 847fea1, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes, so the pair's margins read up to 10 mV below those of the schematic run of section 1.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Tail current (mA) | 3.08 | 3.02 | 3.09 | 3.06 | 3.11 |
 | Bleed current a side (mA) | 0.698 | 0.684 | 0.699 | 0.697 | 0.705 |
-| Quad-half current (mA) | 0.841 | 0.827 | 0.847 | 0.836 | 0.851 |
+| Quad-half current (mA) | 0.841 | 0.827 | 0.846 | 0.836 | 0.851 |
 | LO peak at a quad gate (V) | 0.57 | 0.62 | 0.57 | 0.55 | 0.51 |
 | Tail margin (V) | 0.153 | 0.130 | 0.147 | 0.162 | 0.147 |
 | Pair margin (V) | 0.197 | 0.235 | 0.177 | 0.217 | 0.119 |
-| Quad margin at the LO crossing (V) | 0.933 | 0.596 | 0.422 | 1.433 | 0.752 |
+| Quad margin at the LO crossing (V) | 0.933 | 0.596 | 0.422 | 1.432 | 0.752 |
 | Bleed margin (V) | 1.427 | 1.191 | 1.034 | 1.869 | 1.170 |
 | Follower sink margin (V) | 0.834 | 0.460 | 0.412 | 1.267 | 0.713 |
 | LO buffer tail margin (V) | 0.503 | 0.499 | 0.494 | 0.512 | 0.431 |
-| LO buffer pair margin at its crossing (V) | 1.215 | 0.885 | 0.736 | 1.699 | 1.030 |
+| LO buffer pair margin at its crossing (V) | 1.214 | 0.884 | 0.735 | 1.699 | 1.029 |
 | Driven half's share of the RF current | 0.588 | 0.586 | 0.601 | 0.577 | 0.593 |
 
 The same figures at the crossings of the ranges are given in the next table. The slow MOS with fast passives is named ss_bcs, and the fast MOS with slow passives ff_wcs.
@@ -162,7 +162,7 @@ The same figures at the crossings of the ranges are given in the next table. The
 |---|---|---|---|
 | Tail current (mA) | 3.09 | 3.05 | 3.04 |
 | Bleed current a side (mA) | 0.699 | 0.690 | 0.690 |
-| Quad-half current (mA) | 0.845 | 0.834 | 0.829 |
+| Quad-half current (mA) | 0.845 | 0.833 | 0.829 |
 | LO peak at a quad gate (V) | 0.49 | 0.64 | 0.54 |
 | Tail margin (V) | 0.145 | 0.134 | 0.157 |
 | Pair margin (V) | 0.111 | 0.244 | 0.208 |
@@ -170,7 +170,7 @@ The same figures at the crossings of the ranges are given in the next table. The
 | Bleed margin (V) | 1.173 | 1.184 | 1.873 |
 | Follower sink margin (V) | 0.614 | 0.554 | 1.163 |
 | LO buffer tail margin (V) | 0.415 | 0.520 | 0.492 |
-| LO buffer pair margin at its crossing (V) | 1.044 | 0.861 | 1.718 |
+| LO buffer pair margin at its crossing (V) | 1.044 | 0.860 | 1.718 |
 | Driven half's share of the RF current | 0.598 | 0.582 | 0.581 |
 
 The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 2.9 % over the corners and the crossings.
@@ -221,7 +221,7 @@ The plan's operating point was changed in six places, each recorded in doc/notes
 
 ### 7.1 Published figures beside ilmix's
 
-The architecture follows Thabet and Masmoudi, "Design optimization methodology of CMOS direct down-conversion mixer for wireless sensors" (DTIS 2008), whose third approach is the Gilbert cell with current-reuse bleeding (Section IV.A.3). The paper's figures are simulations of a schematic at one condition, and its text states no corner or temperature. The ilmix figures are those of section 3, from the CI run of commit acce31a with the core extracted. The worst corner is the worst of the five corners of section 3, and a row that section 3 gives at typical alone has no worst-corner figure. The figures are set side by side in the next table, with each change and its reason.
+The architecture follows Thabet and Masmoudi, "Design optimization methodology of CMOS direct down-conversion mixer for wireless sensors" (DTIS 2008), whose third approach is the Gilbert cell with current-reuse bleeding (Section IV.A.3). The paper's figures are simulations of a schematic at one condition, and its text states no corner or temperature. The ilmix figures are those of section 3, from the CI run of commit 847fea1 with the core extracted. The worst corner is the worst of the five corners of section 3, and a row that section 3 gives at typical alone has no worst-corner figure. The figures are set side by side in the next table, with each change and its reason.
 
 | Figure | Paper, third approach | ilmix, typical | ilmix, worst corner | Change and reason |
 |---|---|---|---|---|
@@ -230,7 +230,7 @@ The architecture follows Thabet and Masmoudi, "Design optimization methodology o
 | Frequencies | LO 866.5 MHz, RF 866.6 MHz, IF 100 kHz (Section III.B) | LO 866.5 MHz, RF 868.5 MHz, IF 2 MHz | as typical | The specification's benches read a 2 MHz IF over whole periods, which keeps each transient short. |
 | Conversion gain | 12.5 dB (Section IV.A.3, Tables 5 and 6) | 13.75 dB | 11.79 dB at ff_hot | The loads are 1.4 kohm of rppd in place of 310 ohm, which the bleed's 45 % share of the pair current makes room for. The hot corner with fast resistors, which the paper does not simulate, costs about 2 dB. |
 | Input 1 dB compression | -10.25 dBm (abstract, Tables 5 and 6) | -7.37 dBm | -10.22 dBm at ss_cold | The 20 ohm rsil degeneration and the pair's 1.5 mA a side meet the specification's -12 dBm at every corner. The cold corner at 3.0 V with slow resistors loses the load headroom first. |
-| IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | 5.00 dBm from the model, 0.90 dBm from a two-tone transient | 3.56 dBm from the model, at ff_cold | The specification takes IIP3 from the model of section 10 (CI run of commit 22c949f), whose held cubic leaves out the quad's own distortion. The two-tone transient of the whole mixer at tt (commit 6a5c07e) is the tighter figure. |
+| IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | 4.98 dBm from the model, 0.90 dBm from a two-tone transient | 3.55 dBm from the model, at ff_cold | The specification takes IIP3 from the model of section 10, whose held cubic leaves out the quad's own distortion. The two-tone transient of the whole mixer at tt (commit 6a5c07e) is the tighter figure. |
 | SSB noise figure | 9.7 dB (Section IV.A.3, Table 5), 9.74 dB in the abstract and Table 6 | 13.62 dB, an estimate | not run | ngspice has no periodic noise analysis, so the figure is the estimate of section 9 at typical only. The rsil degeneration, the bleed and the followers add noise that an ideal, unloaded cell does not have. |
 | Supply power | 15 mW (Section IV.B, Table 6) | 18.22 mW at 3.3 V and 27 C | not run | The paper's figure is a 5 mA Gilbert cell at 3 V with an ideal LO and no IF load. ilmix's tail carries 3.08 mA (10.2 mW at 3.3 V), and the LO buffer, followers and bias draw the rest. |
 | LO drive | not given | -3 dBm a side from 50 ohm | -3 dBm a side | A CML buffer inside the IP drives the quad, so the LO pins take a level from 50 ohm, with the range of section 2.1. |
@@ -256,7 +256,7 @@ The benches of the whole mixer share bench/mixer.inc (the netlists, supply, refe
 
 The drawn core is signed off in signoff/ilmix_core.toml, which requires zero DRC errors in the kit's KLayout deck, an LVS match, and the core's conversion gain at four corners with the core extracted. The project's own script (`make rules`, run in CI) measures two of the kit's rules on the same GDS as worded, LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, because the kit's deck misses a space between two wide lines and passes an N+ area that is only partly near a tie. On the drawn core the farthest N+ point lies 12.6 um from a tie.
 
-The measurements on the waveforms are made by the package measure/, whose tests run in CI. Three faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row, and the quad's cross-connection drawn straight in the layout script must fail LVS. signoff's fault check confirms all three. With the second, each quad half keeps about 0.19 mA, the held fit's a3 grows about seventeen-fold, and in the CI run of commit 22c949f the model's IIP3 fell to between -10.63 and -4.86 dBm at the five corners (doc/notes/model-fault.md).
+The measurements on the waveforms are made by the package measure/, whose tests run in CI. Three faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row, and the quad's cross-connection drawn straight in the layout script must fail LVS. signoff's fault check confirms all three. With the second, each quad half keeps about 0.19 mA, the held fit's a3 grows about seventeen-fold, and in the CI run of commit 847fea1 the model's IIP3 fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md).
 
 ## 9. Noise estimate
 
@@ -268,7 +268,7 @@ The estimate at typical is 14.55 dB on the schematic and 13.62 dB with the core 
 
 ## 10. Model
 
-The model in model/ is Python that computes the mixer's figures from block runs at each corner. Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and the figures of this section come from the CI run of commit 22c949f unless a paragraph names another. The decks and their parts are listed in the next table.
+The model in model/ is Python that computes the mixer's figures from block runs at each corner. Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and the figures of this section come from the CI run of commit 22c949f unless a paragraph names another. The decks were shortened after that run, as the note "Run time of the model bench" records, and the decks and their parts as they now run are listed in the next table. At tt, ss_cold and ss_hot the shorter decks moved the model's IIP3 by 0.015 dB at most and its compression point by 0.019 dB at most, and section 3 gives the model's rows from the CI run of commit 847fea1.
 
 | Deck | Circuit | Gives |
 |---|---|---|

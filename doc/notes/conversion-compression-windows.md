@@ -111,4 +111,4 @@ The runs of the third cut are given in the next table against the second CI run,
 | starvation, ss_cold | 1.7 us, CI of 17681bf | 94,543 | | quad_least 0.242652, 0.00663442, 0.00000664 mA | |
 | starvation, ss_cold | 1.66 us, third cut | 92,219 | 88 s | quad_least 0.24265, 0.0066344, 0.0000066441 mA | under 0.01 uA |
 
-The 1 dB point moved by 0.0002 dB at most, and the gain of every remaining level agrees with the CI run to the printed digit of 0.001 dB. The compression runs have 17 % fewer time points. The elapsed seconds of the CI runs are not given, since they ran beside seven other simulations.
+The 1 dB point moved by 0.0002 dB at most, and the gain of every remaining level agrees with the CI run to the printed digit of 0.001 dB. The compression runs have 17 % fewer time points. The elapsed seconds of the CI runs are not given, since they ran beside seven other simulations. The whole CI of commit 847fea1, with this cut, took 121.9 CPU minutes, and its five compression runs in signoff/ilmix.toml took 37.5 minutes against 43.9 in the run of 17681bf. Its 1 dB points were those of the table above at tt, ss_cold and ff_hot, -9.5027 dBm at ss_hot and -8.3441 dBm at ff_cold, against -9.5024 and -8.3457 dBm in the run of 15a091c.

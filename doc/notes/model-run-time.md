@@ -113,3 +113,29 @@ The patch tests/faults/bleed_reference_units.patch was applied to a scratch work
 ## 7. Not tried
 
 The step bound stayed at 23 ps and the [spice] options were not touched. The following levers were not tried. The LO waveform could be read from the conversion run in place of a run of its own, which would save about 5 s but would read the LO with the RF present. The commutation coefficient could be read at the quad drains of the conversion run itself, which would save the whole commutation run of about 45 s but would take the model's commutation from the very run that it is held against. The held levels could be fewer, or their steps smoothed to ring less. The other corners, ff_cold and ff_hot, were not run.
+
+## 8. In CI
+
+The bench ran in four whole CI runs on this machine after these changes, each on 8 cores with signoff/ilmix.toml on six of them and two other configurations beside it. The run of commit 9f703c7 gave 17.7 minutes for its five corners, and its logs were not kept. The seconds of each corner's run in the other three, from the creation of its log to its last write, are given in the next table for the row's runs and for the runs of the planted fault.
+
+| Corner | 15a091c, row | 15a091c, fault | 17681bf, row | 17681bf, fault | 847fea1, row | 847fea1, fault |
+|---|---|---|---|---|---|---|
+| tt | 201 | 214 | 204 | 230 | 224 | 222 |
+| ss_cold | 217 | 218 | 226 | 221 | 246 | 214 |
+| ss_hot | 195 | 212 | 230 | 218 | 231 | 211 |
+| ff_cold | 219 | 199 | 258 | 226 | 233 | 210 |
+| ff_hot | 209 | 191 | 238 | 219 | 226 | 200 |
+
+So the bench took 191 to 258 s a corner in CI, over the aim of 180 s, against 145 to 170 s in the trials of section 5, where at most two benches ran at once. In the run of 847fea1 at tt the decks took 38 s (held), 24 s (switch), 8 s (LO), 65 s (commutation) and 87 s (conversion), and the conversion deck's 23,922 time points cost 3.7 ms each, against 2.1 ms in the trials. The commutation and conversion decks take about two thirds of the bench at every corner, and each is already one IF period after its settle, at the 23 ps step that the gain needs. The aim of 180 s a corner in CI is therefore missed, and the levers of section 7 remain untried.
+
+The figures of the run of 847fea1 at the five corners are given in the next table, beside those of the CI run of commit 22c949f as the datasheet printed them before these changes.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| iip3_dbm, 22c949f | 5.00 | 4.10 | 6.04 | 3.56 | 5.46 |
+| iip3_dbm, 847fea1 | 4.98354 | 4.10757 | 6.04004 | 3.55044 | 5.42551 |
+| cg_error_db, 22c949f | -0.008 | -0.019 | -0.014 | -0.007 | -0.002 |
+| cg_error_db, 847fea1 | -0.00914 | -0.01874 | -0.01093 | -0.00790 | -0.00226 |
+| iip3_dbm with the planted fault, 847fea1 | -7.99 | -8.98 | -4.85 | -10.61 | -6.29 |
+
+At ff_cold and ff_hot, which section 5 did not run, the IIP3 moved by about 0.01 and 0.035 dB, within the bound of 0.05 dB, and the gain error by about 0.001 dB. The planted fault fails the IIP3 row at every corner.
