@@ -12,7 +12,7 @@ vrf    rf_source 0 sin(0 20m 868.5meg)
 * and margins are read by the diagnostic bench on the schematic.
 .save v(if_p) v(if_n) v(rf)
 
-* Settled by 0.05 us at every corner, read over one IF period after 0.1 us
+* Settled by 0.05 us at tt and ss_cold, read over one IF period after 0.1 us
 .control
 set wr_singlescale
 set wr_vecnames
