@@ -4,7 +4,7 @@
 * Run by the model command, which puts the kit header and the cells after
 * this title line. The bench of the conversion row at -30 dBm, read over
 * one IF period after 50 ns, which gives the same gain as one period after
-* 0.25 us to 0.001 dB.
+* 0.25 us to 0.001 dB at tt and 0.003 dB at ss_cold.
 
 .include netlist/ilmix.spice
 .include bench/sources.inc
