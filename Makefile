@@ -3,11 +3,12 @@
 # ============================================================================
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
-BENCHES := conversion compression noise offset power
+BENCHES := conversion compression noise offset power divider iq_conversion
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all build layout rules sim test signoff $(CONFIGS:%=signoff-%) diagnostic offset-200 \
-        plots model-plots model-records layout-plot clean lo-drive iref-range ports if-port
+        plots model-plots model-records layout-plot clean lo-drive iref-range ports if-port \
+        divider-range iq-records
 
 all: test
 
@@ -169,6 +170,36 @@ if-port: build layout
 	signoff sim bench/records.toml if_port --corner $(CORNERS) -j $(RECORDS_J) --out $(RECORDS)/if-port
 	python3 -m measure.runs $(RECORDS)/if-port if_port $(CORNERS) if_p_mean if_n_mean if_common_mode \
 	    output_20k_resistance_ohm output_20k_reactance_ohm output_2meg_resistance_ohm output_2meg_reactance_ohm
+
+# ----------------------------------------------------------------------------
+# Records of the I/Q pair, outside CI
+# ----------------------------------------------------------------------------
+
+DIVIDER_FREQUENCIES := 1.5g,1.6g,1.7g,1.8g,1.9g,2.0g
+IQ_FIGURES          := cg_i_db cg_q_db gain_imbalance_db phase_error_deg image_rejection_db sign
+
+# Divider range over 2LO frequency and level, tt, ss_cold and ff_hot, schematic
+divider-range: build
+	-signoff sim signoff/ilmix.toml divider --corner tt,ss_cold,ff_hot \
+	    --at lo2_frequency=$(DIVIDER_FREQUENCIES) -j $(RECORDS_J) --out $(RECORDS)/divider-frequency
+	-signoff sim signoff/ilmix.toml divider --corner tt,ss_cold,ff_hot \
+	    --at lo2_amplitude=$(LO_AMPLITUDES) -j $(RECORDS_J) --out $(RECORDS)/divider-level
+	python3 doc/divider_range_plot.py $(RECORDS)/divider-frequency $(RECORDS)/divider-level \
+	    doc/plots/divider_range.png
+
+# Pair's compression at ss_cold and ff_wcs_cold, its power at tt, and its sign
+# for a tone below the LO at tt, cores extracted. The sign run fails the image
+# rejection row by design, so its exit status is not taken.
+iq-records: build layout
+	signoff sim bench/records.toml iq_compression --corner ss_cold,ff_wcs_cold -j $(RECORDS_J) \
+	    --out $(RECORDS)/iq-compression
+	signoff sim bench/records.toml iq_power --corner tt --out $(RECORDS)/iq-power
+	-signoff sim signoff/ilmix.toml iq_conversion --corner tt --at rf_frequency=864.5meg \
+	    --out $(RECORDS)/iq-sign
+	python3 -m measure.runs $(RECORDS)/iq-compression iq_compression ss_cold,ff_wcs_cold \
+	    icp1db_i_dbm icp1db_q_dbm icp1db_min_dbm
+	python3 -m measure.runs $(RECORDS)/iq-power iq_power tt pdc_mw
+	python3 -m measure.runs $(RECORDS)/iq-sign iq_conversion tt_rf_frequency_864.5meg $(IQ_FIGURES)
 
 clean:
 	rm -rf build measure/__pycache__ model/__pycache__ rules/__pycache__ tests/__pycache__
