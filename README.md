@@ -27,6 +27,19 @@ The blocks are listed in the next table.
 | ilmix_ifbuf | NMOS source followers with NMOS sinks |
 | ilmix_core | ilmix_gm, ilmix_bleed and ilmix_quad, drawn by layout/ilmix_core.py |
 | ilmix | the top level |
+| ilmix_div2 | CML divide-by-two of two latches in a ring, with its 2LO input coupling and bias |
+| ilmix_iq | the I/Q pair: the divider, two mixers' cores, LO buffers and followers, and one shared bias |
+
+ilmix_iq is the quadrature version of the mixer for the same receiver. Two mixers share the rf pin, and a CML divide-by-two turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. The master latch drives the I path, and the slave's outputs go crossed into the Q path, so that I + jQ turns at +f_IF for an RF above the LO. One bias block feeds both paths and the divider, so the two paths' currents share one reference. The divider is CML on the sg13_hv transistors and is the only circuit of the IP that acts as logic, so ilmix has no standard-cell logic and no OpenROAD flow.
+
+```
+ rf ──────┬──────────────────────── ilmix_core, ilmix_lobuf, ilmix_ifbuf (I) ── if_ip, if_in (2 pF each)
+          │                                     ▲ lo_ip, lo_in from the master
+          │   lo2_p, lo2_n ── ilmix_div2 ───────┤
+          │                                     ▼ lo_sn, lo_sp from the slave, crossed
+          └──────────────────────── ilmix_core, ilmix_lobuf, ilmix_ifbuf (Q) ── if_qp, if_qn (2 pF each)
+ iref ── ilmix_bias ── both paths and the divider
+```
 
 A Python model of the mixer's errors and noise, in model/, fits its parameters at each corner from runs of these blocks and computes IIP3, compression, the Terrovitis-Meyer noise figures, the IF offset from the kit's matching coefficients and the dynamic range of a 20 kb/s BFSK channel beside blockers. Its conversion gain is held against a transient of the whole mixer.
 
@@ -68,6 +81,18 @@ Two configurations hold limits of the project's own, and signoff notes that thei
 
 The project's own rule script measures LU.b and the wide-line spacing rules on the drawn core. In the same CI run every N+ area outside NWell lay within 12.6 um of a substrate tie (limit 20 um), and the least space beside a wide line was 0.83 um on Metal1, 0.50 um on Metal2 and 0.32 um on Metal3, with no wide line on the other metals.
 
+The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figures from the CI run of commit CIRUN are given in the next table. The conversion bench runs the whole pair with both cores extracted. The divider bench runs the divider with its bias and both LO buffers, each loaded by its quad, on the schematic, seeded with 1 mV on the master's outputs. The mismatch bench runs 30 samples of the whole pair with both cores built from their leaf cells on the schematic, at an IF of 17.33 MHz, because 30 samples with extracted cores would cost about an hour of CPU.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Conversion gain of the weaker path, typical | at least 12 dB | 13.85 dB | tt |
+| Conversion gain of the weaker path, every corner | at least 10 dB | 11.61 dB | ff_hot |
+| Image rejection of I + jQ, every corner | at least 30 dB | 55.4 dB | ff_cold |
+| Image rejection of I + jQ under mismatch, each of 30 samples | at least 30 dB | 40.65 dB | tt, sample 4 |
+| Divider start-up from the seed to full swing in quadrature, every corner | at most 200 ns | 2.31 ns | every corner |
+
+The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. Outside CI, a tone at 864.5 MHz, below the LO, read IRSIGN dB and a sign of -1 at tt (`make iq-records`). The pair draws IQPOWER mW at tt, 3.3 V and 27 C, and its input 1 dB compression, each path's, is IQCOMP (records of the same target, cores extracted). doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
+
 ## 3. Set-up and use
 
 The project needs these tools, which the machine image provides.
@@ -86,13 +111,15 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 `make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run.
 
-Five targets outside CI make the records of doc/datasheet.md sections 2 and 10 and put their runs in build/records (`RECORDS=FOLDER` sets another folder, and `RECORDS_J` the cores, 2 by default). Their own benches are listed in bench/records.toml, which includes signoff/ilmix.toml and lies outside signoff/, so CI never runs them.
+Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and 11 and put their runs in build/records (`RECORDS=FOLDER` sets another folder, and `RECORDS_J` the cores, 2 by default). Their own benches are listed in bench/records.toml, which includes signoff/ilmix.toml and lies outside signoff/, so CI never runs them.
 
 - `make lo-drive` runs the conversion and compression benches at ff_hot on the schematic at five LO levels from -9 to +3 dBm a side.
 - `make iref-range` runs the conversion bench at ff_hot and tt and the compression bench at ss_cold on the schematic at iref from 40 to 60 uA.
 - `make ports` gives the input impedance of rf, lo_p and lo_n at 868 MHz at every corner with the core extracted.
 - `make if-port` gives the IF common mode with the LO running and the differential output impedance at every corner with the core extracted.
 - `make two-tone` runs the two-tone bench at typical with the core extracted, in build/two-tone, and prints the IF tones, the third-order products, their slopes and the IIP3 from each of four levels. It takes about 45 minutes on one core.
+- `make divider-range` runs the divider bench at tt, ss_cold and ff_hot over a 2LO of 1.5 to 2.0 GHz at -3 dBm a side and over -9 to +3 dBm a side at 1733 MHz, and draws doc/plots/divider_range.png (it needs matplotlib).
+- `make iq-records` runs the pair's compression at ss_cold and at fast MOS with slow passives, cold, at 3.0 V, its supply power at tt, and its conversion at tt with the RF at 864.5 MHz, below the LO, all with the cores extracted. Each compression run takes about an hour of CPU.
 
 ## 4. Run time
 

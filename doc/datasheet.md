@@ -251,12 +251,15 @@ Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF sourc
 | diagnostic | transient of 0.8 us at -30 dBm on the schematic, read over one IF period after 0.3 us, branch currents, the driven half's share and the saturation margins of section 4 | all and the crossings |
 | starvation | the compression bench's RF steps through -30, -15 and -12 dBm on the schematic, least current of either quad half over each read window | all and the crossings |
 | model | a Python command that runs five decks of its own and computes the model's figures, as in section 10 | all |
+| iq_conversion | transient of the I/Q pair of 0.6 us at -30 dBm, I and Q tones over one whole IF period after 0.1 us, as in section 11 | all |
+| divider | transient of the divider, its bias and both LO buffers with their quads, 52 LO periods from a 1 mV seed | all |
+| iq_mismatch | transient of the I/Q pair with schematic cores at a 17.33 MHz IF, one IF period after 30 ns | tt, 30 samples |
 
 The benches of the whole mixer share bench/mixer.inc (the netlists, supply, reference, LO sources, source impedance and IF loads), and the two stepped benches share bench/rf_steps.inc. The row benches (conversion, compression, offset and power) read only ports and nets of the top level, so they run on the extracted core. The diagnostic and starvation benches read nets and devices inside the core, so signoff/margins.toml, which lists no layout, runs them on the schematic. signoff/crossings.toml holds the gain at slow MOS with fast passives (85 C, 3.0 V) and the compression at fast MOS with slow passives (-40 C, 3.0 V) to the specification's limits with the core extracted, with limits of the project's own.
 
 The drawn core is signed off in signoff/ilmix_core.toml, which requires zero DRC errors in the kit's KLayout deck, an LVS match, and the core's conversion gain at four corners with the core extracted. The project's own script (`make rules`, run in CI) measures two of the kit's rules on the same GDS as worded, LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, because the kit's deck misses a space between two wide lines and passes an N+ area that is only partly near a tie. On the drawn core the farthest N+ point lies 12.6 um from a tie.
 
-The measurements on the waveforms are made by the package measure/, whose tests run in CI. Three faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row, and the quad's cross-connection drawn straight in the layout script must fail LVS. signoff's fault check confirms all three. With the second, each quad half keeps about 0.19 mA, the held fit's a3 grows about seventeen-fold, and in the CI run of commit 847fea1 the model's IIP3 fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md).
+The measurements on the waveforms are made by the package measure/, whose tests run in CI. Four faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row at tt, the quad's cross-connection drawn straight in the layout script must fail LVS, and the divider's feedback wired straight must fail the divider's start-up row (section 11.7). signoff's fault check confirms all four. The model's fault is aimed at iip3_model_typical, a row of the project's own that holds the specification's IIP3 limit at tt alone, so that its check runs one model bench and not five, and the locked row still holds every corner. With the second, each quad half keeps about 0.19 mA, the held fit's a3 grows about seventeen-fold, and in the CI run of commit 847fea1 the model's IIP3 fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md).
 
 ## 9. Noise estimate
 
@@ -388,7 +391,103 @@ In that curve the wanted signal's top is the single blocker's 1 dB level and its
 
 The four plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit 22c949f.
 
-## 11. Open items
+## 11. I/Q pair
+
+ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no net that carries the LO is shared between the paths except the supplies, and one ilmix_bias feeds both paths and the divider. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit CIRUN unless a paragraph names another run.
+
+### 11.1 Pins
+
+The pins of ilmix_iq are listed in the next table, in port order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | supply | ground and substrate |
+| rf | input | single-ended RF from a 50 ohm source, shared by both paths, AC-coupled inside each |
+| lo2_p, lo2_n | input | differential 2LO at 1726 to 1740 MHz, -3 dBm a side from 50 ohm, AC-coupled inside |
+| if_ip, if_in | output | differential I output, DC-coupled, for 2 pF a side |
+| if_qp, if_qn | output | differential Q output, DC-coupled, for 2 pF a side |
+| iref | input | 50 uA reference current sunk by the shared bias block |
+
+### 11.2 Sign
+
+The output is read as the complex signal I + jQ, with I = if_ip - if_in and Q = if_qp - if_qn, and it turns at +f_IF for an RF above the LO. The master latch changes state on one edge of 2LO and the slave on the other, so the slave lags the master by 90 degrees at the LO. The master drives the I path's LO buffer, and the slave's outputs go crossed into the Q path's (the slave's negative output to lo_p), so the Q LO leads the I LO and, for an RF above the LO, the Q output lags the I output by 90 degrees at the IF. A tone below the LO turns the other way, and a demodulator that takes the wrong sign sees mark and space swapped.
+
+The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative, and every bench of the pair prints the sign. With the RF at 868.5 MHz the sign is +1 at every corner. Outside CI, `make iq-records` ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read IRSIGN dB of image rejection and a sign of -1.
+
+### 11.3 Divider
+
+Each latch is a track pair fed by the other latch, a cross-coupled hold pair and a clock pair that steers the tail between them, with rppd loads. The master tracks on lo2_p and the slave on lo2_n, through coupling capacitors and 10 kohm bias resistors to vb_rf, and the slave's outputs return crossed to the master's track pair. The sizes are given in the next table with their reasons.
+
+| Device | Size | Reason |
+|---|---|---|
+| Track pair | 10 um by 0.45 um | small, since its gates load the other latch's output |
+| Hold pair | 30 um by 0.45 um | gm R_L of 1.04 or more at the hot corners, so the ring starts under a weak 2LO |
+| Clock pair | 80 um by 0.45 um | steers the tail at -9 dBm a side and holds the tail's drain at 0.35 V or more |
+| Tail | 44 units of 20 um by 1 um | 2.05 to 2.12 mA a latch from vb_tail |
+| Load | rppd, 437 ohm at tt | R_L C of 97 ps at ss_cold with about 204 fF on the node |
+| Input coupling | cap_cmim, 1.35 pF | about seven times the clock gates of a side |
+
+Each output node carries about 200 fF, its own drains, the hold pair's gates, the next latch's track gates, the LO buffer's input under its Miller gain and wiring. The divider draws about 4.2 mA, 13.9 mW at 3.3 V, against the 2.8 mA that the plan estimated, because the hold pair's gain and not the node's time constant sets the tail current (doc/notes/divider-sizing.md).
+
+The divider bench runs the divider with the shared bias and both LO buffers, each loaded by its quad through a core built from its leaf cells on the schematic, for 52 LO periods. The master's outputs are held 1 mV apart while the operating point is solved and released at time zero, since a noiseless transient can hold a symmetric ring at its balanced point for ever. The start-up is the end of the first LO period from which both latches stay within 10 % of their settled swing and the Q input leads the I input by 90 degrees within 5 degrees to the end of the run. Its figures are given in the next table.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Start-up from the seed (ns) | at most 200 | DIVTT | DIVSC | DIVSH | DIVFC | DIVFH |
+| Least swing at the LO buffers' inputs, differential peak (V) | | SWTT | SWSC | SWSH | SWFC | SWFH |
+
+The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The LO buffer holds every row of the mixer from 0.44 V differential peak at its input, so the least swing, at ff_hot, keeps about 90 % above that need. At the crossing of slow MOS with fast passives, hot, at 3.0 V, the corner of least buffer gain, the same bench gave 0.794 V outside CI.
+
+The divider's range was recorded by `make divider-range` at tt, ss_cold and ff_hot with the divider netlist of commit 0c63815. It divides at every point from 1.5 to 2.0 GHz at -3 dBm a side and from -9 to +3 dBm a side at 1733 MHz, within three LO periods of the seed, and its least swing is 0.606 V, at -9 dBm at ff_hot. The least swing against both sweeps is plotted below (doc/notes/divider-range.md).
+
+![Divider swing against 2LO frequency and level](plots/divider_range.png)
+
+### 11.4 Bias
+
+One ilmix_bias feeds both paths and the divider. vb_tail sets the two core tails, the two LO buffer tails, the four follower sinks and the divider's two tails, vb_rf sets both pairs' gates and the divider's clock pairs, and vb_bleed, vb_lo and vb_lobuf go to both paths. Every current of both paths therefore follows one reference diode, and the paths' gains differ only through their own mirrors, loads, pairs and degeneration. Two separate references would have added about 0.22 dB of gain imbalance at 3 sigma, as the plan's budget gives.
+
+### 11.5 Characteristics
+
+The pair's rows and its other conversion figures at each corner are given in the next table. The conversion bench runs the whole pair with both cores extracted, the 2LO at 1733 MHz and -3 dBm a side and the RF at -30 dBm and 868.5 MHz, and reads one IF period after 0.1 us of a 0.6 us run.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| I path gain (dB) | | 13.845 | 15.332 | 12.282 | 14.742 | 11.613 |
+| Q path gain (dB) | | 13.845 | 15.333 | 12.283 | 14.742 | 11.612 |
+| Weaker path's gain (dB) | 12 at tt, 10 elsewhere | 13.845 | 15.332 | 12.282 | 14.742 | 11.612 |
+| Gain imbalance, Q over I (dB) | | -0.000 | +0.001 | +0.002 | -0.000 | -0.001 |
+| Phase error (degrees) | | -0.057 | -0.050 | -0.014 | -0.194 | -0.071 |
+| Image rejection (dB) | at least 30 | 66.1 | 67.1 | 75.8 | 55.4 | 64.1 |
+| Sign | +1 | +1 | +1 | +1 | +1 | +1 |
+| Single mixer's gain, section 3 (dB) | | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
+
+Nominally the two paths are one netlist driven by one circuit, so the image rejection at each corner comes from the divider's systematic skew and the residue of the read, and it lies far above the limit. Each path's gain lies within 0.18 dB of the single mixer's, since the divider's square-wave drive and the shared rf pin move the LO and the input a little.
+
+The image rejection under mismatch comes from the mismatch bench, 30 samples at tt of the whole pair with its cores built from their leaf cells on the schematic and 30 fF of estimated wiring on each quad-source node. It reads one IF period of 17.33 MHz, a fiftieth of the LO, after 30 ns, with the RF at -30 dBm and 883.83 MHz, and needs no seed, since each sample's mismatch starts the divider within two LO periods. At four samples the 17.33 MHz IF agreed with a 2 MHz read within 0.6 dB of rejection (doc/notes/iq-mismatch-window.md). The figures of the 30 samples are given in the next table.
+
+| Figure | Limit | Least | Greatest | 3 sigma |
+|---|---|---|---|---|
+| Image rejection (dB) | at least 30 for each sample | MMLO | MMHI | |
+| Gain imbalance (dB) | | MGLO | MGHI | MG3S |
+| Phase error (degrees) | | MPLO | MPHI | MP3S |
+
+The phase, not the gain, sets the pair's image rejection under mismatch. The shared reference keeps the gain imbalance near a third of the plan's budget of 0.30 dB, and the phase error lies near the plan's 1.2 degrees.
+
+### 11.6 Power and compression
+
+The records of this section come from `make iq-records` on the netlists of commit CIRUN, with both cores extracted, and they are not part of CI. The pair draws IQPOWER mW at tt, 3.3 V and 27 C, with the 2LO running and no RF, against 2 x 18.22 mW for two single mixers. The divider's tails take 13.9 mW of it. The input 1 dB compression of each path, from the compression bench's RF steps, is given in the next table beside the single mixer's row.
+
+| Corner | I path | Q path | Single mixer |
+|---|---|---|---|
+| ss_cold (3.0 V, -40 C) | CPISC | CPQSC | -10.22 dBm |
+| ff_wcs_cold (3.0 V, -40 C, fast MOS with slow passives) | CPIFW | CPQFW | -10.82 dBm |
+
+### 11.7 Planted fault
+
+The pair's planted fault, tests/faults/divider_feedback_straight.patch, feeds the slave's outputs back straight to the master's track pair, a slip of one crossing. The ring then holds no inversion and latches still, so the divider bench prints a start-up of 1e6 ns at every corner and the fault check fails the divider_startup row.
+
+## 12. Open items
 
 The items below are open, and each has a row in signoff/pending.
 
@@ -396,6 +495,6 @@ The items below are open, and each has a row in signoff/pending.
 |---|---|
 | The pair's headroom at the LO crossing in the model's compression | not modelled, so the model reads up to 3.8 dB above the compression row at ss_hot |
 | Second-order limit of the BFSK dynamic range | not modelled, because no IIP2 is taken from the mismatch samples yet |
-| I/Q pair with a quadrature LO divider | the next product |
+| Model of the pair's image rejection under mismatch | not built, so the 30 transistor samples alone carry the row |
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
 | Resistor body capacitance in the extraction | left on floating nodes, worked by hand as negligible |
