@@ -4,17 +4,16 @@
 
 import cmath
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
 from measure import MeasureError, iq, iq_conversion, iq_mismatch
+from test_measure_scripts import figures as listed_figures
+from test_measure_scripts import run, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "iq"
@@ -64,25 +63,8 @@ def pair_outputs(time, rf, lo, ratio=1.0, phase_deg=0.0, q_gain=None, swings=(0.
     }
 
 
-def write_table(path, columns):
-    names = list(columns)
-    table = numpy.column_stack([columns[name] for name in names])
-    header = " ".join(f"{name:<15}" for name in names)
-    numpy.savetxt(path, table, fmt="% .10e", header=" " + header, comments="")
-
-
-def run(module, folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
 def figures(stdout):
-    rows = [line.split(" = ") for line in stdout.splitlines()]
-    assert all(len(row) == 2 for row in rows), stdout
-    return {name: float(value) for name, value in rows}
+    return dict(listed_figures(stdout))
 
 
 def failed(done):
