@@ -97,6 +97,10 @@ A run of the bench with no mismatch and no seed shows what a late divider does. 
 
 Samples 1 and 2 of the second cut were run once with the RF at 849.17 MHz, 17.33 MHz below the LO. They read -47.60 and -48.46 dB of rejection and a sign of -1, against +47.56 and +49.42 dB and +1 above the LO, with phase errors of -179.58 and +179.59 degrees, as the pair's sign requires.
 
-## 9. Not run
+## 9. Charge tolerance
+
+The pair's decks later took chgtol of 1e-13 through bench/iq_sources.inc, which halves their CPU time (note "Run time of the I/Q pair"). The 30 samples of the second cut were run again with it, on the tree of commit 8821d13 with that setting added, eight runs sharing the machine. They took 442 CPU seconds (7.4 minutes) against 820 without it. The least rejection was 40.65 dB, again at sample 4, and the greatest 60.78 dB. The gain imbalance spread with a standard deviation of 0.0285 dB and the phase error with 0.458 degrees, so 0.086 dB and 1.37 degrees at 3 sigma, as without the setting. Every sample's sign was +1, and every divider swung 0.918 V or more. The bench in CI runs with the setting, and the README gives its figures from the CI run.
+
+## 10. Not run
 
 The bench was run at tt only, the row's one corner, and with the 2LO at 1733 MHz and -3 dBm a side only. The comparison of IFs was run on four samples of the first cut only, and the settle on four samples of each cut. No sample was run with extracted cores, and no run of more than 30 samples was made.
