@@ -110,27 +110,27 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The pair's benches at five corners with extracted cores, its 30 mismatch samples and its fault would take CI far past 180 CPU minutes, since an extracted pair costs several times a mixer.
      - high
      - The mismatch samples run on cores built from their leaf cells on the schematic at a 17.33 MHz IF, the divider's start-up has a bench of its own without followers or extracted cores, and its fault is aimed at it. The first runs of the conversion bench still cost 10 to 18 CPU minutes a corner, so the pair's decks set chgtol to 1e-13, which puts the step control's charge floor back at ngspice's default and halves their CPU time for 0.018 dB of gain at most, and the model's planted fault was moved to a row of the project's own at tt, which saves four model runs (doc/notes/iq-run-time.md).
-     - The CI run of commit CIRUN, whose wall and CPU minutes by configuration and bench are stated in the README.
+     - The CI run of commit 1f4ecd5 took 33.2 minutes on 8 cores and 223.7 CPU minutes, over the aim of 30 and 180, of which the pair's benches and fault took 43.5 CPU minutes, within the 50 set for them. The benches that ran before the pair took 1.4 to 2.7 times their CPU minutes of the CI run of commit 847fea1 on this machine, as the README's run-time section gives, and the aim stays in signoff/pending.
    * - R14
      - Without mismatch the divider's ring is symmetric, so a noiseless transient can hold it at its balanced point, and a start from round-off measures the solver.
      - high
      - Every deck of the pair without mismatch holds the master's outputs 1 mV apart while the operating point is solved and releases them at time zero. A divider at rest at the end of the divider bench prints a start-up of 1e6 ns, a lower bound that fails the row, and the mismatch bench refuses a sample whose divider swings less than 0.44 V in any LO period from 10 ns on.
-     - In the CI run of commit CIRUN, the divider_startup row at every corner (2.31 ns, the end of the second LO period, at each), the sign and gains of iq_conversion at every corner, and the planted fault divider_feedback_straight, whose ring never divides and which the fault check catches. Outside CI, a mismatch deck with no mismatch and no seed started from round-off at 9 ns (doc/notes/iq-mismatch-window.md).
+     - In the CI run of commit 1f4ecd5, the divider_startup row at every corner (2.31 ns, the end of the second LO period, at each), the sign and gains of iq_conversion at every corner, and the planted fault divider_feedback_straight, whose ring never divides and which the fault check catches. Outside CI, a mismatch deck with no mismatch and no seed started from round-off at 9 ns (doc/notes/iq-mismatch-window.md).
    * - R15
      - The plan wired the slave, which lags, straight into the Q path, so Q would lead I at the IF for an RF above the LO and the demodulator would see the mirrored spectrum.
      - medium
      - The slave's outputs go crossed into the Q path's LO buffer, so the Q LO leads and I + jQ turns at +f_IF for an RF above the LO. The image rejection is the wanted over the image part of I + jQ, so a swapped sign reads negative, and every pair bench prints the sign.
-     - The sign figure, +1 at every corner and for every mismatch sample in the CI run of commit CIRUN. Outside CI, `make iq-records` ran the conversion bench at tt with the RF at 864.5 MHz and read IRSIGN dB and a sign of -1. The measurement's tests catch a swapped sign, a factor of 2 and a tone below the LO.
+     - The sign figure, +1 at every corner and for every mismatch sample in the CI run of commit 1f4ecd5. Outside CI, `make iq-records` ran the conversion bench at tt with the RF at 864.5 MHz and read -65.09 dB and a sign of -1. The measurement's tests catch a swapped sign, a factor of 2 and a tone below the LO.
    * - R16
      - The divider's sizing left out the LO buffer's input under its Miller gain and the fast corners' low loads, so its node was slower and its swing smaller than planned.
      - medium
      - The first cut (20 um pairs, 1.4 mA a latch) gave 0.55 V at tt and never started at ss_bcs_hot, because its hold pair's gm R_L was below one. The divider now has track pairs of 10 um, hold pairs of 30 um, clock pairs of 80 um, 2.1 mA a latch and 437 ohm loads, so the node carries about 200 fF, R_L C is 97 ps at ss_cold and the hold pair's gm R_L is 1.04 or more (doc/notes/divider-sizing.md).
-     - The divider bench prints the least swing at the LO buffers' inputs at every corner, 0.844 V at ff_hot at least in the CI run of commit CIRUN, and 0.794 V at ss_bcs_hot outside CI. `make divider-range` divides at every point from 1.5 to 2.0 GHz and from -9 to +3 dBm a side at tt, ss_cold and ff_hot, with 0.606 V least, at -9 dBm at ff_hot (doc/notes/divider-range.md).
+     - The divider bench prints the least swing at the LO buffers' inputs at every corner, 0.844 V at ff_hot at least in the CI run of commit 1f4ecd5, and 0.794 V at ss_bcs_hot outside CI. `make divider-range` divides at every point from 1.5 to 2.0 GHz and from -9 to +3 dBm a side at tt, ss_cold and ff_hot, with 0.606 V least, at -9 dBm at ff_hot (doc/notes/divider-range.md).
    * - R17
      - Each path's currents follow its own reference diode, so two separate references would cost about 0.22 dB of gain imbalance at 3 sigma, and no row saw it.
      - medium
      - One ilmix_bias feeds both paths and the divider, so the two paths share one reference, and the mismatch row judges the image rejection of the whole pair, gain and phase together.
-     - The iq_image_rejection_mismatch row over 30 samples at tt in the CI run of commit CIRUN: 40.65 dB at least, with 0.086 dB of gain imbalance and 1.37 degrees of phase error at 3 sigma, so the phase, not the gain, sets the pair's rejection (doc/notes/iq-mismatch-window.md).
+     - The iq_image_rejection_mismatch row over 30 samples at tt in the CI run of commit 1f4ecd5: 40.65 dB at least, with 0.086 dB of gain imbalance and 1.37 degrees of phase error at 3 sigma, so the phase, not the gain, sets the pair's rejection (doc/notes/iq-mismatch-window.md).
 
 2. Sound as planned
 ===================

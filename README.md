@@ -45,7 +45,7 @@ A Python model of the mixer's errors and noise, in model/, fits its parameters a
 
 ## 2. Results
 
-Every figure in the extracted column of the first table comes from the CI run of commit 847fea1 (.ci/run on a clean clone with an empty HOME, on 8 cores), with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. The worst corner is named for each row.
+Every figure in the extracted column of the first table comes from the CI run of commit 847fea1 (.ci/run on a clean clone with an empty HOME, on 8 cores), and the CI run of commit 1f4ecd5 repeated each of them to the printed digits, with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. The worst corner is named for each row.
 
 | Row | Limit | Extracted | Schematic | Where |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Two configurations hold limits of the project's own, and signoff notes that thei
 
 The project's own rule script measures LU.b and the wide-line spacing rules on the drawn core. In the same CI run every N+ area outside NWell lay within 12.6 um of a substrate tie (limit 20 um), and the least space beside a wide line was 0.83 um on Metal1, 0.50 um on Metal2 and 0.32 um on Metal3, with no wide line on the other metals.
 
-The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figures from the CI run of commit CIRUN are given in the next table. The conversion bench runs the whole pair with both cores extracted. The divider bench runs the divider with its bias and both LO buffers, each loaded by its quad, on the schematic, seeded with 1 mV on the master's outputs. The mismatch bench runs 30 samples of the whole pair with both cores built from their leaf cells on the schematic, at an IF of 17.33 MHz, because 30 samples with extracted cores would cost about an hour of CPU.
+The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figures from the CI run of commit 1f4ecd5 are given in the next table. The conversion bench runs the whole pair with both cores extracted. The divider bench runs the divider with its bias and both LO buffers, each loaded by its quad, on the schematic, seeded with 1 mV on the master's outputs. The mismatch bench runs 30 samples of the whole pair with both cores built from their leaf cells on the schematic, at an IF of 17.33 MHz, because 30 samples with extracted cores would cost about an hour of CPU.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -91,7 +91,7 @@ The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figu
 | Image rejection of I + jQ under mismatch, each of 30 samples | at least 30 dB | 40.65 dB | tt, sample 4 |
 | Divider start-up from the seed to full swing in quadrature, every corner | at most 200 ns | 2.31 ns | every corner |
 
-The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. Outside CI, a tone at 864.5 MHz, below the LO, read IRSIGN dB and a sign of -1 at tt (`make iq-records`). The pair draws IQPOWER mW at tt, 3.3 V and 27 C, and its input 1 dB compression, each path's, is IQCOMP (records of the same target, cores extracted). doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
+The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. Outside CI, a tone at 864.5 MHz, below the LO, read -65.09 dB and a sign of -1 at tt (`make iq-records`). The pair draws 48.88 mW at tt, 3.3 V and 27 C, and its input 1 dB compression, each path's, is -10.47 and -10.48 dBm at ss_cold and -11.07 and -11.08 dBm at fast MOS with slow passives, cold, at 3.0 V (records of the same target, cores extracted). doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
 
 ## 3. Set-up and use
 
@@ -107,7 +107,7 @@ The project needs these tools, which the machine image provides.
 
 Four commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit 847fea1, signoff/crossings.toml, signoff/ilmix_core.toml and signoff/margins.toml ended SIGNOFF PASS. signoff/ilmix.toml ended SIGNOFF OPEN, because the five rows of the I/Q pair have no bench yet, and those five are in signoff/pending with the pair's benches as not built. Every row of the mixer itself passed in that run. The other rows left in signoff/pending (findings on the tools and missed stretch rows) gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit 1f4ecd5 all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, findings on the tools, missed stretch rows and the CI time) gate nothing.
 
 `make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run.
 
@@ -123,33 +123,43 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit 847fea1 (.ci/run on a clean clone with an empty HOME, on 8 cores) took 20.1 minutes of wall time and 121.9 CPU minutes for `make test`, as GNU time measured it. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit 1f4ecd5 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 33.2 minutes of wall time and 223.7 CPU minutes for `make test`, as GNU time measured it. Both are over the aim of 30 minutes on 8 cores and 180 CPU minutes, and section 4.1 gives the reason. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| signoff/ilmix.toml | all | | 90.3 |
-| | compression | 5 | 37.5 |
-| | model | 5 | 19.4 |
-| | model, planted fault bleed_reference_units | 5 | 17.6 |
-| | offset | 30 | 7.5 |
-| | conversion | 5 | 6.8 |
-| | conversion, planted fault bleed_diode_decimal | 1 | 1.1 |
-| | power | 1 | 0.6 |
+| signoff/ilmix.toml | all | | 170.5 |
+| | compression | 5 | 63.4 |
+| | iq_conversion | 5 | 35.2 |
+| | model | 5 | 32.0 |
+| | offset | 30 | 14.1 |
+| | conversion | 5 | 12.9 |
+| | iq_mismatch | 30 | 6.4 |
+| | model, planted fault bleed_reference_units | 1 | 4.4 |
+| | power | 1 | 1.6 |
+| | conversion, planted fault bleed_diode_decimal | 1 | 1.5 |
+| | divider | 5 | 1.0 |
+| | divider, planted fault divider_feedback_straight | 5 | 0.9 |
 | | noise | 1 | 0.0 |
-| signoff/margins.toml | all | | 14.8 |
-| | starvation | 8 | 10.4 |
-| | diagnostic | 8 | 4.5 |
-| signoff/crossings.toml | all | | 9.6 |
-| | compression | 1 | 8.2 |
-| | conversion | 1 | 1.3 |
-| signoff/ilmix_core.toml | all | | 5.8 |
-| | conversion | 4 | 5.5 |
+| signoff/margins.toml | all | | 24.3 |
+| | starvation | 8 | 17.3 |
+| | diagnostic | 8 | 7.4 |
+| signoff/crossings.toml | all | | 15.5 |
+| | compression | 1 | 13.7 |
+| | conversion | 1 | 2.0 |
+| signoff/ilmix_core.toml | all | | 11.1 |
+| | conversion | 4 | 10.3 |
 
-The four configurations took 120.5 CPU minutes, and the tests, the drawing of the core and the rule script the other 1.4. The benches' minutes add to within 1 % of the CPU minutes of signoff/ilmix.toml, signoff/margins.toml and signoff/crossings.toml, and signoff/ilmix_core.toml spends 0.3 minutes besides its benches, on DRC, LVS and extraction. In the CI run of 9f703c7 the benches' minutes overshot GNU time's by about 8 %, for a reason that was not looked into.
+The four configurations took 221.4 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.3. The I/Q pair's benches and planted fault took 43.5 of them (iq_conversion, iq_mismatch, divider and its fault), within the 50 CPU minutes set for them. The extracted pair's conversion run took 403 to 454 s a corner, and the pair's decks set a charge tolerance of the step control that halved their CPU time (note "Run time of the I/Q pair"). The model's planted fault now runs one model bench at tt, 4.4 minutes, in place of five.
 
-`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores, and each run's span is close to its CPU time. signoff/ilmix.toml sets the length of the whole run, 19.5 minutes of the 20.1. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 7.5 minutes), the run would take about 70 minutes on 2 cores, an estimate that was not run.
+`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores, and each run's span is close to its CPU time. signoff/ilmix.toml sets the length of the whole run, 32.2 minutes of the 33.2, of which its planted faults took the last 4.4 minutes, with most cores idle. The other two lanes ended after 26.9 and 24.8 minutes. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 15 minutes), the run would take about 115 minutes on 2 cores if the runs cost as much there as here, and less if they cost what they cost on a quieter machine, an estimate that was not run.
 
-The earlier CI runs are given in the next table, each on a clean clone with an empty HOME and on 8 cores.
+### 4.1 Against the aim
+
+Every bench that ran in the CI run of commit 847fea1 took 1.4 to 2.7 times its CPU minutes of that run here, most of them 1.6 to 1.9 times, with the same decks and netlists and every figure repeated to the printed digits (compression 63.4 minutes against 37.5, the conversion bench 12.9 against 6.8, the offset 14.1 against 7.5). The conversion bench's run at tt, timed by its log, took 95 s alone on this machine after the CI run, against 153 s beside seven other runs in the CI run and 82 s a run on average in that of 847fea1. Eight runs at once on this machine therefore cost each run about 1.6 times its time alone, so the benches that stood at 121.9 CPU minutes in the run of 847fea1 would take about 200 here without the pair. The pair adds 43.5 and the moved model fault saves about 25 (four model runs of about 6.4 minutes), so the whole stands at 223.7.
+
+The wall time follows the CPU time, since the eight cores are busy until the spec check of signoff/ilmix.toml ends at 27.8 minutes, and the planted faults then add 4.4 minutes. Neither aim can be met on this machine by moving runs between lanes, because every core is already busy, and giving fewer runs at once lowers the CPU minutes but lengthens the wall time. The model bench, 32.0 CPU minutes at five corners, is the largest part that the plan, section 5.3, still cuts (to at most 3 CPU minutes a corner). signoff/pending lists the aim as missed with these figures.
+
+The earlier CI runs are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
 
 | Commit | Wall minutes | CPU minutes | What changed |
 |---|---|---|---|
@@ -158,10 +168,9 @@ The earlier CI runs are given in the next table, each on a clean clone with an e
 | 9f703c7 | 21.1 | 125.0 | shorter read windows of every transient bench, a lighter model bench, the sign-off lanes |
 | 17681bf | 21.4 | 131.7 | conversion and first compression level read from 0.1 us, offset from 50 ns |
 | 847fea1 | 20.1 | 121.9 | compression sweep ends at -6 dBm and settles 30 ns a step |
+| 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
 
-A time point of the extracted whole mixer cost 2.9 to 3.7 ms of CPU in the run of 847fea1. The same decks took 4 to 14 % more CPU minutes in the run of 17681bf than in the run before it, so 17681bf took more CPU than 9f703c7 although its runs are shorter, and a budget met by a few minutes in one run is not met. Each cut of the read windows was tried at one corner before the whole CI, and the notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches" and "Run time of the model bench" record those trials, the figures before and after, and what was not tried. Every row's figure in the CI run of 847fea1 lies within 0.02 dB of gain, 0.05 dB of compression or IIP3 and 0.05 mV of offset of the CI run of acce31a, or for the model's rows of 22c949f, as far as the datasheet's printed digits show. The largest IF harmonic reads 1.0 to 1.6 dB lower at every corner, which is the scatter of its read and not a settling tail.
-
-The model bench took 200 to 246 s a corner in this run, over the aim of 3 CPU minutes a corner set for it, and 145 to 170 s a corner on a machine running two benches. Its two transients of a whole IF period, the model's commutation and the transistors' conversion, take about two thirds of it, and each is held to one IF period by the read and to a 23 ps step by the gain. The note "Run time of the model bench" lists the levers not taken.
+The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 
 ## 5. Repository
 

@@ -393,7 +393,7 @@ The four plots of this section were drawn by doc/model_plots.py (`make model-plo
 
 ## 11. I/Q pair
 
-ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no net that carries the LO is shared between the paths except the supplies, and one ilmix_bias feeds both paths and the divider. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit CIRUN unless a paragraph names another run.
+ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no net that carries the LO is shared between the paths except the supplies, and one ilmix_bias feeds both paths and the divider. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit 1f4ecd5 unless a paragraph names another run.
 
 ### 11.1 Pins
 
@@ -413,7 +413,7 @@ The pins of ilmix_iq are listed in the next table, in port order.
 
 The output is read as the complex signal I + jQ, with I = if_ip - if_in and Q = if_qp - if_qn, and it turns at +f_IF for an RF above the LO. The master latch changes state on one edge of 2LO and the slave on the other, so the slave lags the master by 90 degrees at the LO. The master drives the I path's LO buffer, and the slave's outputs go crossed into the Q path's (the slave's negative output to lo_p), so the Q LO leads the I LO and, for an RF above the LO, the Q output lags the I output by 90 degrees at the IF. A tone below the LO turns the other way, and a demodulator that takes the wrong sign sees mark and space swapped.
 
-The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative, and every bench of the pair prints the sign. With the RF at 868.5 MHz the sign is +1 at every corner. Outside CI, `make iq-records` ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read IRSIGN dB of image rejection and a sign of -1.
+The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative, and every bench of the pair prints the sign. With the RF at 868.5 MHz the sign is +1 at every corner. Outside CI, the sign run of `make iq-records` (on the tree of commit e4efb23) ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read -65.09 dB of image rejection and a sign of -1.
 
 ### 11.3 Divider
 
@@ -434,8 +434,8 @@ The divider bench runs the divider with the shared bias and both LO buffers, eac
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Start-up from the seed (ns) | at most 200 | DIVTT | DIVSC | DIVSH | DIVFC | DIVFH |
-| Least swing at the LO buffers' inputs, differential peak (V) | | SWTT | SWSC | SWSH | SWFC | SWFH |
+| Start-up from the seed (ns) | at most 200 | 2.31 | 2.31 | 2.31 | 2.31 | 2.31 |
+| Least swing at the LO buffers' inputs, differential peak (V) | | 1.016 | 1.129 | 1.090 | 0.952 | 0.844 |
 
 The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The LO buffer holds every row of the mixer from 0.44 V differential peak at its input, so the least swing, at ff_hot, keeps about 90 % above that need. At the crossing of slow MOS with fast passives, hot, at 3.0 V, the corner of least buffer gain, the same bench gave 0.794 V outside CI.
 
@@ -468,20 +468,20 @@ The image rejection under mismatch comes from the mismatch bench, 30 samples at 
 
 | Figure | Limit | Least | Greatest | 3 sigma |
 |---|---|---|---|---|
-| Image rejection (dB) | at least 30 for each sample | MMLO | MMHI | |
-| Gain imbalance (dB) | | MGLO | MGHI | MG3S |
-| Phase error (degrees) | | MPLO | MPHI | MP3S |
+| Image rejection (dB) | at least 30 for each sample | 40.65 (sample 4) | 60.78 | |
+| Gain imbalance (dB) | | -0.057 | +0.054 | 0.086 |
+| Phase error (degrees) | | -0.94 | +1.06 | 1.37 |
 
 The phase, not the gain, sets the pair's image rejection under mismatch. The shared reference keeps the gain imbalance near a third of the plan's budget of 0.30 dB, and the phase error lies near the plan's 1.2 degrees.
 
 ### 11.6 Power and compression
 
-The records of this section come from `make iq-records` on the netlists of commit CIRUN, with both cores extracted, and they are not part of CI. The pair draws IQPOWER mW at tt, 3.3 V and 27 C, with the 2LO running and no RF, against 2 x 18.22 mW for two single mixers. The divider's tails take 13.9 mW of it. The input 1 dB compression of each path, from the compression bench's RF steps, is given in the next table beside the single mixer's row.
+The records of this section were made with the commands of `make iq-records` on the tree of commit e4efb23, whose netlists and pair benches are those of commit 1f4ecd5, with both cores extracted, and they are not part of CI (doc/notes/iq-records.md). The pair draws 48.88 mW at tt, 3.3 V and 27 C, with the 2LO running and no RF, against 2 x 18.22 mW for two single mixers. The divider's tails take 13.9 mW of it. The input 1 dB compression of each path, from the compression bench's RF steps, is given in the next table beside the single mixer's row.
 
 | Corner | I path | Q path | Single mixer |
 |---|---|---|---|
-| ss_cold (3.0 V, -40 C) | CPISC | CPQSC | -10.22 dBm |
-| ff_wcs_cold (3.0 V, -40 C, fast MOS with slow passives) | CPIFW | CPQFW | -10.82 dBm |
+| ss_cold (3.0 V, -40 C) | -10.47 dBm | -10.48 dBm | -10.22 dBm |
+| ff_wcs_cold (3.0 V, -40 C, fast MOS with slow passives) | -11.07 dBm | -11.08 dBm | -10.82 dBm |
 
 ### 11.7 Planted fault
 
@@ -498,3 +498,4 @@ The items below are open, and each has a row in signoff/pending.
 | Model of the pair's image rejection under mismatch | not built, so the 30 transistor samples alone carry the row |
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
 | Resistor body capacitance in the extraction | left on floating nodes, worked by hand as negligible |
+| CI time | 223.7 CPU minutes and 33.2 minutes on 8 cores in the CI run of commit 1f4ecd5, over the aim of 180 and 30, as the README's run-time section gives |

@@ -26,7 +26,12 @@ The power bench of the pair runs the whole pair with the 2LO running and no RF, 
 
 The compression bench of the pair steps the RF through -30, -15, -12, -10, -8 and -6 dBm every 0.53 us, as the single mixer's does, and reads each path's gain over one IF period after each step. The runs at ss_cold and at the crossing of fast MOS with slow passives, cold, at 3.0 V (ff_wcs_cold), the corners of the single mixer's least compression, gave the figures in the next table.
 
-COMPRESSION
+| Corner | I path | Q path | Single mixer, CI run of commit 847fea1 | Gain at -30 dBm, I path |
+|---|---|---|---|---|
+| ss_cold | -10.47 dBm | -10.48 dBm | -10.22 dBm | 15.33 dB |
+| ff_wcs_cold | -11.07 dBm | -11.08 dBm | -10.82 dBm | 15.94 dB |
+
+Both paths compress together, and both corners keep 0.9 dB or more above the specification's -12 dBm for the single mixer, a row that does not hold the pair. Each path compresses about 0.25 dB below the single mixer. Each path's gain at -30 dBm equals that of the pair's conversion bench within 0.001 dB at ss_cold, so the step schedule reads the same small-signal gain. The two runs took 3,891 CPU seconds together, 1,768 s at ss_cold and 2,116 s at ff_wcs_cold by their logs' spans.
 
 ## 5. Not run
 

@@ -2,9 +2,9 @@
 
 ## 1. Aim and outcome
 
-The plan, section 7.4, gives the pair's benches and their planted fault at most 50 CPU minutes of CI, so that the whole CI stays at or below 180 CPU minutes and 30 minutes on 8 cores. The first runs of the pair's conversion bench cost 10 to 18 CPU minutes a corner, which would have taken the pair alone to about 85 minutes and the whole CI to about 210. Two changes bring the pair back to about 50 minutes, a charge tolerance of the step control in the pair's decks and a retargeted model fault, and this note records the trials behind them. The CPU minutes of the final CI run are in the README.
+The pair's benches and their planted fault have at most 50 CPU minutes of CI, so that the whole CI can stay at or below 180 CPU minutes and 30 minutes on 8 cores, as the plan, section 7.4, asks. The first runs of the pair's conversion bench cost 10 to 18 CPU minutes a corner, which would have taken the pair alone to about 85 minutes. A charge tolerance of the step control in the pair's decks brings the pair under 50 minutes, and the model's planted fault, moved to a row at tt, saves four model runs elsewhere in CI. This note records the trials behind both. The CPU minutes of the final CI run are in the README.
 
-Every figure here comes from the uncommitted tree on top of commit 37bea80, with the divider as the note "Sizing of the quadrature divider" gives it unless a trial names the first cut, and the cores extracted unless a run says schematic. CPU seconds are GNU time's user and system seconds of the `signoff sim` command, or the span of a run's log, which the README's run-time section uses too. Up to eight runs shared the machine's eight cores, as in CI, and the same deck took up to 1.7 times more CPU seconds with eight runs going than with two or three.
+Every figure here comes from uncommitted trees between commits 37bea80 and e4efb23, whose netlists are those of the CI run of commit 1f4ecd5 once the divider was sized, with the divider as the note "Sizing of the quadrature divider" gives it unless a trial names the first cut, and the cores extracted unless a run says schematic. CPU seconds are GNU time's user and system seconds of the `signoff sim` command, or the span of a run's log, which the README's run-time section uses too. Up to eight runs shared the machine's eight cores, as in CI, and the same deck took up to 1.7 times more CPU seconds with eight runs going than with two or three.
 
 ## 2. Where the time goes
 
@@ -54,7 +54,7 @@ The planted fault bleed_reference_units was aimed at the locked row iip3_model, 
 
 ## 6. Budget
 
-By the runs above, under eight runs at once, the pair costs about 40 CPU minutes for the conversion bench at five corners, 7.4 for the mismatch bench, and 2.4 for the divider bench and its fault, about 50 in all. The model fault saves about 14. The README gives the minutes of the final CI run by configuration and bench.
+By the runs above, under eight runs at once, the pair was to cost about 40 CPU minutes for the conversion bench at five corners, 7.4 for the mismatch bench and 2.4 for the divider bench and its fault, and the moved model fault was to save about 14. In the CI run of commit 1f4ecd5 the pair's benches and fault took 43.5 CPU minutes (iq_conversion 35.2, iq_mismatch 6.4, divider 1.0, its fault 0.9), within the 50 set for them, and the model fault 4.4. The whole CI took 223.7 CPU minutes and 33.2 minutes on 8 cores, over the aim of 180 and 30, because the benches that ran before the pair took 1.4 to 2.7 times their CPU minutes of the CI run of commit 847fea1 on this machine. The README's run-time section gives the figures by configuration and bench.
 
 ## 7. Not tried
 
