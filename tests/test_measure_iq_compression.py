@@ -20,7 +20,7 @@ PIN_SHARE = 0.95
 NAMES = ["time", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(rf)", "v(rf_source)"]
 
 
-def write_table(path, i_gains, q_gains, names=NAMES):
+def write_table(path, i_gains, q_gains, names=NAMES, q_turn=1):
     """A stepped run whose paths have the given gain at each level."""
     step_of = lambda time: numpy.clip(((time - FIRST) // STEP).astype(int), 0, len(LEVELS_DBM) - 1)
     stop = FIRST + len(LEVELS_DBM) * STEP
@@ -32,7 +32,7 @@ def write_table(path, i_gains, q_gains, names=NAMES):
     i_amplitude = 10 ** (numpy.array(i_gains) / 20)[index] * pin
     q_amplitude = 10 ** (numpy.array(q_gains) / 20)[index] * pin
     i_signal = i_amplitude * numpy.cos(2 * math.pi * IF * time)
-    q_signal = q_amplitude * numpy.sin(2 * math.pi * IF * time)
+    q_signal = q_turn * q_amplitude * numpy.sin(2 * math.pi * IF * time)
     columns = {"time": time, "v(if_ip)": 1.2 + i_signal / 2, "v(if_in)": 1.2 - i_signal / 2,
                "v(if_qp)": 1.2 + q_signal / 2, "v(if_qn)": 1.2 - q_signal / 2,
                "v(rf)": pin * carrier, "v(rf_source)": source * carrier}
@@ -42,8 +42,8 @@ def write_table(path, i_gains, q_gains, names=NAMES):
         numpy.savetxt(handle, table, fmt="%.10e")
 
 
-def figures_of(tmp_path, monkeypatch, i_gains, q_gains, names=NAMES):
-    write_table(tmp_path / iq_compression.FILE_NAME, i_gains, q_gains, names)
+def figures_of(tmp_path, monkeypatch, i_gains, q_gains, names=NAMES, q_turn=1):
+    write_table(tmp_path / iq_compression.FILE_NAME, i_gains, q_gains, names, q_turn)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return dict(iq_compression.figures())
 
@@ -61,6 +61,14 @@ def test_each_path_and_the_weaker(tmp_path, monkeypatch, i_gains, q_gains, weake
     assert found["icp1db_min_dbm"] == pytest.approx(weak, abs=0.02)
     assert found["level_0_dbm"] == pytest.approx(-30.0, abs=0.01)
     assert found[f"gain_{weaker}_4_db"] == pytest.approx(11.9, abs=0.01)
+    assert found["sign"] == 1
+
+
+def test_swapped_sign_is_read(tmp_path, monkeypatch):
+    # Q leading I, as a tone below the LO gives
+    found = figures_of(tmp_path, monkeypatch, WEAK_DB, STRONG_DB, q_turn=-1)
+    assert found["sign"] == -1
+    assert found["icp1db_i_dbm"] == pytest.approx(-10 + 0.5 / 0.6 * 2, abs=0.02)
 
 
 def test_missing_path_fails(tmp_path, monkeypatch):

@@ -31,7 +31,7 @@ The compression bench of the pair steps the RF through -30, -15, -12, -10, -8 an
 | ss_cold | -10.47 dBm | -10.48 dBm | -10.22 dBm | 15.33 dB |
 | ff_wcs_cold | -11.07 dBm | -11.08 dBm | -10.82 dBm | 15.94 dB |
 
-Both paths compress together, and both corners keep 0.9 dB or more above the specification's -12 dBm for the single mixer, a row that does not hold the pair. Each path compresses about 0.25 dB below the single mixer. Each path's gain at -30 dBm equals that of the pair's conversion bench within 0.001 dB at ss_cold, so the step schedule reads the same small-signal gain. The two runs took 3,891 CPU seconds together, 1,768 s at ss_cold and 2,116 s at ff_wcs_cold by their logs' spans.
+Both paths compress together, and both corners keep 0.9 dB or more above the specification's -12 dBm for the single mixer, a row that does not hold the pair. Each path compresses about 0.25 dB below the single mixer. Each path's gain at -30 dBm equals that of the pair's conversion bench within 0.001 dB at ss_cold, so the step schedule reads the same small-signal gain. The two runs took 3,891 CPU seconds together, 1,768 s at ss_cold and 2,116 s at ff_wcs_cold by their logs' spans. The post script then gained the sign of I + jQ over the first step, and run again on the two runs' tables it read +1 at both corners with the compression points above. The power bench has no RF, so it has no sign to print.
 
 ## 5. Not run
 
