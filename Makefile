@@ -197,7 +197,7 @@ iq-records: build layout
 	-signoff sim signoff/ilmix.toml iq_conversion --corner tt --at rf_frequency=864.5meg \
 	    --out $(RECORDS)/iq-sign
 	python3 -m measure.runs $(RECORDS)/iq-compression iq_compression ss_cold,ff_wcs_cold \
-	    icp1db_i_dbm icp1db_q_dbm icp1db_min_dbm
+	    icp1db_i_dbm icp1db_q_dbm icp1db_min_dbm sign
 	python3 -m measure.runs $(RECORDS)/iq-power iq_power tt pdc_mw
 	python3 -m measure.runs $(RECORDS)/iq-sign iq_conversion tt_rf_frequency_864.5meg $(IQ_FIGURES)
 
