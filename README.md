@@ -179,7 +179,7 @@ The folders are listed in the next table.
 | Folder | Contents |
 |---|---|
 | netlist/ | one subcircuit a file |
-| bench/ | ngspice decks, one a bench, and the mixer and RF steps that they include |
+| bench/ | ngspice decks, one a bench, and the mixer's, the pair's and the RF steps' files that they include |
 | layout/ | the script that draws ilmix_core from the kit's PCells |
 | measure/ | measurements made on the bench outputs (Fourier, compression point, quad current, margins, noise assembly) |
 | model/ | the model of the mixer's errors and noise, and its command bench |

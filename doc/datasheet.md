@@ -393,7 +393,7 @@ The four plots of this section were drawn by doc/model_plots.py (`make model-plo
 
 ## 11. I/Q pair
 
-ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no net that carries the LO is shared between the paths except the supplies, and one ilmix_bias feeds both paths and the divider. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit 1f4ecd5 unless a paragraph names another run.
+ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no LO net is shared between the paths, and one ilmix_bias feeds both paths and the divider. The bias nets that both paths share, vb_lo and vb_lobuf among them, carry only the LO ripple that their 10 kohm feeds and their decoupling leave. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit 1f4ecd5 unless a paragraph names another run.
 
 ### 11.1 Pins
 
@@ -413,7 +413,7 @@ The pins of ilmix_iq are listed in the next table, in port order.
 
 The output is read as the complex signal I + jQ, with I = if_ip - if_in and Q = if_qp - if_qn, and it turns at +f_IF for an RF above the LO. The master latch changes state on one edge of 2LO and the slave on the other, so the slave lags the master by 90 degrees at the LO. The master drives the I path's LO buffer, and the slave's outputs go crossed into the Q path's (the slave's negative output to lo_p), so the Q LO leads the I LO and, for an RF above the LO, the Q output lags the I output by 90 degrees at the IF. A tone below the LO turns the other way, and a demodulator that takes the wrong sign sees mark and space swapped.
 
-The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative, and every bench of the pair prints the sign. With the RF at 868.5 MHz the sign is +1 at every corner. Outside CI, the sign run of `make iq-records` (on the tree of commit e4efb23) ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read -65.09 dB of image rejection and a sign of -1.
+The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative. Every bench of the pair that carries an RF tone prints the sign, and the divider bench prints the quadrature error of the Q input against a lead of 90 degrees. With the RF at 868.5 MHz the sign is +1 at every corner. Outside CI, the sign run of `make iq-records` (on the tree of commit e4efb23) ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read -65.09 dB of image rejection and a sign of -1.
 
 ### 11.3 Divider
 
@@ -439,7 +439,7 @@ The divider bench runs the divider with the shared bias and both LO buffers, eac
 
 The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The LO buffer holds every row of the mixer from 0.44 V differential peak at its input, so the least swing, at ff_hot, keeps about 90 % above that need. At the crossing of slow MOS with fast passives, hot, at 3.0 V, the corner of least buffer gain, the same bench gave 0.794 V outside CI.
 
-The divider's range was recorded by `make divider-range` at tt, ss_cold and ff_hot with the divider netlist of commit 0c63815. It divides at every point from 1.5 to 2.0 GHz at -3 dBm a side and from -9 to +3 dBm a side at 1733 MHz, within three LO periods of the seed, and its least swing is 0.606 V, at -9 dBm at ff_hot. The least swing against both sweeps is plotted below (doc/notes/divider-range.md).
+The divider's range was recorded at tt, ss_cold and ff_hot with the divider netlist of commit 0c63815, by the commands of `make divider-range` run on a scratch configuration that held the divider bench before signoff/ilmix.toml did. It divides at every point from 1.5 to 2.0 GHz at -3 dBm a side and from -9 to +3 dBm a side at 1733 MHz, within three LO periods of the seed, and its least swing is 0.606 V, at -9 dBm at ff_hot. The least swing against both sweeps is plotted below (doc/notes/divider-range.md).
 
 ![Divider swing against 2LO frequency and level](plots/divider_range.png)
 
@@ -462,7 +462,7 @@ The pair's rows and its other conversion figures at each corner are given in the
 | Sign | +1 | +1 | +1 | +1 | +1 | +1 |
 | Single mixer's gain, section 3 (dB) | | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
 
-Nominally the two paths are one netlist driven by one circuit, so the image rejection at each corner comes from the divider's systematic skew and the residue of the read, and it lies far above the limit. Each path's gain lies within 0.18 dB of the single mixer's, since the divider's square-wave drive and the shared rf pin move the LO and the input a little.
+Nominally the two paths are one netlist driven by one circuit, so the image rejection at each corner comes from the divider's systematic skew and the residue of the read, and it lies far above the limit. Each path's gain lies within 0.18 dB of the single mixer's. The divider's drive, stronger than the mixer's -3 dBm sine, and the rf pin shared by two cores differ from the single mixer, and which of them moves the gain was not traced.
 
 The image rejection under mismatch comes from the mismatch bench, 30 samples at tt of the whole pair with its cores built from their leaf cells on the schematic and 30 fF of estimated wiring on each quad-source node. It reads one IF period of 17.33 MHz, a fiftieth of the LO, after 30 ns, with the RF at -30 dBm and 883.83 MHz, and needs no seed, since each sample's mismatch starts the divider within two LO periods. At four samples the 17.33 MHz IF agreed with a 2 MHz read within 0.6 dB of rejection (doc/notes/iq-mismatch-window.md). The figures of the 30 samples are given in the next table.
 
@@ -472,7 +472,7 @@ The image rejection under mismatch comes from the mismatch bench, 30 samples at 
 | Gain imbalance (dB) | | -0.057 | +0.054 | 0.086 |
 | Phase error (degrees) | | -0.94 | +1.06 | 1.37 |
 
-The phase, not the gain, sets the pair's image rejection under mismatch. The shared reference keeps the gain imbalance near a third of the plan's budget of 0.30 dB, and the phase error lies near the plan's 1.2 degrees.
+The phase, not the gain, sets the pair's image rejection under mismatch. The shared reference keeps the gain imbalance under a third of the plan's budget of 0.30 dB, and the phase error lies near the plan's 1.2 degrees.
 
 ### 11.6 Power and compression
 
