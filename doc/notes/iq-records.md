@@ -2,7 +2,7 @@
 
 ## 1. Runs
 
-These records are made outside CI by `make iq-records`, with both cores extracted. The runs below were made on the tree of commit e4efb23, whose netlists and pair benches are those of the CI run that the README cites, with the same commands as the target's, started by hand side by side so that they shared the machine with up to seven other runs. The figures are printed by `python3 -m measure.runs` on the run folders, as the target does.
+These records are made outside CI by `make iq-records`, with both cores extracted. The runs below were made on the tree of commit e4efb23, whose netlists and pair benches are those of the CI run that the README cites, with the same commands as the target's, started at once so that they shared the machine with up to seven other runs. The figures are printed by `python3 -m measure.runs` on the run folders, as the target does.
 
 ## 2. Sign below the LO
 
