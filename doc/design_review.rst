@@ -110,7 +110,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The pair's benches at five corners with extracted cores, its 30 mismatch samples and its fault would take CI far past 180 CPU minutes, since an extracted pair costs several times a mixer.
      - high
      - The mismatch samples run on cores built from their leaf cells on the schematic at a 17.33 MHz IF, the divider's start-up has a bench of its own without followers or extracted cores, and its fault is aimed at it. The first runs of the conversion bench still cost 10 to 18 CPU minutes a corner, so the pair's decks set chgtol to 1e-13, which puts the step control's charge floor back at ngspice's default and halves their CPU time for 0.018 dB of gain at most, and the model's planted fault was moved to a row of the project's own at tt, which saves four model runs (doc/notes/iq-run-time.md).
-     - The CI run of commit 1f4ecd5 took 33.2 minutes on 8 cores and 223.7 CPU minutes, over the aim of 30 and 180, of which the pair's benches and fault took 43.5 CPU minutes, within the 50 set for them. The benches that ran before the pair took 1.4 to 2.7 times their CPU minutes of the CI run of commit 847fea1 on this machine, as the README's run-time section gives, and the aim stays in signoff/pending.
+     - The CI run of commit 9d6417a took 32.2 minutes on 8 cores and 218.3 CPU minutes, over the aim of 30 and 180, of which the pair's benches and fault took 40.7 CPU minutes, within the 50 set for them. The benches that ran before the pair took 1.4 to 2.0 times their CPU minutes of the CI run of commit 847fea1 on this machine, as the README's run-time section gives, and the aim stays in signoff/pending.
    * - R14
      - Without mismatch the divider's ring is symmetric, so a noiseless transient can hold it at its balanced point, and a start from round-off measures the solver.
      - high

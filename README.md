@@ -107,7 +107,7 @@ The project needs these tools, which the machine image provides.
 
 Four commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit 1f4ecd5 all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, findings on the tools, missed stretch rows and the CI time) gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI runs of commits 1f4ecd5 and 9d6417a all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, findings on the tools, missed stretch rows and the CI time) gate nothing.
 
 `make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run.
 
@@ -123,41 +123,41 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit 1f4ecd5 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 33.2 minutes of wall time and 223.7 CPU minutes for `make test`, as GNU time measured it. Both are over the aim of 30 minutes on 8 cores and 180 CPU minutes, and section 4.1 gives the reason. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit 9d6417a (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 32.2 minutes of wall time and 218.3 CPU minutes for `make test`, as GNU time measured it. Both are over the aim of 30 minutes on 8 cores and 180 CPU minutes, and section 4.1 gives the reason. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| signoff/ilmix.toml | all | | 170.5 |
-| | compression | 5 | 63.4 |
-| | iq_conversion | 5 | 35.2 |
-| | model | 5 | 32.0 |
-| | offset | 30 | 14.1 |
-| | conversion | 5 | 12.9 |
-| | iq_mismatch | 30 | 6.4 |
+| signoff/ilmix.toml | all | | 166.0 |
+| | compression | 5 | 63.2 |
+| | iq_conversion | 5 | 33.1 |
+| | model | 5 | 31.1 |
+| | conversion | 5 | 13.1 |
+| | offset | 30 | 11.5 |
+| | iq_mismatch | 30 | 5.5 |
 | | model, planted fault bleed_reference_units | 1 | 4.4 |
-| | power | 1 | 1.6 |
 | | conversion, planted fault bleed_diode_decimal | 1 | 1.5 |
-| | divider | 5 | 1.0 |
-| | divider, planted fault divider_feedback_straight | 5 | 0.9 |
+| | power | 1 | 1.2 |
+| | divider | 5 | 1.1 |
+| | divider, planted fault divider_feedback_straight | 5 | 1.0 |
 | | noise | 1 | 0.0 |
-| signoff/margins.toml | all | | 24.3 |
-| | starvation | 8 | 17.3 |
-| | diagnostic | 8 | 7.4 |
-| signoff/crossings.toml | all | | 15.5 |
-| | compression | 1 | 13.7 |
+| signoff/margins.toml | all | | 22.9 |
+| | starvation | 8 | 15.3 |
+| | diagnostic | 8 | 7.6 |
+| signoff/crossings.toml | all | | 17.3 |
+| | compression | 1 | 15.2 |
 | | conversion | 1 | 2.0 |
-| signoff/ilmix_core.toml | all | | 11.1 |
-| | conversion | 4 | 10.3 |
+| signoff/ilmix_core.toml | all | | 9.5 |
+| | conversion | 4 | 8.9 |
 
-The four configurations took 221.4 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.3. The I/Q pair's benches and planted fault took 43.5 of them (iq_conversion, iq_mismatch, divider and its fault), within the 50 CPU minutes set for them. The extracted pair's conversion run took 403 to 454 s a corner, and the pair's decks set a charge tolerance of the step control that halved their CPU time (note "Run time of the I/Q pair"). The model's planted fault now runs one model bench at tt, 4.4 minutes, in place of five.
+The four configurations took 215.6 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.7. The I/Q pair's benches and planted fault took 40.7 of them (iq_conversion, iq_mismatch, divider and its fault), within the 50 CPU minutes set for them. The extracted pair's conversion run took 5.9 to 7.2 minutes a corner, and the pair's decks set a charge tolerance of the step control that halved their CPU time (note "Run time of the I/Q pair"). The model's planted fault now runs one model bench at tt, 4.4 minutes, in place of five. The CI run of commit 1f4ecd5, with the same netlists, benches and configurations, took 33.2 minutes and 223.7 CPU minutes, and every figure of the two runs is the same.
 
-`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores, and each run's span is close to its CPU time. signoff/ilmix.toml sets the length of the whole run, 32.2 minutes of the 33.2, of which its planted faults took the last 4.4 minutes, with most cores idle. The other two lanes ended after 26.9 and 24.8 minutes. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 15 minutes), the run would take about 115 minutes on 2 cores if the runs cost as much there as here, and less if they cost what they cost on a quieter machine, an estimate that was not run.
+`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores, and each run's span is close to its CPU time. signoff/ilmix.toml sets the length of the whole run, 31.2 minutes of the 32.2, of which its planted faults took the last 4.4 minutes with most cores idle. The other two lanes ended after 26.8 and 23.0 minutes. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 15 minutes), the run would take about 115 minutes on 2 cores if the runs cost as much there as here, and less if they cost what they cost on a quieter machine, an estimate that was not run.
 
 ### 4.1 Against the aim
 
-Every bench that ran in the CI run of commit 847fea1 took 1.4 to 2.7 times its CPU minutes of that run here, most of them 1.6 to 1.9 times, with the same decks and netlists and every figure repeated to the printed digits (compression 63.4 minutes against 37.5, the conversion bench 12.9 against 6.8, the offset 14.1 against 7.5). The conversion bench's run at tt, timed by its log, took 95 s alone on this machine after the CI run, against 153 s beside seven other runs in the CI run and 82 s a run on average in that of 847fea1. Eight runs at once on this machine therefore cost each run about 1.6 times its time alone, so the benches that stood at 121.9 CPU minutes in the run of 847fea1 would take about 200 here without the pair. The pair adds 43.5 and the moved model fault saves about 25 (four model runs of about 6.4 minutes), so the whole stands at 223.7.
+Every bench that ran in the CI run of commit 847fea1 took 1.4 to 2.0 times its CPU minutes of that run in the CI run of commit 9d6417a, most of them 1.5 to 1.9 times, with the same decks and netlists and every figure repeated to the printed digits (compression 63.2 minutes against 37.5, the conversion bench 13.1 against 6.8, the offset 11.5 against 7.5). The conversion bench's run at tt, timed by its log, took 95 s alone on this machine, against 136 s and 153 s beside seven other runs in the CI runs of commits 9d6417a and 1f4ecd5, and 82 s a run on average in that of 847fea1. Eight runs at once on this machine therefore cost each run about 1.4 to 1.6 times its time alone, so the benches that stood at 121.9 CPU minutes in the run of 847fea1 would take about 200 here without the pair. The pair adds about 41 and the moved model fault saves about 25 (four model runs of about 6.3 minutes), so the whole stands near 220.
 
-The wall time follows the CPU time, since the eight cores are busy until the spec check of signoff/ilmix.toml ends at 27.8 minutes, and the planted faults then add 4.4 minutes. Neither aim can be met on this machine by moving runs between lanes, because every core is already busy, and giving fewer runs at once lowers the CPU minutes but lengthens the wall time. The model bench, 32.0 CPU minutes at five corners, is the largest part that the plan, section 5.3, still cuts (to at most 3 CPU minutes a corner). signoff/pending lists the aim as missed with these figures.
+The wall time follows the CPU time, since the eight cores are busy until the spec check of signoff/ilmix.toml ends, about 27 minutes in, and the planted faults then add 4.4 minutes. Moving runs between lanes cannot meet either aim on this machine, because every core is already busy. Fewer runs at once would lower the CPU minutes and lengthen the wall time, which was not tried. The model bench, 31.1 CPU minutes at five corners, is the largest part that the plan, section 5.3, still cuts (to at most 3 CPU minutes a corner). signoff/pending lists the aim as missed with these figures.
 
 The earlier CI runs are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
 
@@ -169,6 +169,7 @@ The earlier CI runs are given in the next table, each on a clean clone with an e
 | 17681bf | 21.4 | 131.7 | conversion and first compression level read from 0.1 us, offset from 50 ns |
 | 847fea1 | 20.1 | 121.9 | compression sweep ends at -6 dBm and settles 30 ns a step |
 | 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
+| 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign, on this machine |
 
 The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 

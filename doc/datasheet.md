@@ -498,4 +498,4 @@ The items below are open, and each has a row in signoff/pending.
 | Model of the pair's image rejection under mismatch | not built, so the 30 transistor samples alone carry the row |
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
 | Resistor body capacitance in the extraction | left on floating nodes, worked by hand as negligible |
-| CI time | 223.7 CPU minutes and 33.2 minutes on 8 cores in the CI run of commit 1f4ecd5, over the aim of 180 and 30, as the README's run-time section gives |
+| CI time | 218.3 CPU minutes and 32.2 minutes on 8 cores in the CI run of commit 9d6417a, over the aim of 180 and 30, as the README's run-time section gives |

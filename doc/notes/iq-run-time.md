@@ -54,7 +54,7 @@ The planted fault bleed_reference_units was aimed at the locked row iip3_model, 
 
 ## 6. Budget
 
-By the runs above, under eight runs at once, the pair was to cost about 40 CPU minutes for the conversion bench at five corners, 7.4 for the mismatch bench and 2.4 for the divider bench and its fault, and the moved model fault was to save about 14. In the CI run of commit 1f4ecd5 the pair's benches and fault took 43.5 CPU minutes (iq_conversion 35.2, iq_mismatch 6.4, divider 1.0, its fault 0.9), within the 50 set for them, and the model fault 4.4. The whole CI took 223.7 CPU minutes and 33.2 minutes on 8 cores, over the aim of 180 and 30, because the benches that ran before the pair took 1.4 to 2.7 times their CPU minutes of the CI run of commit 847fea1 on this machine. The README's run-time section gives the figures by configuration and bench.
+By the runs above, under eight runs at once, the pair was to cost about 40 CPU minutes for the conversion bench at five corners, 7.4 for the mismatch bench and 2.4 for the divider bench and its fault, and the moved model fault was to save about 14. In the CI run of commit 9d6417a the pair's benches and fault took 40.7 CPU minutes (iq_conversion 33.1, iq_mismatch 5.5, divider 1.1, its fault 1.0), within the 50 set for them, and the model fault 4.4. The whole CI took 218.3 CPU minutes and 32.2 minutes on 8 cores, over the aim of 180 and 30, because the benches that ran before the pair took 1.4 to 2.0 times their CPU minutes of the CI run of commit 847fea1 on this machine. The CI run of commit 1f4ecd5, with the same benches, took 223.7 and 33.2. The README's run-time section gives the figures by configuration and bench.
 
 ## 7. Not tried
 
