@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from measure.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 PRODUCT = ROOT / "netlist" / "ilmix_iq.spice"
 COPY = ROOT / "bench" / "iq_leaf.inc"
@@ -17,17 +19,7 @@ COPY = ROOT / "bench" / "iq_leaf.inc"
 
 def subcircuit(path, name):
     """Lines of one subcircuit, comments and spacing dropped, continuations joined."""
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.split(";", 1)[0].split("$ ", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise AssertionError(f"{path}: continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-            continue
-        lines.append(" ".join(line.lower().split()))
+    lines = [" ".join(line.split()) for line in logical_lines(path.read_text())]
     heads = [index for index, line in enumerate(lines) if re.match(rf"\.subckt {name}\b", line)]
     assert len(heads) == 1, f"{path}: .subckt {name} found {len(heads)} times"
     ends = [index for index in range(heads[0], len(lines)) if lines[index].startswith(".ends")]
