@@ -29,7 +29,7 @@ xdut   vdd 0 rf lo2_p lo2_n if_ip if_in if_qp if_qn iref ilmix_iq_leaf
 vrf    rf_source 0 sin(0 20m {rf_frequency})
 
 * No divider seed
-* The sample's mismatch starts the divider within one LO period. The post
+* The sample's mismatch starts the divider within two LO periods. The post
 * script refuses a sample whose divider swings less than the LO buffer's need
 * in any LO period from 10 ns on.
 .save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(rf)

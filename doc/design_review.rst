@@ -125,7 +125,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The divider's sizing left out the LO buffer's input under its Miller gain and the fast corners' low loads, so its node was slower and its swing smaller than planned.
      - medium
      - The first cut (20 um pairs, 1.4 mA a latch) gave 0.55 V at tt and never started at ss_bcs_hot, because its hold pair's gm R_L was below one. The divider now has track pairs of 10 um, hold pairs of 30 um, clock pairs of 80 um, 2.1 mA a latch and 437 ohm loads, so the node carries about 200 fF, R_L C is 97 ps at ss_cold and the hold pair's gm R_L is 1.04 or more (doc/notes/divider-sizing.md).
-     - The divider bench prints the least swing at the LO buffers' inputs at every corner, 0.844 V at ff_hot at least in the CI run of commit 1f4ecd5, and 0.794 V at ss_bcs_hot outside CI. `make divider-range` divides at every point from 1.5 to 2.0 GHz and from -9 to +3 dBm a side at tt, ss_cold and ff_hot, with 0.606 V least, at -9 dBm at ff_hot (doc/notes/divider-range.md).
+     - The divider bench prints the least swing at the LO buffers' inputs at every corner, 0.844 V at ff_hot at least in the CI run of commit 1f4ecd5, and 0.794 V at ss_bcs_hot outside CI on the uncommitted tree on top of commit 37bea80 (doc/notes/divider-sizing.md). `make divider-range` divides at every point from 1.5 to 2.0 GHz and from -9 to +3 dBm a side at tt, ss_cold and ff_hot, with 0.606 V least, at -9 dBm at ff_hot (doc/notes/divider-range.md).
    * - R17
      - Each path's currents follow its own reference diode, so two separate references would cost about 0.22 dB of gain imbalance at 3 sigma, and no row saw it.
      - medium

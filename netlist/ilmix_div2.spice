@@ -27,6 +27,7 @@ xrm1   vdd   m_p   vss rppd w=5u l=8.15u                  ; 437 ohm, 476 ohm at 
 xrm2   vdd   m_n   vss rppd w=5u l=8.15u
 
 * Slave latch, tracks on ck_n
+* Every device is the master's own size, so the two outputs load alike.
 xmst1  s_n   m_p   st  vss sg13_hv_nmos w=10u l=0.45u ng=2  ; as the master
 xmst2  s_p   m_n   st  vss sg13_hv_nmos w=10u l=0.45u ng=2
 xmsh1  s_n   s_p   sh  vss sg13_hv_nmos w=30u l=0.45u ng=2

@@ -10,6 +10,8 @@
 xbias   vdd vss iref vb_tail vb_bleed vb_rf vb_lo vb_lobuf ilmix_bias
 
 * Quadrature divider
+* The clock pairs sit at vb_rf, a pair's VGS above a tail at its own drain
+* reference, so the divider's tails keep 0.35 V or more over the corners.
 * The slave lags the master, so its outputs go crossed into the Q path and the
 * Q LO leads: I + jQ then turns at +f_IF for an RF above the LO.
 xdiv    vdd vss lo2_p lo2_n lo_ip lo_in lo_sp lo_sn vb_tail vb_rf ilmix_div2

@@ -437,7 +437,7 @@ The divider bench runs the divider with the shared bias and both LO buffers, eac
 | Start-up from the seed (ns) | at most 200 | 2.31 | 2.31 | 2.31 | 2.31 | 2.31 |
 | Least swing at the LO buffers' inputs, differential peak (V) | | 1.016 | 1.129 | 1.090 | 0.952 | 0.844 |
 
-The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The LO buffer holds every row of the mixer from 0.44 V differential peak at its input, so the least swing, at ff_hot, keeps about 90 % above that need. At the crossing of slow MOS with fast passives, hot, at 3.0 V, the corner of least buffer gain, the same bench gave 0.794 V outside CI.
+The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The LO buffer holds every row of the mixer from 0.44 V differential peak at its input, so the least swing, at ff_hot, keeps about 90 % above that need. At the crossing of slow MOS with fast passives, hot, at 3.0 V, the corner of least buffer gain, the same bench gave 0.794 V outside CI, on the uncommitted tree on top of commit 37bea80 with the divider of commit 0c63815 (doc/notes/divider-sizing.md).
 
 The divider's range was recorded at tt, ss_cold and ff_hot with the divider netlist of commit 0c63815, by the commands of `make divider-range` run on a scratch configuration that held the divider bench before signoff/ilmix.toml did. It divides at every point from 1.5 to 2.0 GHz at -3 dBm a side and from -9 to +3 dBm a side at 1733 MHz, within three LO periods of the seed, and its least swing is 0.606 V, at -9 dBm at ff_hot. The least swing against both sweeps is plotted below (doc/notes/divider-range.md).
 
