@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all build layout rules sim test signoff $(CONFIGS:%=signoff-%) diagnostic offset-200 \
         plots model-plots model-records layout-plot clean lo-drive iref-range ports if-port \
-        divider-range iq-records
+        divider-range iq-records model-check
 
 all: test
 
@@ -103,6 +103,13 @@ offset-200: build layout
 TWO_TONE_OUT := build/two-tone
 two-tone: build layout
 	signoff sim bench/records.toml two_tone --corner tt --out $(TWO_TONE_OUT)
+
+# The model's two time scales against one solve through whole IF periods, at tt, outside CI
+.PHONY: model-check
+MODEL_CHECK_OUT := build/model-check
+model-check: build layout
+	signoff sim signoff/ilmix.toml model --corner tt --out $(MODEL_CHECK_OUT)
+	OPENBLAS_NUM_THREADS=1 python3 -m model.check $(MODEL_CHECK_OUT)/spec/model/tt 3.3
 
 # Datasheet curves from the last whole runs of ilmix.toml and margins.toml
 plots:

@@ -1,34 +1,51 @@
 # ============================================================================
-# __main__.py          model bench: fit, compute and print figures
+# __main__.py          model bench: block runs, stages and figures
 # ============================================================================
+"""The model bench at one corner, in the order of the datasheet's model section.
+
+1. Chain: the rf port, the loads and the followers from the held core.
+2. Quad: the transconductor against V_x, C_x, the quad device and the LO.
+3. Conversion: the gain predicted by the quad in time, beside the transistors.
+4. Linearity: the two-tone intercept and the input compression.
+5. Noise: the SSB and DSB noise figures.
+6. Offset: the IF offset from the kit's matching coefficients.
+7. Reach: the dynamic range of the BFSK channel beside blockers.
+"""
 
 import json
 import math
 import os
 import sys
+import time
 
 import numpy
 
-from model import IF_FREQUENCY, LO_FREQUENCY, ZERO_CELSIUS, ModelError
-from model import blocks, dbm_from_amplitude, dynamic_range, mixer, noise_figure, offset, simulate
-from model import transconductor
+from model import IF_FREQUENCY, LO_FREQUENCY, ZERO_CELSIUS, ModelError, amplitude_from_dbm
+from model import blocks, dbm_from_amplitude, dynamic_range, lo, noise_figure, offset, quad, simulate
+from model import tables
 
 DECKS = {
-    "held": ("bench/model_held.sp", ["held_rf.txt", "transimpedance_rf.txt", "transimpedance_if.txt",
-                                     "common_mode.txt", "gate_drive.txt", "noise_rf.txt",
-                                     "noise_if.txt", "fit.txt"]),
-    "switch": ("bench/model_switch.sp", ["switch.txt"]),
+    "held": ("bench/model_held.sp", ["held_rf.txt", "held_bias.txt", "transimpedance_rf.txt",
+                                     "transimpedance_if.txt", "noise_rf.txt", "noise_if.txt"]),
+    "forced": tables.DECKS["forced"],
+    "device": tables.DECKS["device"],
     "lo": ("bench/model_lo.sp", ["lo.txt"]),
-    "commutation": ("bench/model_commutation.sp", ["commutation.txt"]),
     "conversion": ("bench/model_conversion.sp", ["conversion.txt"]),
 }
 SCHEMATICS = "netlist/*.spice"
 
-# The linear term must meet the held core's .ac gain within this
+# The model's held gain must meet the held core's .ac gain within this
 AC_AGREEMENT_DB = 0.1
 
 # Channel noise factor of the quad devices in transition
 GAMMA = 2 / 3
+
+# Level of the conversion and starvation figures, dBm available
+SMALL_DBM = -30.0
+
+# Two-tone levels, a tone, and the tones' spacing, as in the two-tone record
+TWO_TONE_DBM = (-30.0, -21.0)
+TWO_TONE_SPACING = 0.5e6
 
 
 def _corner():
@@ -50,140 +67,182 @@ def simulate_all(folder):
     simulate.start_file(folder, os.getcwd())
     decks = {}
     for name, (template, outputs) in DECKS.items():
-        if name == "commutation":
-            blocks.write_gates(folder)
         deck = simulate.compose(template, header, cells, folder)
         simulate.run(deck, folder, outputs)
         decks[name] = deck
     return decks
 
 
-def compute(folder, decks, celsius, supply):
-    """Every figure of the model from the runs in folder."""
-    figures, record = {}, {}
+# ----------------------------------------------------------------------------
+# 1. Chain
+# ----------------------------------------------------------------------------
 
-    # held core at the RF
+def chain(folder, supply):
+    """rf port share, loads, drain capacitance, followers and the IF response."""
     held = blocks.held_ac(folder)
+    bias = blocks.held_bias(folder)
     impedances = blocks.transimpedances(folder)
-    amplitudes, outputs, _ = blocks.stepped_amplitudes(folder)
-    transimpedance_rf = abs(impedances["rf"])
-    cubic = transconductor.fit(amplitudes, numpy.abs(outputs) / transimpedance_rf)
-    ac_error = _decibel(cubic.a1 * transimpedance_rf / abs(held["held_gain"]))
-    if abs(ac_error) > AC_AGREEMENT_DB:
-        raise ModelError(f"fitted a1 misses the held .ac gain by {ac_error:.3f} dB")
-
-    # loads, followers and quad current
     frequencies = impedances["frequencies"]
     load = impedances["load"]
-    output_if = blocks.at_frequency(frequencies, impedances["output"], IF_FREQUENCY)
-    load_if = blocks.at_frequency(frequencies, load, IF_FREQUENCY)
+    output = impedances["output"]
     load_ohm = abs(load[0]) / 2
-    fit_table = blocks.load_table(folder, "fit.txt", ["time", "v(out_p)", "v(out_n)"])
-    first = fit_table["time"] < blocks.STEP_LENGTH
-    drop = supply - (numpy.mean(fit_table["v(out_p)"][first]) + numpy.mean(fit_table["v(out_n)"][first])) / 2
-    quad_current = drop / load_ohm
+    pole = blocks.load_pole(frequencies, load)
 
-    # LO and steering
-    lo = blocks.lo_waveform(folder)
-    gates, share = blocks.steering(folder)
-    width = mixer.steering_width(gates, share)
+    def response(frequency):
+        return blocks.at_frequency(frequencies, output, frequency) / output[0]
+
+    return {
+        "held": held, "bias": bias, "impedances": impedances, "load_ohm": load_ohm,
+        "load_pole": pole, "drain_capacitance": 1 / (2 * math.pi * pole * load_ohm),
+        "follower": tables.follower(folder), "response": response,
+        "quad_current": (supply - (bias["out_p"] + bias["out_n"]) / 2) / load_ohm,
+        "follower_gain": abs(output[0] / load[0]),
+        "output_if": blocks.at_frequency(frequencies, output, IF_FREQUENCY),
+    }
+
+
+# ----------------------------------------------------------------------------
+# 2. Quad
+# ----------------------------------------------------------------------------
+
+class _Clamped:
+    """The device table held at its edges, counting the most points beyond them in one call."""
+
+    def __init__(self, device):
+        self.device = device
+        self.outside = 0
+
+    def current(self, vg, vs, vd):
+        result = self.device.current(vg, vs, vd, clamp=True)
+        self.outside = max(self.outside, int(numpy.count_nonzero(result.outside)))
+        return result
+
+
+def quad_parts(folder, supply, links):
+    """The quad's core for the solution in time, and the held gain that checks it."""
+    forced = tables.transconductor(folder)
+    capacitance = tables.source_capacitance(folder)
+    pair = tables.pair_side(folder)
+    device = _Clamped(tables.device(folder))
+    waveform = blocks.lo_waveform(folder)
     table = blocks.load_table(folder, "lo.txt", ["time", "v(xdut.lo_qp)", "v(xdut.lo_qn)"])
-    positive = mixer.periodic(table["time"], table["v(xdut.lo_qp)"], blocks.LO_START, blocks.LO_PERIODS)
-    negative = mixer.periodic(table["time"], table["v(xdut.lo_qn)"], blocks.LO_START, blocks.LO_PERIODS)
-    difference = mixer.Periodic(positive.coefficients - negative.coefficients)
-    coefficient = mixer.conversion_coefficient(gates, share, difference)
+    positive = lo.periodic(table["time"], table["v(xdut.lo_qp)"], blocks.LO_START, blocks.LO_PERIODS)
+    negative = lo.periodic(table["time"], table["v(xdut.lo_qn)"], blocks.LO_START, blocks.LO_PERIODS)
 
-    # gain against the transistors
-    # The quad's commutation is read from the core driven by the LO buffer's
-    # waveform, because the steering taken point by point from the slow ramp
-    # reads 0.3 to 0.6 dB high (doc/notes/model-gain-agreement.md).
-    quasi_static = coefficient
-    coefficient = blocks.commutation(folder, cubic.a1, load_if)
-    gain = mixer.conversion_gain(cubic.a1, coefficient, output_if, held["pin_share"])
+    demand = quad.Demand(forced.levels, [forced.coefficients["p"], forced.coefficients["n"]])
+
+    def pair_at(x):
+        return tuple(numpy.interp(x, pair.levels, values) for values in
+                     (pair.conductance, pair.mutual_conductance, pair.capacitance, pair.mutual_capacitance))
+
+    # One C_x for both halves, their mean; the halves differ by the layout's wiring alone.
+    held = quad.Capacitance(capacitance.levels, (capacitance.held["p"] + capacitance.held["n"]) / 2)
+    crossing = quad.Capacitance(capacitance.levels, (capacitance.crossing["p"] + capacitance.crossing["n"]) / 2)
+    core = quad.Core(supply, links["load_ohm"], links["drain_capacitance"], device, demand, pair_at, held,
+                     crossing, positive, negative)
+    delays = (forced.delays["p"], forced.delays["n"])
+
+    # held core at the RF (design review R18)
+    bias = links["bias"]
+    held_gain = quad.held_gain(core, delays, bias["vb_lo"], bias, links["impedances"]["rf"])
+    error = _decibel(abs(held_gain) / abs(links["held"]["held_gain"]))
+    if abs(error) > AC_AGREEMENT_DB:
+        raise ModelError(f"the model's held gain misses the held .ac gain by {error:.3f} dB")
+
+    a1 = (abs(forced.coefficients["p"][:, 1]) + abs(forced.coefficients["n"][:, 1])) / 2
+    return {"core": core, "delays": delays, "forced": forced, "capacitance": capacitance, "lo": waveform,
+            "held_error": error, "demand": demand, "device": device, "pair": pair_at(bias["x_p"]),
+            "a1": float(numpy.interp(bias["x_p"], forced.levels, a1))}
+
+
+# ----------------------------------------------------------------------------
+# 3. Conversion
+# ----------------------------------------------------------------------------
+
+def mixer(links, parts):
+    """The quad's core with the chain around it."""
+    return quad.Mixer(parts["core"], parts["delays"], links["follower"], links["response"],
+                      links["held"]["pin_share"], IF_FREQUENCY)
+
+
+def build(folder, supply):
+    """The mixer from the tables of a finished model run, for checks outside the bench."""
+    links = chain(folder, supply)
+    return mixer(links, quad_parts(folder, supply, links))
+
+
+def conversion(folder, links, parts, model):
+    """Predicted gain at the IF and at the deck's IF, beside the transistors' gain."""
+    emf = amplitude_from_dbm(SMALL_DBM)
+    gain, least_current, least_drain_source, solution = quad.conversion(model, emf)
+    deck_gain = gain * abs(links["response"](blocks.DECK_IF) / links["response"](IF_FREQUENCY))
     transistors = blocks.transistor_gain(folder)
-    figures["cg_db"] = _decibel(gain)
-    figures["transistor_cg_db"] = _decibel(transistors)
-    figures["cg_error_db"] = _decibel(gain / transistors)
-    figures["quasi_static_cg_db"] = _decibel(gain * quasi_static / coefficient)
 
-    # linearity
-    figures["iip3_dbm"] = dbm_from_amplitude(transconductor.iip3_amplitude(cubic))
-    capacitance = blocks.quad_source_capacitance(folder)
-    # large signal: the held core past the starvation edge, for the compression runs only
-    large_amplitudes, large_outputs, _ = blocks.stepped_amplitudes(folder, large=True)
-    quintic = transconductor.fit_large(large_amplitudes, numpy.abs(large_outputs) / transimpedance_rf)
-    limit = transconductor.rising_limit(quintic, large_amplitudes[-1])
-    quad = mixer.Quad(quintic.b1, quintic.b3, quad_current, held["driven_share"], capacitance,
-                      (1 - 1 / math.sqrt(2)) * width, positive, negative, gates, share, quintic.b5, limit)
-    figures["large_fit_residual"] = quintic.residual
-    figures["icp1db_dbm"] = mixer.input_compression_dbm(quad)
-    figures["cubic_icp1db_dbm"] = dbm_from_amplitude(transconductor.compression_amplitude(cubic))
-    edge = mixer.starvation_edge_dbm(quad)
-    if edge is not None:
-        figures["starvation_edge_dbm"] = edge
-    record["starved_without_signal"] = edge is None
-    blocker = mixer.blocker_compression_dbm(quad)
-    figures["blocker_1db_dbm"] = blocker
+    # commutation: the drains' IF current over a1 A
+    drains = solution.drains
+    difference = drains[:, 0] - drains[:, 1]
+    turns = numpy.exp(2j * math.pi * numpy.arange(len(difference)) / len(difference))
+    drain_if = abs(2 * numpy.mean(difference * numpy.conj(turns)))
+    # over the held core's a1, the RF current that reaches the drains with the gates held
+    held_a1 = abs(links["held"]["held_gain"]) / abs(links["impedances"]["rf"])
+    coefficient = drain_if / (2 * links["load_ohm"]) / (held_a1 * emf)
+    return {
+        "cg_db": _decibel(gain), "deck_cg_db": _decibel(deck_gain),
+        "transistor_cg_db": _decibel(transistors), "cg_error_db": _decibel(deck_gain / transistors),
+        "conversion_coefficient": coefficient,
+        "least_quad_half_ma": least_current * 1e3, "least_quad_vds_v": least_drain_source,
+    }
 
-    # noise
+
+# ----------------------------------------------------------------------------
+# 4. Linearity
+# ----------------------------------------------------------------------------
+
+def linearity(model):
+    """Two-tone IIP3 of transconductor and quad together, input and blocker 1 dB points."""
+    intercepts = []
+    for level in TWO_TONE_DBM:
+        lower, upper, lower_product, upper_product = quad.two_tone(
+            model, amplitude_from_dbm(level), TWO_TONE_SPACING)
+        intercepts.append(level + (_decibel(lower) - _decibel(lower_product)) / 2)
+        intercepts.append(level + (_decibel(upper) - _decibel(upper_product)) / 2)
+    highest = max(tables.LARGE_LEVELS_DBM)
+    reference = abs(quad.single_tone(model, [amplitude_from_dbm(SMALL_DBM - 20)], quad.COMPRESSION_PHASES)[0][0])
+    compression, curve = quad.input_compression(model, reference, highest)
+    blocker, _ = quad.blocker_compression(model, highest)
+    return {"iip3_dbm": float(numpy.mean(intercepts)), "iip3_spread_db": float(numpy.ptp(intercepts)),
+            "icp1db_dbm": compression, "blocker_1db_dbm": blocker}, curve
+
+
+# ----------------------------------------------------------------------------
+# 5. Noise
+# ----------------------------------------------------------------------------
+
+def noise(folder, decks, celsius, links, parts, coefficient):
+    """SSB, DSB and channel noise figures and the flicker corner (Terrovitis and Meyer)."""
     densities = blocks.noise_densities(folder, decks["held"], SCHEMATICS)
-    kelvin = celsius + ZERO_CELSIUS
-    noise_frequencies = densities["frequencies"]
-    if_transimpedance = numpy.array([abs(blocks.at_frequency(frequencies, impedances["output"], f))
-                                     for f in noise_frequencies])
-    # trapezoid of the same c1 as the commutation run
+    impedances = links["impedances"]
+    transimpedance_rf = abs(impedances["rf"])
+    frequencies = densities["frequencies"]
+    if_transimpedance = numpy.array([abs(blocks.at_frequency(impedances["frequencies"], impedances["output"], f))
+                                     for f in frequencies])
+    # trapezoid of the same c1 as the predicted commutation
+    waveform = parts["lo"]
     delay = _trapezoid_delay(coefficient)
-    half_width = delay / LO_FREQUENCY * lo["slope"] / 2
-    noise = noise_figure.noise_figure(
-        kelvin, densities["rf_output"] / transimpedance_rf ** 2,
-        densities["source_output"] / transimpedance_rf ** 2, noise_frequencies, densities["if"],
-        if_transimpedance, quad_current, lo["amplitude"], lo["slope"], 2 / half_width, GAMMA)
-    index = int(numpy.argmin(numpy.abs(noise_frequencies - IF_FREQUENCY)))
-    if abs(noise_frequencies[index] / IF_FREQUENCY - 1) > 1e-6:
+    half_width = delay / LO_FREQUENCY * waveform["slope"] / 2
+    result = noise_figure.noise_figure(
+        celsius + ZERO_CELSIUS, densities["rf_output"] / transimpedance_rf ** 2,
+        densities["source_output"] / transimpedance_rf ** 2, frequencies, densities["if"],
+        if_transimpedance, links["quad_current"], waveform["amplitude"], waveform["slope"], 2 / half_width, GAMMA)
+    index = int(numpy.argmin(numpy.abs(frequencies - IF_FREQUENCY)))
+    if abs(frequencies[index] / IF_FREQUENCY - 1) > 1e-6:
         raise ModelError("the IF noise runs miss the IF frequency")
-    figures["nf_ssb_db"] = float(noise.ssb_db[index])
-    figures["nf_dsb_db"] = float(noise.dsb_db[index])
-    figures["nf_channel_dsb_db"] = noise_figure.channel_figure_db(noise)
-    figures["flicker_corner_khz"] = noise_figure.flicker_corner(noise) / 1e3
-
-    # mismatch offset
-    follower_dc_gain = abs(impedances["output"][0] / load[0])
-    parts = offset.offsets(offset.coefficients(), quad_current, load_ohm, lo["slope"], follower_dc_gain,
-                           LO_FREQUENCY)
-    figures["offset_3sigma_mv"] = offset.three_sigma(parts) * 1e3
-    for name, value in parts.items():
-        figures[f"offset_{name}_3sigma_mv"] = 3 * value * 1e3
-
-    # BFSK channel beside blockers
-    reach = dynamic_range.dynamic_range(figures["nf_channel_dsb_db"], blocker, figures["iip3_dbm"])
-    figures["sensitivity_dbm"] = reach.sensitivity_dbm
-    figures["dynamic_range_db"] = reach.range_db
-
-    # parameters
-    figures.update({
-        "a1_ms": cubic.a1 * 1e3, "a3_ma_per_v3": cubic.a3 * 1e3, "fit_residual": cubic.residual,
-        "fit_ac_error_db": ac_error, "conversion_coefficient": coefficient,
-        "quasi_static_coefficient": quasi_static,
-        "steering_width_v": width, "lo_amplitude_v": lo["amplitude"],
-        "lo_slope_v_per_ns": lo["slope"] / 1e9, "load_ohm": load_ohm,
-        "load_pole_mhz": blocks.load_pole(frequencies, load) / 1e6,
-        "follower_gain_db": _decibel(abs(output_if / load_if)), "quad_current_ma": quad_current * 1e3,
-        "source_capacitance_ff": capacitance * 1e15, "driven_share": held["driven_share"],
-        "rf_pin_share_db": _decibel(abs(held["pin_share"])),
-    })
-    record.update({
-        "figures": figures,
-        "rf_impedance": [held["rf_impedance"].real, held["rf_impedance"].imag],
-        "noise": {"frequencies": noise_frequencies.tolist(), "ssb_db": noise.ssb_db.tolist(),
-                  "dsb_db": noise.dsb_db.tolist(),
-                  "densities": {name: values.tolist() for name, values in noise.densities.items()}},
-        "dynamic_range": {"limit": reach.limit, "top_dbm": reach.top_dbm,
-                          "not_modelled": list(reach.not_modelled),
-                          "compression_dbm": reach.compression_dbm,
-                          "third_order_dbm": reach.third_order_dbm, "noise_dbm": reach.noise_dbm},
-        "steering": {"gates": gates.tolist(), "share": share.tolist()},
-    })
-    return figures, record
+    return result, {
+        "nf_ssb_db": float(result.ssb_db[index]), "nf_dsb_db": float(result.dsb_db[index]),
+        "nf_channel_dsb_db": noise_figure.channel_figure_db(result),
+        "flicker_corner_khz": noise_figure.flicker_corner(result) / 1e3,
+        "transition_share": delay,
+    }
 
 
 def _trapezoid_delay(coefficient):
@@ -199,6 +258,74 @@ def _trapezoid_delay(coefficient):
         else:
             high = middle
     return (low + high) / 2
+
+
+# ----------------------------------------------------------------------------
+# 6. Offset
+# ----------------------------------------------------------------------------
+
+def mismatch_offset(links, parts):
+    """IF offset at 3 sigma and its parts, from the kit's matching coefficients."""
+    parts_3sigma = offset.offsets(offset.coefficients(), links["quad_current"], links["load_ohm"],
+                                  parts["lo"]["slope"], links["follower_gain"], LO_FREQUENCY)
+    figures = {"offset_3sigma_mv": offset.three_sigma(parts_3sigma) * 1e3}
+    for name, value in parts_3sigma.items():
+        figures[f"offset_{name}_3sigma_mv"] = 3 * value * 1e3
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Whole bench
+# ----------------------------------------------------------------------------
+
+def compute(folder, decks, celsius, supply):
+    """Every figure of the model from the runs in folder, stage by stage."""
+    started = time.process_time()
+    links = chain(folder, supply)
+    parts = quad_parts(folder, supply, links)
+    model = mixer(links, parts)
+    figures = conversion(folder, links, parts, model)
+    found, curve = linearity(model)
+    figures.update(found)
+    result, found = noise(folder, decks, celsius, links, parts, figures["conversion_coefficient"])
+    figures.update(found)
+    figures.update(mismatch_offset(links, parts))
+    reach = dynamic_range.dynamic_range(figures["nf_channel_dsb_db"], figures["blocker_1db_dbm"],
+                                        figures["iip3_dbm"])
+    figures["sensitivity_dbm"] = reach.sensitivity_dbm
+    figures["dynamic_range_db"] = reach.range_db
+
+    capacitance = parts["capacitance"]
+    bias = links["bias"]
+    figures.update({
+        "held_gain_error_db": parts["held_error"], "a1_ms": parts["a1"] * 1e3,
+        "lo_amplitude_v": parts["lo"]["amplitude"], "lo_slope_v_per_ns": parts["lo"]["slope"] / 1e9,
+        "load_ohm": links["load_ohm"], "load_pole_mhz": links["load_pole"] / 1e6,
+        "drain_capacitance_ff": links["drain_capacitance"] * 1e15,
+        "follower_gain_db": _decibel(links["follower_gain"]), "quad_current_ma": links["quad_current"] * 1e3,
+        "held_capacitance_ff": float(numpy.interp(bias["x_p"], capacitance.levels,
+                                                  (capacitance.held["p"] + capacitance.held["n"]) / 2)) * 1e15,
+        "crossing_capacitance_ff": float(numpy.interp(bias["x_p"], capacitance.levels,
+                                                      (capacitance.crossing["p"] + capacitance.crossing["n"]) / 2))
+        * 1e15,
+        "driven_share": links["held"]["driven_share"],
+        "rf_pin_share_db": _decibel(abs(links["held"]["pin_share"])),
+        "points_outside_fit": parts["demand"].outside, "points_outside_device": parts["device"].outside,
+        "pair_conductance_ms": parts["pair"][0] * 1e3, "pair_capacitance_ff": parts["pair"][2] * 1e15,
+        "solution_cpu_s": time.process_time() - started,
+    })
+    record = {
+        "figures": figures, "compression_curve": curve,
+        "rf_impedance": [links["held"]["rf_impedance"].real, links["held"]["rf_impedance"].imag],
+        "noise": {"frequencies": numpy.asarray(result.frequencies).tolist(), "ssb_db": result.ssb_db.tolist(),
+                  "dsb_db": result.dsb_db.tolist(),
+                  "densities": {name: values.tolist() for name, values in result.densities.items()}},
+        "dynamic_range": {"limit": reach.limit, "top_dbm": reach.top_dbm,
+                          "not_modelled": list(reach.not_modelled),
+                          "compression_dbm": reach.compression_dbm,
+                          "third_order_dbm": reach.third_order_dbm, "noise_dbm": reach.noise_dbm},
+    }
+    return figures, record
 
 
 def main():

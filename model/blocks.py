@@ -9,46 +9,20 @@ import numpy
 
 from measure import MeasureError, netlist, noise, wrdata
 from measure.spectrum import tone, whole_periods
-from model import IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, ModelError, amplitude_from_dbm
-
-# Stepped RF of the held-core transient, as written in its deck
-STEP_LENGTH = 29e-9
-STEP_SETTLE = 18e-9
-STEP_LEVELS_DBM = (-40, -35, -30, -25, -20, -17)
-LARGE_LEVELS_DBM = (-14, -10, -6, -3)
-
-# Share by which a step's EMF may differ from its deck's level
-STEP_TOLERANCE = 1e-3
+from model import LO_FREQUENCY, ModelError
 
 # LO transient, read after the coupling settles
 LO_START = 30e-9
 LO_PERIODS = 20
 
-# Steering ramp of the switching deck
-RAMP_LENGTH = 100e-9
-RAMP_EDGE = 5e-9
-RAMP_PERIODS = 4
-RAMP_STEP = 1e-9
-STEERING_GRID = numpy.linspace(-0.95, 0.95, 39)
-
-# Common-mode runs of the held deck
-GATE_FREQUENCY = 100e6
-
-# LO harmonics written for the commutation run
-GATE_HARMONICS = 7
-
-# Conversion transient, one IF period after settling
+# Conversion transient: RF and IF as in its deck, one IF period after settling
+DECK_RF = 874.5e6
+DECK_IF = DECK_RF - LO_FREQUENCY
 CONVERSION_START = 50e-9
 CONVERSION_PERIODS = 1
 
-# Commutation run, one IF period after settling
-COMMUTATION_START = 30e-9
-
-# Peak EMF of the commutation run's RF source, -30 dBm
-COMMUTATION_EMF = 20e-3
-
-# Frequency of the load's low-frequency resistance
-LOAD_FREQUENCY = 1e3
+# Operating point of the held core, as its deck writes it
+BIAS_NAMES = ("vb_lo", "x_p", "x_n", "out_p", "out_n")
 
 
 def load_table(folder, name, vectors):
@@ -120,6 +94,18 @@ def held_ac(folder):
     }
 
 
+def held_bias(folder):
+    """Operating point of the held core: vb_lo, the quad sources and the quad drains, in volts."""
+    names = [f"bias_{name}" for name in BIAS_NAMES]
+    table = load_table(folder, "held_bias.txt", names)
+    values = {}
+    for name, vector in zip(BIAS_NAMES, names):
+        if table[vector].size != 1 or not numpy.isfinite(table[vector][0]):
+            raise ModelError(f"held_bias.txt: {vector} is not one value")
+        values[name] = float(table[vector][0])
+    return values
+
+
 def transimpedances(folder):
     """Quad-drain transimpedances: at the RF, and over IF frequencies to out and to the IF pins."""
     rf = complex_table(folder, "transimpedance_rf.txt")
@@ -155,54 +141,9 @@ def load_pole(frequencies, load):
     return float(frequencies[index - 1] * (frequencies[index] / frequencies[index - 1]) ** share)
 
 
-def quad_source_capacitance(folder):
-    """Capacitance at each quad source node, from the charge one gate pulls through the quad.
-
-    The held on devices follow their gate, so each source node's capacitance
-    draws jw C_x v through the quad from its load. The gate-to-drain overlap
-    feeds the other way and is not separated, so C_x reads a little low.
-    """
-    common = complex_table(folder, "common_mode.txt")
-    gate = complex_table(folder, "gate_drive.txt")
-    impedance = _vector(common, "common_out", "common_mode.txt")[0]
-    output = _vector(gate, "gate_out", "gate_drive.txt")[0]
-    if impedance == 0:
-        raise ModelError("common_mode.txt: no common-mode impedance")
-    return abs(output / impedance) / (2 * math.pi * GATE_FREQUENCY)
-
-
 # ----------------------------------------------------------------------------
 # Transient runs
 # ----------------------------------------------------------------------------
-
-def stepped_amplitudes(folder, large=False):
-    """EMF level and complex differential output at the RF, one pair per step.
-
-    The cubic's levels lie below the quad's starvation edge; large=True adds
-    the steps past it, which only the large-signal fit uses.
-    """
-    table = load_table(folder, "fit.txt", ["time", "v(out_p)", "v(out_n)", "v(rf)", "v(envelope)"])
-    time = table["time"]
-    output = table["v(out_p)"] - table["v(out_n)"]
-    periods = whole_periods(STEP_LENGTH - STEP_SETTLE, RF_FREQUENCY)
-    levels, outputs, pins = [], [], []
-    for index, level in enumerate(STEP_LEVELS_DBM + (LARGE_LEVELS_DBM if large else ())):
-        start = index * STEP_LENGTH + STEP_SETTLE
-        try:
-            outputs.append(tone(time, output, RF_FREQUENCY, start, periods))
-            pins.append(tone(time, table["v(rf)"], RF_FREQUENCY, start, periods))
-        except MeasureError as error:
-            raise ModelError(f"fit.txt, step {index + 1}: {error}") from None
-        amplitude = amplitude_from_dbm(level)
-
-        # the deck's envelope must hold the listed level
-        inside = (time >= start) & (time <= (index + 1) * STEP_LENGTH)
-        envelope = table["v(envelope)"][inside]
-        if not inside.any() or numpy.max(numpy.abs(envelope / amplitude - 1)) > STEP_TOLERANCE:
-            raise ModelError(f"fit.txt: step {index + 1} is not the listed {level} dBm")
-        levels.append(amplitude)
-    return numpy.array(levels), numpy.array(outputs), numpy.array(pins)
-
 
 def lo_waveform(folder):
     """Gate-to-gate LO at the quad over whole periods: time, difference and common mode."""
@@ -226,87 +167,15 @@ def lo_waveform(folder):
             "common": float(numpy.mean(common[inside]))}
 
 
-def steering(folder):
-    """Share of an RF current that the quad steers to the output, against gate difference.
-
-    +1 is the held state of the held deck (out_p takes x_p). The ramp goes up
-    and back down, and the two are averaged so that the loads' lag cancels.
-    """
-    table = load_table(folder, "switch.txt", ["time", "v(out_p)", "v(out_n)", "v(lo_qp)", "v(lo_qn)"])
-    time = table["time"]
-    output = table["v(out_p)"] - table["v(out_n)"]
-    difference = table["v(lo_qp)"] - table["v(lo_qn)"]
-    length = RAMP_PERIODS / RF_FREQUENCY
-    starts = numpy.arange(RAMP_EDGE, 2 * RAMP_LENGTH - RAMP_EDGE - length, RAMP_STEP)
-    try:
-        amplitudes = numpy.array([tone(time, output, RF_FREQUENCY, start, RAMP_PERIODS)
-                                  for start in starts])
-    except MeasureError as error:
-        raise ModelError(f"switch.txt: {error}") from None
-    middles = starts + length / 2
-    gates = numpy.interp(middles, time, difference)
-
-    # held reference at the turn, where the gates sit as in the held deck
-    turn = numpy.abs(middles - RAMP_LENGTH) < RAMP_EDGE
-    reference = numpy.mean(amplitudes[turn])
-    if not turn.any() or reference == 0:
-        raise ModelError("switch.txt: no held output at the turn of the ramp")
-    share = (amplitudes / reference).real
-
-    rising = middles < RAMP_LENGTH
-    up = numpy.interp(STEERING_GRID, gates[rising], share[rising])
-    down = numpy.interp(STEERING_GRID, gates[~rising][::-1], share[~rising][::-1])
-    if not ((numpy.diff(gates[rising]) > 0).all() and (numpy.diff(gates[~rising]) < 0).all()):
-        raise ModelError("switch.txt: the gate ramp is not monotonic")
-    return STEERING_GRID.copy(), (up + down) / 2
-
-
-def write_gates(folder, harmonics=GATE_HARMONICS):
-    """lo_gates.inc: each quad gate's LO from the LO run, as a sum of its harmonics.
-
-    A smooth source, because a repeated PWL of one period puts a breakpoint
-    every few ps and slows the run several times over.
-    """
-    from model.mixer import periodic
-
-    table = load_table(folder, "lo.txt", ["time", "v(xdut.lo_qp)", "v(xdut.lo_qn)"])
-    lines = ["* Each quad gate's LO from the LO run, written by the model command"]
-    for name, node in (("bqp", "lo_qp"), ("bqn", "lo_qn")):
-        waveform = periodic(table["time"], table[f"v(xdut.{node})"], LO_START, LO_PERIODS, harmonics)
-        terms = [f"{waveform.coefficients[0].real:.6f}"]
-        for order, coefficient in enumerate(waveform.coefficients[1:], start=1):
-            terms.append(f"{abs(coefficient):.6f} * cos({2 * math.pi * order * LO_FREQUENCY:.9e} * time"
-                         f" + {numpy.angle(coefficient):.6f})")
-        lines.append(f"{name} {node} 0 v = " + "\n+ + ".join(terms))
-    with open(os.path.join(folder, "lo_gates.inc"), "w", encoding="utf-8") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def commutation(folder, a1, load):
-    """Commutation coefficient of the quad under the LO: IF current at the quad drains over a1 A.
-
-    load is the differential load at the IF, which turns the drains' IF voltage into current.
-    """
-    table = load_table(folder, "commutation.txt", ["time", "v(out_p)", "v(out_n)", "v(rf)"])
-    try:
-        output = tone(table["time"], table["v(out_p)"] - table["v(out_n)"], IF_FREQUENCY,
-                      COMMUTATION_START, CONVERSION_PERIODS)
-    except MeasureError as error:
-        raise ModelError(f"commutation.txt: {error}") from None
-    if output == 0 or a1 <= 0 or load == 0:
-        raise ModelError("commutation.txt: no IF at the quad drains")
-    return abs(output) / abs(load) / (a1 * COMMUTATION_EMF)
-
-
 def transistor_gain(folder):
-    """Conversion gain of the whole mixer's transient, IF over RF at the rf pin."""
+    """Conversion gain of the whole mixer's transient at the deck's IF, IF over RF at the rf pin."""
     table = load_table(folder, "conversion.txt", ["time", "v(if_p)", "v(if_n)", "v(rf)"])
     time = table["time"]
     try:
-        output = tone(time, table["v(if_p)"] - table["v(if_n)"], IF_FREQUENCY,
+        output = tone(time, table["v(if_p)"] - table["v(if_n)"], DECK_IF,
                       CONVERSION_START, CONVERSION_PERIODS)
-        periods = whole_periods(CONVERSION_PERIODS / IF_FREQUENCY, RF_FREQUENCY)
-        pin = tone(time, table["v(rf)"], RF_FREQUENCY, CONVERSION_START, periods)
+        periods = whole_periods(CONVERSION_PERIODS / DECK_IF, DECK_RF)
+        pin = tone(time, table["v(rf)"], DECK_RF, CONVERSION_START, periods)
     except MeasureError as error:
         raise ModelError(f"conversion.txt: {error}") from None
     if output == 0 or pin == 0:

@@ -64,29 +64,19 @@ def _table(path, names, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def test_gates_rebuild_the_lo(tmp_path):
-    # a 0.5 V sine about 1.9 V with a 50 mV third harmonic comes back term by term
-    time = numpy.arange(0, 100e-9, 5e-12)
-    omega = 2 * math.pi * blocks.LO_FREQUENCY
-    wave = 1.9 + 0.5 * numpy.sin(omega * time) + 0.05 * numpy.cos(3 * omega * time)
-    _table(tmp_path / "lo.txt", ["time", "v(xdut.lo_qp)", "v(xdut.lo_qn)"], [time, wave, 3.8 - wave])
-    blocks.write_gates(str(tmp_path))
-    text = (tmp_path / "lo_gates.inc").read_text()
-    source = text.split("bqp lo_qp 0 v = ")[1].split("bqn")[0].replace("\n+", " ")
-    expression = source.replace("time", "moment").replace("cos", "numpy.cos")
-    moments = numpy.linspace(0, 2 / blocks.LO_FREQUENCY, 50)
-    values = eval(expression, {"numpy": numpy, "moment": moments})
-    assert values == pytest.approx(1.9 + 0.5 * numpy.sin(omega * moments) + 0.05 * numpy.cos(3 * omega * moments),
-                                   abs=1e-3)
-    assert "bqn lo_qn 0 v = 1.9" in text
+def test_transistor_gain_at_the_deck_if(tmp_path):
+    # 0.1 V of IF at 8 MHz from 20 mV at the rf pin is a gain of 5
+    time = numpy.arange(0, 0.2e-6, 10e-12)
+    out = 0.05 * numpy.cos(2 * math.pi * blocks.DECK_IF * time)
+    _table(tmp_path / "conversion.txt", ["time", "v(if_p)", "v(if_n)", "v(rf)"],
+           [time, 1 + out, 1 - out, 0.02 * numpy.cos(2 * math.pi * blocks.DECK_RF * time)])
+    assert blocks.transistor_gain(str(tmp_path)) == pytest.approx(5.0, rel=1e-3)
 
 
-def test_commutation_of_a_known_tone(tmp_path):
-    # 10 mV of IF across 2 kohm is 5 uA; a1 of 4 mS times 20 mV is 80 uA, so c = 0.0625
-    time = numpy.arange(0, 0.6e-6, 20e-12)
-    out = 5e-3 * numpy.cos(2 * math.pi * 2e6 * time)
-    _table(tmp_path / "commutation.txt", ["time", "v(out_p)", "v(out_n)", "v(rf)"],
-           [time, 2 + out, 2 - out, 0.02 * numpy.cos(2 * math.pi * 868.5e6 * time)])
-    assert blocks.commutation(str(tmp_path), 4e-3, 2000) == pytest.approx(0.0625, rel=1e-4)
+def test_held_bias_reads_one_value_each(tmp_path):
+    names = [f"bias_{name}" for name in blocks.BIAS_NAMES]
+    _table(tmp_path / "held_bias.txt", names, [[1.9], [1.2], [1.2], [2.1], [2.1]])
+    assert blocks.held_bias(str(tmp_path))["vb_lo"] == pytest.approx(1.9)
+    _table(tmp_path / "held_bias.txt", names[:-1], [[1.9], [1.2], [1.2], [2.1]])
     with pytest.raises(ModelError):
-        blocks.commutation(str(tmp_path), 0, 2000)
+        blocks.held_bias(str(tmp_path))
