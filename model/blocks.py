@@ -13,12 +13,12 @@ from model import LO_FREQUENCY, ModelError
 
 # LO transient, read after the coupling settles
 LO_START = 30e-9
-LO_PERIODS = 20
+LO_PERIODS = 10
 
 # Conversion transient: RF and IF as in its deck, one IF period after settling
 DECK_RF = 874.5e6
 DECK_IF = DECK_RF - LO_FREQUENCY
-CONVERSION_START = 50e-9
+CONVERSION_START = 30e-9
 CONVERSION_PERIODS = 1
 
 # Operating point of the held core, as its deck writes it

@@ -41,7 +41,7 @@ import numpy
 from model import LO_FREQUENCY, RF_FREQUENCY, ModelError, amplitude_from_dbm
 
 # Time points in one LO period
-STEPS = 96
+STEPS = 64
 
 # Newton tolerances, volts
 STEP_TOLERANCE = 1e-12
