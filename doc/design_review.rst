@@ -5,7 +5,7 @@ ilmix design review
 1. Findings
 ===========
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. A review of the first landing (cases L1 to L5) ran the shortest benches at the crossings of the ranges and read every netlist and bench, a second review of the layout and model plans (cases R8 to R12) read signoff's help and code and worked its cases by hand, and a third review of the I/Q pair's plan (cases R13 to R17) read the plan, the built netlists and the measured figures. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the CI run of commit acce31a, with the core drawn and extracted in every configuration but signoff/margins.toml, which runs the schematic, unless the row names another run. The CI run of commit 22c949f, which added the model, gave the same row figures.
+The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. A review of the first landing (cases L1 to L5) ran the shortest benches at the crossings of the ranges and read every netlist and bench, a second review of the layout and model plans (cases R8 to R12) read signoff's help and code and worked its cases by hand, a third review of the I/Q pair's plan (cases R13 to R17) read the plan, the built netlists and the measured figures, and a fourth review of the model plan (cases R18 to R22) read the model, its decks and its notes. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the CI run of commit acce31a, with the core drawn and extracted in every configuration but signoff/margins.toml, which runs the schematic, unless the row names another run. The CI run of commit 22c949f, which added the model, gave the same row figures.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +131,31 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - medium
      - One ilmix_bias feeds both paths and the divider, so the two paths share one reference, and the mismatch row judges the image rejection of the whole pair, gain and phase together.
      - The iq_image_rejection_mismatch row over 30 samples at tt in the CI run of commit 1f4ecd5: 40.65 dB at least, with 0.086 dB of gain imbalance and 1.37 degrees of phase error at 3 sigma, so the phase, not the gain, sets the pair's rejection (doc/notes/iq-mismatch-window.md).
+   * - R18
+     - A cubic fitted at the held core's drains already holds the loss to C_x, so a model that adds C_x again takes it twice, and a V_x dependence from a DC sweep never moves a1 and a3 with x, so the pair's headroom at the LO crossing stays out.
+     - high
+     - The transconductor's current out of each source node is a polynomial in the EMF to order 7 at seven forced levels of x (bench/model_forced.sp), with the quad off and the nodes held. An .ac run of the held core then showed x moving 0.78 V per volt of EMF, so the pair side's admittance with the quad off (0.19 mS and 197 fF a node at tt) is taken too, and its conductance acts on x less a copy of x high-passed at 53 MHz (doc/notes/model-gain-agreement.md, section 4.2).
+     - The model bench checks its held gain, the same tables with the gates held, against the held core's .ac gain and fails beyond 0.1 dB. It reads 0.020 to 0.062 dB low at the five corners (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1), against the plan's 0.05 dB, which tt misses by 0.012 dB. The compression at ss_hot reads 0.75 dB above the row, within 1 dB (doc/notes/model-against-transistors.md).
+   * - R19
+     - A device table at one drain voltage reads the drains' swing at the 1 dB point (0.48 to 0.70 V peak) as source motion, with up to 0.14 V of threshold error through the body effect.
+     - high
+     - The drains are states with their load, whose capacitance comes from the held core's load pole, and the quad device is a table of I_D over V_GS, V_S and V_DS from DC sweeps of one kit device at the corner, bulk at ground (bench/model_device.sp). The followers come from their DC transfer and the held core's IF response.
+     - Compression within 1 dB of the compression row at every corner, +0.15 dB at ss_cold and +0.75 dB at ss_hot, in the same run. The model prints its least quad V_DS at -30 dBm (0.38 V at ss_hot at least), beside the diagnostic bench's least quad margin at the crossing, which is V_DS less the saturation voltage and so a different figure (0.422 V at ss_hot in the CI run of commit 9d6417a).
+   * - R20
+     - A solve through whole IF periods in time does not fit 3 CPU minutes, and the third-order product lies 90 dB below the drain current.
+     - high
+     - Two time scales: at each phase of the RF against the LO the periodic state over one LO period is found by shooting, 64 steps a period, vectorised over the phases and levels in numpy, and the IF comes from the phases. The commutation deck goes, and the conversion deck moves to an 8 MHz IF.
+     - Outside CI, one solve through 2 us in time at tt met the two time scales' gain within 0.0003 dB and their two-tone intercept within 0.009 dB, against bounds of 0.02 and 0.1 dB (doc/notes/model-gain-agreement.md, section 4.3). The bench's CPU seconds at every corner are in doc/notes/model-run-time.md, section 9, and the README's run-time table gives those of the last CI run.
+   * - R21
+     - The fit gave no a2, the single-ended drive's systematic second-order part was missed, and the product lies near the bench's floor.
+     - high
+     - Planned for a later issue: a2 of each side from the forced run (the table already holds c_2), samples compared one by one, -20 dBm tones over 2 us with the slope checked.
+     - Not built. signoff/pending lists model_iip2.
+   * - R22
+     - C_x read low by the quad's gate-drain overlap and at the held x level only, and 8 % of C_x moves the starvation edge by about 1.1 dB at ss_cold.
+     - medium
+     - C_x comes from the imaginary part of the forcing sources' admittance at 1.733 GHz at every forced level, with the gates held and at the crossing and the drains held at AC ground, so that nothing reached through a channel counts. It reads 220 to 230 fF at the held x level, 60 % above the old 139 fF. The part above the pair side's is the quad's own, which each conducting device couples to its gate.
+     - The model's least quad-half current at -30 dBm against the starvation bench, which runs the schematic core. The model on the schematic core (`signoff sim signoff/ilmix.toml model -j 5 --schematic` on commit 333f1f1, outside CI) reads within 0.03 mA at tt (+0.025), ss_hot (+0.026) and ff_cold (-0.003), and misses at ss_cold (-0.055) and ff_hot (-0.033). With the core extracted, as CI runs it, C_x is about 45 fF larger and it reads 0.039 to 0.057 mA below the bench. signoff/pending lists the aim as missed, with its attempts in doc/notes/model-gain-agreement.md, section 4.4.
 
 2. Sound as planned
 ===================

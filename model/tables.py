@@ -19,7 +19,7 @@ import numpy
 
 from measure import MeasureError, wrdata
 from model import LO_FREQUENCY, RF_FREQUENCY, ModelError, amplitude_from_dbm
-from model.blocks import complex_table
+from model.blocks import complex_table, load_table
 
 SIDES = ("p", "n")
 
@@ -62,18 +62,6 @@ DECKS = {
                + [f"forced_{index}.txt" for index in range(1, len(X_OFFSETS) + 1)]),
     "device": ("bench/model_device.sp", ["device.txt"]),
 }
-
-
-def _table(folder, name, vectors):
-    path = os.path.join(folder, name)
-    try:
-        table = wrdata.read(path)
-    except MeasureError as error:
-        raise ModelError(str(error)) from None
-    missing = [vector for vector in vectors if vector not in table]
-    if missing:
-        raise ModelError(f"{path}: no {', '.join(missing)}")
-    return table
 
 
 def _forced_level(path, values, bias, offset):
@@ -163,7 +151,7 @@ def _steps(folder, index, offset):
     """The steps of forced level index, offset from vb_lo."""
     name = f"forced_{index}.txt"
     path = os.path.join(folder, name)
-    table = _table(folder, name, ["time", "drawn_p", "drawn_n", "v(rf_step)", "v(envelope)",
+    table = load_table(folder, name, ["time", "drawn_p", "drawn_n", "v(rf_step)", "v(envelope)",
                                   "v(xcore.x_p)", "v(xcore.x_n)", "v(vb_lo)"])
     time = table["time"]
     bias = float(table["v(vb_lo)"][0])
@@ -314,6 +302,23 @@ class SourceCapacitance:
     mutual: dict
 
 
+def _admittance(folder, name, frequency, offset):
+    """Vectors of one admittance run, checked for its frequency, and the forced level of side p."""
+    path = os.path.join(folder, name)
+    vectors = complex_table(folder, name)
+    missing = [vector for vector in ("frequency", "y_p", "y_n", "y_np", "y_pn", "level_p", "level_n", "vb_lo")
+               if vector not in vectors]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    found = vectors["frequency"].real
+    if len(found) != 1 or abs(found[0] / frequency - 1) > 1e-6:
+        raise ModelError(f"{path}: not one point at {frequency:.6g} Hz")
+    bias_level = vectors["vb_lo"].real
+    level = _forced_level(path, vectors["level_p"].real, bias_level, offset)
+    _forced_level(path, vectors["level_n"].real, bias_level, offset)
+    return vectors, level
+
+
 def source_capacitance(folder):
     """C_x = Im(Y) / omega of each forcing source at twice the LO."""
     omega = 2 * math.pi * ADMITTANCE_FREQUENCY
@@ -324,17 +329,7 @@ def source_capacitance(folder):
         for index, offset in enumerate(X_OFFSETS, start=1):
             name = f"admittance_{bias}_{index}.txt"
             path = os.path.join(folder, name)
-            vectors = complex_table(folder, name)
-            missing = [vector for vector in ("frequency", "y_p", "y_n", "y_np", "y_pn", "level_p", "level_n", "vb_lo")
-                       if vector not in vectors]
-            if missing:
-                raise ModelError(f"{path}: no {', '.join(missing)}")
-            frequency = vectors["frequency"].real
-            if len(frequency) != 1 or abs(frequency[0] / ADMITTANCE_FREQUENCY - 1) > 1e-6:
-                raise ModelError(f"{path}: not one point at {ADMITTANCE_FREQUENCY:.6g} Hz")
-            bias_level = vectors["vb_lo"].real
-            level = _forced_level(path, vectors["level_p"].real, bias_level, offset)
-            _forced_level(path, vectors["level_n"].real, bias_level, offset)
+            vectors, level = _admittance(folder, name, ADMITTANCE_FREQUENCY, offset)
             if bias == GATE_BIASES[0]:
                 levels.append(level)
             elif abs(levels[index - 1] - level) > LEVEL_TOLERANCE:
@@ -373,17 +368,8 @@ def pair_side(folder):
     omega = 2 * math.pi * RF_FREQUENCY
     levels, own, cross = [], [], []
     for index, offset in enumerate(X_OFFSETS, start=1):
-        name = f"admittance_off_{index}.txt"
-        path = os.path.join(folder, name)
-        vectors = complex_table(folder, name)
-        missing = [vector for vector in ("frequency", "y_p", "y_n", "y_np", "y_pn", "level_p", "vb_lo")
-                   if vector not in vectors]
-        if missing:
-            raise ModelError(f"{path}: no {', '.join(missing)}")
-        frequency = vectors["frequency"].real
-        if len(frequency) != 1 or abs(frequency[0] / RF_FREQUENCY - 1) > 1e-6:
-            raise ModelError(f"{path}: not one point at {RF_FREQUENCY:.6g} Hz")
-        levels.append(_forced_level(path, vectors["level_p"].real, vectors["vb_lo"].real, offset))
+        vectors, level = _admittance(folder, f"admittance_off_{index}.txt", RF_FREQUENCY, offset)
+        levels.append(level)
         own.append((vectors["y_p"][0] + vectors["y_n"][0]) / 2)
         cross.append((vectors["y_np"][0] + vectors["y_pn"][0]) / 2)
     own, cross = numpy.array(own), numpy.array(cross)
@@ -608,5 +594,5 @@ def _monotone_tangents(inputs, outputs):
 
 def follower(folder, name="follower.txt"):
     """The IF follower's DC transfer from the forced deck."""
-    table = _table(folder, name, ["v(follow_p)", "v(if_p)"])
+    table = load_table(folder, name, ["v(follow_p)", "v(if_p)"])
     return Follower(table["v(follow_p)"], table["v(if_p)"])

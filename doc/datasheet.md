@@ -271,88 +271,98 @@ The estimate at typical is 14.55 dB on the schematic and 13.62 dB with the core 
 
 ## 10. Model
 
-The model in model/ is Python that computes the mixer's figures from block runs at each corner. Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and the figures of this section come from the CI run of commit 22c949f unless a paragraph names another. The decks were shortened after that run, as the note "Run time of the model bench" records, and the decks and their parts as they now run are listed in the next table. At tt, ss_cold and ss_hot the shorter decks moved the model's IIP3 by 0.015 dB at most and its compression point by 0.019 dB at most, and section 3 gives the model's rows from the CI run of commit 847fea1.
+The model in model/ is Python that predicts the mixer's figures from block runs at each corner ("ilmix architecture", sections 5 and 5.1). Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and solves the quad in time from their tables. The figures of this section come from `signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1 unless a paragraph names another run, and section 3 gives the model's rows from the CI run. The decks are listed in the next table.
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| model_held.sp | bias, core and followers, quad held by DC with one pair on | the held gain and rf port at 868.5 MHz (.ac), the transimpedances from the quad drains, the source nodes' capacitance from a gate driven at 100 MHz, .noise at 868.5 MHz and from 1 kHz to 10 MHz, and a transient with the RF stepped every 29 ns through -40 to -17 dBm and on to -3 dBm, each level read over nine RF periods after 18 ns |
-| model_switch.sp | the same, gate difference ramped from -1 to +1 V and back, a small 868.5 MHz tone | the quad's steering against gate difference |
-| model_lo.sp | whole mixer, no RF, 55 ns | the LO at the quad gates over 20 LO periods after 30 ns |
-| model_commutation.sp | held deck's circuit, gates driven by the LO of model_lo.sp, -30 dBm | the quad's commutation coefficient under the LO, read over one IF period after 30 ns |
-| model_conversion.sp | whole mixer at -30 dBm, read over one IF period after 50 ns | the transistors' conversion gain beside the model's |
+| model_held.sp | bias, core and followers, quad held by DC with one pair on | the operating point, the held gain and rf port at 868.5 MHz (.ac), the transimpedances from the quad drains, and .noise at 868.5 MHz and from 1 kHz to 10 MHz |
+| model_forced.sp | the same, with both quad-source nodes forced at seven levels from vb_lo less 1.4 V to vb_lo plus 0.6 V | the current that the pair and bleed draw out of each node against the EMF, from the RF stepped every two RF periods through -40 to -3 dBm with the quad off, the nodes' admittance at 1.733 GHz with the gates held and at the crossing, the admittance with the quad off at 868.5 MHz, and the followers' DC transfer |
+| model_device.sp | one kit device of the quad's size, bulk at ground | I_D over V_GS, V_S and V_DS |
+| model_lo.sp | whole mixer, no RF, 42 ns | the LO at the quad gates over 10 LO periods after 30 ns |
+| model_conversion.sp | whole mixer at -30 dBm with the RF at 874.5 MHz, read over one period of the 8 MHz IF after 30 ns | the transistors' conversion gain beside the model's |
 
 ### 10.1 Parameters
 
-The transconductor is a cubic, i = a1 v + a3 v^3 with v the source EMF, fitted to the fundamental at 868.5 MHz of the six steps from -40 to -17 dBm, all below the quad's starvation edge. Its linear term must equal the held core's .ac gain within 0.1 dB, or the bench fails. The four steps from -14 to -3 dBm, past the edge, are fitted with a fifth-order term as well, and that fit is used for compression only. The parameters at each corner are given in the next table.
+The transconductor is the current that the pair and the bleed draw out of each quad-source node, a polynomial of order 7 in the source EMF, taken one period after its own delay, at each forced level. c_1 and c_3 come from the six small steps, as I/A = c_1 + (3/4) c_3 A^2, c_2 from their DC shift, and the higher orders from the five large steps. Each coefficient follows V_x along a cubic spline through the levels, so the pair's headroom at a low x is in the table. The pair side's admittance with the quad off, a conductance from the pair's drain and from the Miller feedback through its gate, and a capacitance, loads each node beside the transconductor. The quad device is a tensor-product cubic spline through its DC table, the drains are states with the load and the capacitance that the held core's load pole gives, and the followers pass their DC transfer and the held core's IF response (note "Block tables of the quad solver"). The parameters at each corner, at the held core's operating point, are given in the next table.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a1 (mS) | 3.519 | 3.900 | 2.962 | 4.209 | 3.191 |
-| a3 (mA/V^3) | -3.71 | -5.06 | -2.46 | -6.18 | -3.02 |
-| Largest share by which a fit step misses the cubic | 2.5e-05 | 3.5e-05 | 2.0e-05 | 4.0e-05 | 2.1e-05 |
-| Linear term less the held .ac gain (dB) | -0.049 | -0.049 | -0.050 | -0.049 | -0.050 |
+| Transconductor, half the difference of the sides' c_1 (mS) | 3.890 | 4.293 | 3.324 | 4.627 | 3.563 |
+| Pair side's conductance a node (mS) | 0.194 | 0.195 | 0.169 | 0.227 | 0.205 |
+| Pair side's capacitance a node (fF) | 197.0 | 201.2 | 202.9 | 191.9 | 196.2 |
+| C_x with the gates held (fF) | 225.1 | 228.6 | 230.4 | 220.6 | 225.2 |
+| C_x at the crossing (fF) | 217.5 | 223.1 | 231.5 | 196.9 | 210.5 |
+| Model's held gain less the held .ac gain (dB) | -0.062 | -0.044 | -0.039 | -0.020 | -0.047 |
 | Driven half's share of the RF current | 0.558 | 0.556 | 0.565 | 0.552 | 0.562 |
 | rf pin share of the source EMF (dB) | -0.039 | -0.037 | -0.037 | -0.042 | -0.042 |
 | Quad-half current (mA) | 0.849 | 0.838 | 0.870 | 0.843 | 0.861 |
-| Quad source node capacitance (fF) | 138.9 | 139.2 | 125.3 | 141.4 | 137.7 |
-| LO at the quad gates, gate to gate (V peak) | 1.117 | 1.211 | 1.101 | 1.077 | 0.988 |
-| Largest LO slope, gate to gate (V/ns) | 6.67 | 7.63 | 6.27 | 6.75 | 5.49 |
-| Gate difference for 95 % steering (V) | 0.452 | 0.409 | 0.525 | 0.392 | 0.519 |
-| Commutation coefficient, point by point | 0.6158 | 0.6231 | 0.6080 | 0.6208 | 0.6018 |
-| Commutation coefficient under the LO | 0.5902 | 0.5931 | 0.5658 | 0.6006 | 0.5746 |
+| LO at the quad gates, gate to gate (V peak) | 1.119 | 1.213 | 1.102 | 1.080 | 0.990 |
+| Largest LO slope, gate to gate (V/ns) | 6.68 | 7.63 | 6.28 | 6.77 | 5.49 |
 | Load, single-ended (ohm) | 1399 | 1518 | 1527 | 1251 | 1272 |
 | Load pole (MHz) | 53.9 | 45.3 | 44.5 | 66.7 | 65.2 |
-| Follower gain at 2 MHz (dB) | -1.566 | -1.693 | -1.808 | -1.398 | -1.610 |
+| Drain capacitance (pF) | 2.11 | 2.32 | 2.34 | 1.91 | 1.92 |
+| Follower gain at 1 kHz (dB) | -1.566 | -1.692 | -1.807 | -1.397 | -1.609 |
 
-The source nodes' capacitance comes from the charge that one held gate pulls through the quad at 100 MHz, which the quad's gate-drain overlap lowers by a few percent. The driven half's share comes from the two drains' RF in the held .ac run, so it reads lower than the 0.58 to 0.60 of the diagnostic bench, which takes it from the pair's currents in the transient. The linear term sits 0.05 dB below the .ac gain at every corner, within the 0.1 dB that the bench allows.
+The bench fails if its held gain, the same tables with the gates held at vb_lo plus and minus 0.5 V, misses the held core's .ac gain by more than 0.1 dB (design review R18).
 
 ### 10.2 Conversion gain
 
-The model's gain is a1 times the commutation coefficient times the IF transimpedance from the quad drains to the IF pins, over the rf pin's share of the source EMF. It is held against the bench's own transient of the whole mixer in the row of the model's agreement, and met at every corner.
-
-The figures at each corner are given in the next table.
+At each of 16 phases of the RF against the LO, the RF is frozen in phase over one LO period and the periodic state of the quad's two source nodes and two drains over that period is found by shooting, 64 steps a period. The drains' mean over the period, passed through the followers, gives the IF as a function of the phase, and the IF response of the held core's loads and followers turns it into the IF at the pins. The gain at -30 dBm is held against the bench's own transient of the whole mixer at the same 8 MHz IF in the row of the model's agreement, and met at every corner. The figures at each corner are given in the next table.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model gain (dB) | 13.74 | 15.24 | 12.36 | 14.65 | 11.79 |
-| Transistors, the bench's own conversion run (dB) | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
-| Model less transistors (dB) | -0.008 | -0.019 | -0.014 | -0.007 | -0.002 |
-| Model gain with the point-by-point coefficient (dB) | 14.10 | 15.67 | 12.98 | 14.93 | 12.19 |
+| Model at 8 MHz (dB) | 13.468 | 14.920 | 11.986 | 14.410 | 11.518 |
+| Transistors, the bench's own conversion run at 8 MHz (dB) | 13.667 | 15.146 | 12.253 | 14.607 | 11.737 |
+| Model less transistors (dB) | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
+| Model at 2 MHz (dB) | 13.577 | 15.066 | 12.152 | 14.490 | 11.605 |
+| Commutation coefficient, over the held core's a1 | 0.5759 | 0.5776 | 0.5481 | 0.5864 | 0.5588 |
+| Least quad-half current at -30 dBm (mA) | 0.291 | 0.186 | 0.346 | 0.259 | 0.386 |
+| Least quad V_DS at -30 dBm (V) | 0.805 | 0.411 | 0.382 | 1.286 | 0.714 |
 
-The commutation coefficient taken point by point from the steering curve under the LO's waveform read 0.28 to 0.62 dB high, beyond the row at ss_hot (doc/notes/model-gain-agreement.md). A held core driven at its gates by an ideal sine of the LO's amplitude gave the same gain as the whole mixer within 0.03 dB, with the loss in the quad's own commutation, so the quad does not follow its gates point by point at an LO transition of about 135 ps. The model therefore reads the coefficient from the held core commutated by the LO buffer's own waveform, and prints the point-by-point gain beside it.
+The model reads 0.20 to 0.27 dB below the transistors, within the row's 0.5 dB and beside the plan's aim of 0.2 dB, which signoff/pending lists as missed. One solve through 2 us in time at tt gave the gain of the two time scales within 0.0003 dB (`make model-check`, note "Model gain against the transistors", section 4.3). The commutation deck that measured the coefficient under the LO until commit 45d7f86 read it 0.21 to 0.28 dB above this prediction, and the point-by-point steering curve before it 0.28 to 0.62 dB above the transistors (same note, sections 1 and 4.1).
+
+The starvation bench reads the least quad-half current on the schematic core, where the model, run on the schematic outside CI, meets it within 0.03 mA at tt, ss_hot and ff_cold and reads 0.055 and 0.033 mA low at ss_cold and ff_hot (same note, section 4.4). With the core extracted the source nodes carry about 45 fF more, and the figures of the table lie 0.039 to 0.057 mA below the schematic bench's.
 
 ### 10.3 Linearity
 
-IIP3 is the cubic's, sqrt(4 a1 / (3 |a3|)) as a source amplitude, at every corner, as plotted below.
+The IIP3 comes from two equal tones on an 8 by 8 grid of their phases, each point one solution of the quad in time, and the products at the lower and upper sides from the grid's Fourier terms. Each side at -30 and at -21 dBm a tone gives an intercept, and the model's IIP3 is the mean of the four, as the two-tone record is the mean of eight. Two-tone transients of the whole mixer with the core extracted are set beside it in the next table.
 
-![IIP3 from the model at each corner](plots/iip3.png)
+| Corner | Model (dBm) | Two-tone transient (dBm) | Model less transient (dB) | Run of the transient |
+|---|---|---|---|---|
+| tt | 0.94 | 0.90 | +0.04 | `make two-tone` on commit 6a5c07e |
+| ss_cold | -1.34 | -1.20 | -0.14 | `make two-tone CORNER=ss_cold` on commit 45d7f86 with the target's corner argument |
+| ss_hot | 0.51 | | | |
+| ff_cold | -0.48 | | | |
+| ff_hot | 2.18 | | | |
 
-The held cubic leaves out the quad's own distortion during the LO transitions. A two-tone transient of the whole mixer at tt gave 0.90 dBm with the core extracted (`make two-tone` on commit 6a5c07e, doc/notes/two-tone-iip3.md), 4.1 dB below the model's 5.00 dBm, so the model's IIP3 row bounds the mixer's from above.
+The model meets both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 5 and 6). The mean of its four intercepts spans 0.23 to 0.37 dB over the two levels at each corner, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above these records.
 
-The model's input compression comes from a time-domain run of one IF period in Python. Each quad half carries I_Q, its share of the RF current from the held core's large-signal fit, and the current that charges its source node as the gates move, and it turns off where that sum falls below zero. The quad's steering curve commutates the two halves. The model leaves out the pair's headroom at the LO crossing. Its 1 dB point is set beside the compression row in the next table.
+The input 1 dB compression comes from single tones at eight phases and at levels from -21 to -3 dBm in steps of 3 dB, then at four levels inside the step that crosses 1 dB. The pair's headroom at the LO crossing is in the forced table, and the quad's starvation in the device table and the source nodes' charging. The 1 dB point is set beside the compression row of the CI run of commit 9d6417a in the next table.
 
-| Corner | Model (dBm) | Transistors (dBm) | Model less transistors (dB) | Cubic alone (dBm) | Starvation edge (dBm) |
-|---|---|---|---|---|---|
-| tt | -7.30 | -7.37 | +0.07 | -4.64 | -15.95 |
-| ss_cold | -8.66 | -10.22 | +1.56 | -5.54 | -21.38 |
-| ss_hot | -5.69 | -9.51 | +3.82 | -3.60 | -12.64 |
-| ff_cold | -9.10 | -8.34 | -0.75 | -6.07 | -18.67 |
-| ff_hot | -6.28 | -7.06 | +0.78 | -4.17 | -13.08 |
+| Corner | Model (dBm) | Compression row (dBm) | Model less row (dB) |
+|---|---|---|---|
+| tt | -7.46 | -7.37 | -0.09 |
+| ss_cold | -10.07 | -10.22 | +0.15 |
+| ss_hot | -8.76 | -9.50 | +0.75 |
+| ff_cold | -8.47 | -8.34 | -0.13 |
+| ff_hot | -6.98 | -7.06 | +0.08 |
 
-The cubic alone reads 2.0 to 5.9 dB above the transistors. With the held core's large-signal fit and the quad's starvation the model meets the compression row within 0.1 dB at tt and 0.8 dB at ff_cold and ff_hot, but it reads 1.6 dB high at ss_cold and 3.8 dB high at ss_hot, the two corners where the quad's margin at the LO crossing is least (section 4). The pair's headroom at the LO crossing, where the quad's source nodes sit about 0.4 V lower than with the quad held, is the mechanism left out, and it stays an open item. The table is generated from the same run into doc/notes/model-against-transistors.md by `make model-records`.
+The model meets the row within 1 dB at every corner, against 0.75 dB below to 3.82 dB above with the earlier model, which left out the pair's headroom. doc/notes/model-against-transistors.md is generated from a whole run by `make model-records`.
+
+The model leaves out RF that reaches the quad gates, so self-mixing is not in it, and it leaves out the second-order limit (model_iip2 in signoff/pending). Its quad devices carry DC currents from their table and one gate-source capacitance each, taken from the source nodes' admittance, so the devices' other charges are not in it.
 
 ### 10.4 Noise
 
-The SSB noise figure follows Terrovitis and Meyer, "Noise in current-commutating CMOS mixers" (IEEE Journal of Solid-State Circuits, 1999). The RF-side and source densities at the quad input are folded from every odd LO harmonic's two sidebands by the switching function's mean square, the quad pairs add their channel noise during the transitions (gamma of 2/3), and the loads, followers and sinks add their densities at the IF from .noise, so that flicker noise inside a zero-IF channel is counted. The switching function is a trapezoid whose transition gives the commutation coefficient of section 10.2. The DSB figure is 3 dB lower, since a zero-IF channel takes the signal from both sidebands. The switches' own flicker noise during the transitions is not modelled. The figures at each corner are given in the next table. At typical the model's SSB figure at 2 MHz, 12.94 dB, lies 0.68 dB below the held estimate of the noise row (13.62 dB). The held estimate multiplies all RF-side noise by pi^2/4, while the model folds it by the trapezoid's mean square against the square of the same coefficient that sets its gain, and adds the switching pairs' noise, which at 2 MHz is a tenth of the transconductor's.
+The SSB noise figure follows Terrovitis and Meyer, "Noise in current-commutating CMOS mixers" (IEEE Journal of Solid-State Circuits, 1999). The RF-side and source densities at the quad input are folded from every odd LO harmonic's two sidebands by the switching function's mean square, the quad pairs add their channel noise during the transitions (gamma of 2/3), and the loads, followers and sinks add their densities at the IF from .noise, so that flicker noise inside a zero-IF channel is counted. The switching function is a trapezoid whose transition gives the predicted commutation coefficient of section 10.2. The DSB figure is 3 dB lower, since a zero-IF channel takes the signal from both sidebands. The switches' own flicker noise during the transitions is not modelled. The figures at each corner are given in the next table. At typical the model's SSB figure at 2 MHz, 12.95 dB, lies 0.67 dB below the held estimate of the noise row (13.62 dB). The held estimate multiplies all RF-side noise by pi^2/4, while the model folds it by the trapezoid's mean square against the square of the same coefficient that sets its gain, and adds the switching pairs' noise, which at 2 MHz is a tenth of the transconductor's.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| SSB noise figure at 2 MHz (dB) | 12.94 | 11.36 | 14.56 | 11.15 | 14.36 |
-| DSB noise figure at 2 MHz (dB) | 9.93 | 8.35 | 11.55 | 8.14 | 11.35 |
-| DSB noise figure averaged over 1 to 40 kHz (dB) | 17.63 | 15.40 | 19.72 | 15.49 | 19.75 |
-| Flicker corner (kHz) | 53.3 | 43.9 | 60.4 | 48.2 | 64.2 |
+| SSB noise figure at 2 MHz (dB) | 12.95 | 11.35 | 14.62 | 11.14 | 14.41 |
+| DSB noise figure at 2 MHz (dB) | 9.94 | 8.34 | 11.61 | 8.12 | 11.40 |
+| DSB noise figure averaged over 1 to 40 kHz (dB) | 17.78 | 15.55 | 19.94 | 15.62 | 19.94 |
+| Flicker corner (kHz) | 55.5 | 46.2 | 62.9 | 50.4 | 66.5 |
 
-The flicker corner is the IF frequency where the noise factor falls to twice its value at 10 MHz. Below it the followers' flicker noise leads, ahead of the sinks', the loads' and the held quad's, so the channel average over 1 to 40 kHz is 7.0 to 8.4 dB above the DSB figure at 2 MHz.
+The flicker corner is the IF frequency where the noise factor falls to twice its value at 10 MHz. Below it the followers' flicker noise leads, ahead of the sinks', the loads' and the held quad's, so the channel average over 1 to 40 kHz is 7.2 to 8.5 dB above the DSB figure at 2 MHz.
 
 The figures against IF frequency are plotted below, with the flicker corner marked.
 
@@ -362,26 +372,26 @@ The figures against IF frequency are plotted below, with the flicker corner mark
 
 The model's IF offset is the kit's local variation times the sensitivities of the model's runs, summed in quadrature. The loads' mismatch follows the rppd card's sheet, width and length coefficients, the quad's threshold mismatch moves each pair's crossings by dV over the LO slope, and the followers pass their threshold difference. The sinks' mismatch, the pair and bleed mismatch that the quad commutates, and LO self-mixing are not modelled.
 
-The model's offset at each corner is given in the next table. At typical it is 8.46 mV at 3 sigma, against 13.96 mV from the 30 transistor samples of the offset row and 12.95 mV from 200 samples (commit 0070fda), so the mechanisms left out carry about as much as those counted.
+The model's offset at each corner is given in the next table. At typical it is 8.45 mV at 3 sigma, against 13.96 mV from the 30 transistor samples of the offset row and 12.95 mV from 200 samples (commit 0070fda), so the mechanisms left out carry about as much as those counted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IF offset, 3 sigma (mV) | 8.46 | 8.42 | 9.25 | 7.80 | 8.51 |
+| IF offset, 3 sigma (mV) | 8.45 | 8.42 | 9.24 | 7.79 | 8.51 |
 | Loads (mV) | 5.71 | 6.03 | 6.21 | 5.17 | 5.24 |
-| Quad duty (mV) | 5.10 | 4.71 | 5.90 | 4.56 | 5.69 |
+| Quad duty (mV) | 5.10 | 4.71 | 5.90 | 4.55 | 5.68 |
 | Followers (mV) | 3.58 | 3.53 | 3.48 | 3.65 | 3.56 |
 
 ### 10.6 Dynamic range of a BFSK channel
 
-The dynamic range is defined here for a 20 kb/s non-coherent BFSK channel of 80 kHz at zero IF. Its floor is the sensitivity, the thermal floor of -174 dBm/Hz plus the DSB noise figure averaged over 1 to 40 kHz plus 10 log of the bit rate plus the Eb/N0 of 10.9 dB that non-coherent BFSK needs for a bit error rate of 1e-3. Its top is the lowest of three blocker levels. The first is one blocker 2 MHz away that compresses the wanted signal by 1 dB in the model's time-domain run. The second is two equal blockers at 2 and 4 MHz whose third-order product falls in the channel at its noise power, (2 IIP3 + N) / 3. The third, one blocker whose second-order product lands at DC, is not modelled, because no IIP2 is taken from the mismatch samples yet. The figures at each corner are given in the next table. The two blockers' third-order product sets the top at every corner, about 22 dB below the single blocker's 1 dB level.
+The dynamic range is defined here for a 20 kb/s non-coherent BFSK channel of 80 kHz at zero IF. Its floor is the sensitivity, the thermal floor of -174 dBm/Hz plus the DSB noise figure averaged over 1 to 40 kHz plus 10 log of the bit rate plus the Eb/N0 of 10.9 dB that non-coherent BFSK needs for a bit error rate of 1e-3. Its top is the lowest of three blocker levels. The first is one blocker 2 MHz away that compresses a wanted signal of -40 dBm by 1 dB in the model's solution of the quad in time, on a grid of eight phases of the blocker and three of the wanted signal. The second is two equal blockers at 2 and 4 MHz whose third-order product falls in the channel at its noise power, (2 IIP3 + N) / 3. The third, one blocker whose second-order product lands at DC, is not modelled, because no IIP2 is taken from the mismatch samples yet. The figures at each corner are given in the next table. The two blockers' third-order product sets the top at every corner, 23 to 25 dB below the single blocker's 1 dB level.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Sensitivity (dBm) | -102.4 | -104.6 | -100.3 | -104.5 | -100.3 |
-| Noise power in 80 kHz (dBm) | -107.3 | -109.5 | -105.2 | -109.5 | -105.2 |
-| One blocker for 1 dB desensitisation (dBm) | -10.25 | -11.75 | -8.54 | -12.10 | -9.13 |
-| Two blockers whose product meets the noise (dBm) | -32.4 | -33.8 | -31.0 | -34.1 | -31.4 |
-| Dynamic range (dB) | 70.0 | 70.8 | 69.2 | 70.4 | 68.8 |
+| Sensitivity (dBm) | -102.2 | -104.5 | -100.1 | -104.4 | -100.1 |
+| Noise power in 80 kHz (dBm) | -107.2 | -109.4 | -105.0 | -109.3 | -105.0 |
+| One blocker for 1 dB desensitisation (dBm) | -10.29 | -13.01 | -11.79 | -11.35 | -9.85 |
+| Two blockers whose product meets the noise (dBm) | -35.1 | -37.4 | -34.7 | -36.8 | -33.5 |
+| Dynamic range (dB) | 67.1 | 67.1 | 65.4 | 67.6 | 66.5 |
 
 The range against the level of two blockers is plotted below, with the interference of the third-order product added to the noise as a power.
 
@@ -389,7 +399,7 @@ In that curve the wanted signal's top is the single blocker's 1 dB level and its
 
 ![Dynamic range against blocker level](plots/dynamic_range.png)
 
-The four plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit 22c949f.
+The four plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit 22c949f, with the model of that commit, whose IIP3 came from a held cubic, so they show the earlier figures.
 
 ## 11. I/Q pair
 

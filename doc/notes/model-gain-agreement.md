@@ -37,3 +37,61 @@ The figures with the fix, from the CI run of commit 22c949f, are given in the ne
 | ff_hot | 11.79 | 11.79 | -0.002 |
 
 With the quad's commutation measured, the agreement row mostly checks the rest of the chain: the cubic's linear term, the rf port's share, the loads, the load pole and the followers, each from its own run, against the whole mixer with its LO buffer. The quad's dynamic loss is not explained by the model, only measured, and it costs 0.28 to 0.62 dB of gain against point-by-point steering.
+
+## 4. The quad in time
+
+The model now predicts the quad's commutation instead of measuring it ("ilmix architecture", section 5.1). The quad's source nodes and drains are solved in time over one LO period at each phase of the RF against the LO, from a forced-source table of the transconductor, the pair side's admittance with the quad off, C_x with the gates held and at the crossing, a DC table of one kit device and the LO buffer's own waveform. The commutation deck and the switching deck are gone, and the conversion deck runs at an 8 MHz IF, with the RF at 874.5 MHz, so that one IF period lasts 125 ns.
+
+### 4.1 Last comparison with the commutation transient
+
+The commutation coefficient is the drains' IF current over the held core's a1 times the source amplitude at -30 dBm. The last figures that the commutation deck measured (CI run of commit 9d6417a) are set beside the coefficient that the quad in time predicts (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, core extracted) in the next table.
+
+| Corner | Measured under the LO | Predicted | Predicted less measured (dB) |
+|---|---|---|---|
+| tt | 0.5902 | 0.5759 | -0.21 |
+| ss_cold | 0.5932 | 0.5776 | -0.23 |
+| ss_hot | 0.5659 | 0.5481 | -0.28 |
+| ff_cold | 0.6006 | 0.5864 | -0.21 |
+| ff_hot | 0.5746 | 0.5588 | -0.24 |
+
+The point-by-point coefficient read 0.15 to 0.60 dB above the measured one, and the prediction reads 0.21 to 0.28 dB below it.
+
+### 4.2 Predicted gain against the transistors
+
+The model's gain at the 8 MHz IF is set beside its conversion deck's in the next table, from the same run. The model's held gain, the same tables with the gates held at vb_lo plus and minus 0.5 V, is set beside the held core's .ac gain at 868.5 MHz in the last row (design review R18).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Model at 8 MHz (dB) | 13.468 | 14.920 | 11.986 | 14.410 | 11.518 |
+| Transistors at 8 MHz (dB) | 13.667 | 15.146 | 12.253 | 14.607 | 11.737 |
+| Model less transistors (dB) | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
+| Model at 2 MHz (dB) | 13.577 | 15.066 | 12.152 | 14.490 | 11.605 |
+| Model's held gain less the held .ac gain (dB) | -0.062 | -0.044 | -0.039 | -0.020 | -0.047 |
+
+The agreement row, 0.5 dB, is met at every corner. The plan's aim of 0.2 dB without a measured coefficient is missed at ss_cold, ss_hot and ff_hot, by at most 0.067 dB, and signoff/pending lists it.
+
+The first cut took the transconductor's current with both source nodes forced and nothing else on the pair's side. Its held gain read 0.50 dB above the held .ac gain at tt. An .ac run of the held core showed x_p moving 0.78 V per volt of EMF, because the quad's source conductance is near 5.5 mS. The pair's drain then pulls its own gate through its gate-drain capacitance, and the pair side's admittance with the quad off, 0.19 mS and 197 fF on each node with -0.15 mS between them at 868.5 MHz, takes that part. With the forced current, that admittance and the held core's node voltages, the drains' current met the held .ac gain within 0.036 dB. The model now holds the admittance's conductance on x less a copy of x high-passed at 53 MHz, so that it acts at the RF and the LO's harmonics and not at DC, where the forced table already holds the pair's slope.
+
+### 4.3 Attempts at the aim of 0.2 dB
+
+Three attempts to find the loss that the prediction adds were made at tt, each on the tables of the run above or on those of a run by hand at tt with the decks of commit fe5f2eb.
+
+1. Steps. The solution at 64, 96 and 192 steps an LO period moved the gain by 0.0002 dB at most, and the IIP3 at ss_cold by 0.007 dB from 64 to 96 steps, so the time steps are not the cause.
+2. Time scales. One solve through 2 us in time, 1733 LO periods with the RF at its own frequency (model/check.py, which `make model-check` runs, on a model run at tt made by hand with the decks and code of commit fe5f2eb, 96 steps an LO period), gave the gain of the two time scales within 0.0003 dB (13.5386 against 13.5383 dB at the IF pins), and the lower side's intercept of two tones at -30 dBm within 0.009 dB (1.1141 against 1.1231 dBm), against the plan's bounds of 0.02 and 0.1 dB. Each solve in time took about 10 minutes of CPU. The solution on two time scales is not the cause.
+3. Source nodes. With the LO alone, x_p over the LO period in the model has a mean of 1.0888 V, a range of 0.884 to 1.243 V and a second LO harmonic of 0.173 V, against 1.0862 V, 0.870 to 1.242 V and 0.170 V in a whole-mixer transient at -30 dBm (the tables note's range run at tt). C_x lowered by 10 % raised the gain by 0.07 dB, the gates' injection taken out lowered it by 0.009 dB, and C_x at the crossing set equal to that with the gates held raised it by 0.02 dB. The source nodes' own motion is right, and none of these moves the gain by the 0.2 dB left.
+
+The same model on the schematic core at tt (the margins configuration's cells with the schematic core, outside CI) read 0.198 dB low as well, so extraction is not the cause. What is left is the pair side's admittance, taken at 868.5 MHz and held constant over frequency, against the RF current's images at the RF plus and minus twice the LO, which the switching quad puts on the source nodes. Without it the gain reads 0.57 dB high at tt, so a 35 % error in it at 2.6 GHz would explain the loss. It was not measured at 2.6 GHz.
+
+### 4.4 Least quad-half current
+
+The plan's aim is a least quad-half current at -30 dBm within 0.03 mA of the starvation bench's at every corner. That bench reads the quad's devices, so it runs the schematic core, and the model was run on the schematic core for the comparison (`signoff sim signoff/ilmix.toml model -j 5 --schematic` on commit 333f1f1, outside CI). The figures are given in the next table beside the starvation bench's of the CI run of commit 9d6417a and the model's with the core extracted (the run of section 4.1).
+
+| Corner | Model, schematic (mA) | Starvation bench, schematic (mA) | Model less bench (mA) | Model, extracted (mA) |
+|---|---|---|---|---|
+| tt | 0.355 | 0.330 | +0.025 | 0.291 |
+| ss_cold | 0.188 | 0.243 | -0.055 | 0.186 |
+| ss_hot | 0.415 | 0.389 | +0.026 | 0.346 |
+| ff_cold | 0.296 | 0.299 | -0.003 | 0.259 |
+| ff_hot | 0.392 | 0.425 | -0.033 | 0.386 |
+
+The aim is met at tt, ss_hot and ff_cold and missed at ss_cold and ff_hot. Three changes were tried on the schematic tables at ss_cold, where the miss is largest. C_x at the crossing set equal to that with the gates held moved the least current by 0.0001 mA. The gates' injection taken out lowered it by 0.053 mA, the wrong way. C_x lowered by 10 % raised it by 0.028 mA, so only a C_x about 20 % below the measured one would meet the bench, against a measured C_x whose source-node motion matched the transistors' at tt with the core extracted (section 4.3). The quad's own capacitance is taken as a gate-source capacitance split between the two devices by their share of the current, and a charge model of each device, which the kit's table of DC currents does not give, is what is left to try. signoff/pending lists the aim as missed.

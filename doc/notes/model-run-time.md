@@ -139,3 +139,19 @@ The figures of the run of 847fea1 at the five corners are given in the next tabl
 | iip3_dbm with the planted fault, 847fea1 | -7.99 | -8.98 | -4.85 | -10.61 | -6.29 |
 
 At ff_cold and ff_hot, which section 5 did not run, the IIP3 moved by about 0.01 and 0.035 dB, within the bound of 0.05 dB, and the gain error by about 0.001 dB. The planted fault fails the IIP3 row at every corner.
+
+## 9. The quad in time
+
+The model bench was rebuilt so that it predicts the quad's commutation ("ilmix architecture", sections 5.1 and 5.3). The switching and commutation decks went, the forced-source and device decks came, the held deck lost its stepped transient, the LO is read over 10 LO periods in place of 20, and the conversion deck runs at an 8 MHz IF for 155 ns in place of 550 ns. The solution in time runs 64 steps an LO period, starts every case from the periodic state of the LO alone, and evaluates the four quad devices in one call of the table at each step. At tt the solution first took 100 s of CPU at 192 steps, 61 s at 96 steps, 24 s with fewer search levels and the faster table, and 25 s at 64 steps with the LO and conversion cuts, which moved the gain by 0.0001 dB, the IIP3 at ss_cold by 0.007 dB and the least quad-half current at ss_cold by 0.0045 mA against 96 steps.
+
+The seconds of each deck, from ngspice's own total, and of the Python solution, from the bench's own print, are given in the next table for `signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, with five corners at once and about three other simulations beside them on 8 cores. The span is from the run folder's first file to model.json.
+
+| Corner | model_held.sp (s) | model_forced.sp (s) | model_device.sp (s) | model_lo.sp (s) | model_conversion.sp (s) | Solution (s) | Span (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 8.3 | 38.5 | 5.1 | 10.2 | 49.5 | 24.8 | 140 |
+| ss_cold | 22.1 | 34.1 | 5.1 | 12.2 | 36.8 | 28.7 | 142 |
+| ss_hot | 8.0 | 34.7 | 6.3 | 8.9 | 46.2 | 29.0 | 137 |
+| ff_cold | 9.2 | 42.2 | 6.6 | 11.0 | 40.1 | 22.8 | 137 |
+| ff_hot | 21.6 | 36.1 | 4.7 | 11.2 | 33.8 | 23.5 | 133 |
+
+A run by hand at tt with the decks of commit fe5f2eb (a conversion deck of 175 ns and an LO read over 20 periods), with two or three other simulations beside it, took 78 s for its decks, so the load of the machine sets much of each span. The CI run's seconds are in the README's run-time table.

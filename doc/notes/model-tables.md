@@ -15,7 +15,7 @@ The readers are listed in the next table. Each raises ModelError on a missing fi
 
 The current drawn out of a side's node is sum c_k v(t - delay)^k, with v the RF source's EMF. The delay is one per side and lies within a quarter RF period, and c_1 carries the side's sign (positive for the driven side p, negative for n). c_0 is the current without RF. c_1 and c_3 come from the small steps by least squares of I/A = c_1 + (3/4) c_3 A^2, as the held fit takes a1 and a3, and c_2 from the DC shift of the same steps, c_0 + c_2 A^2 / 2. c_4 to c_7 come from the large steps with the lower orders fixed, the odd ones from the fundamental and the even ones from the DC level. The device table is a tensor-product natural cubic spline through the sweep's points, so it meets every point and is continuous in value, slope and curvature. A point off the grid raises ModelError, and with clamp=True it is taken at the nearest edge and marked in the returned outside array, which the solver can check. The follower is a monotone cubic (Fritsch and Carlson) through its transfer.
 
-`tables.DECKS` names both decks and the files that each writes, in the form of the model command's own list, so the command can run them beside its other decks. The command does not run them yet, because no part of the model reads the tables yet.
+`tables.DECKS` names both decks and the files that each writes, and the model command runs them beside its other decks. The forced deck also takes the admittance of the forced nodes with the quad off (gates 2 V below vb_lo) at 868.5 MHz, self and mutual, which `tables.pair_side(folder)` reads. The model needs it because the held core's source nodes move 0.78 V per volt of EMF, and the pair's drain then pulls its own gate (the note on the model's gain against the transistors, section 4.2). The readers as first written took about 0.35 s for 43,000 points. The model evaluates the four quad devices in one call at each step, and the device reader now gathers the 64 spline coefficients of a point by flat index and contracts one axis at a time. With fewer time steps and search levels (the note on the model bench's run time, section 9), these changes cut the model's solution at tt from 100 s to 25 s of CPU.
 
 ## 2. Range of x under the LO
 
