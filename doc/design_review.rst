@@ -25,7 +25,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - A DC sweep gives the model no transconductance, since the coupling capacitor blocks it, and would miss the coupling and C_x losses.
      - high
      - The model's cubic is fitted at 868.5 MHz to six steps of a transient of the held core, from -40 to -17 dBm, and its linear term must equal the held core's .ac gain, driven from 50 ohm at the rf pin, within 0.1 dB or the model bench fails.
-     - The model bench of signoff/ilmix.toml at the five corners, CI run of commit 22c949f. The linear term sits 0.049 to 0.050 dB below the .ac gain, and the model's gain meets the transistors' within 0.019 dB at every corner, with the quad's commutation read from the held core under the LO buffer's waveform (doc/notes/model-gain-agreement.md). Closed.
+     - The model bench of signoff/ilmix.toml at the five corners, CI run of commit 22c949f. The linear term sits 0.049 to 0.050 dB below the .ac gain, and the model's gain meets the transistors' within 0.019 dB at every corner, with the quad's commutation read from the held core under the LO buffer's waveform (doc/notes/model-gain-agreement.md). Closed. The model of cases R18 to R22 has since replaced this fit.
    * - R3
      - The quad current is the difference of two mirrored currents, and a tail mirror at 0.3 V against a diode near 0.8 V reads low.
      - high
@@ -100,7 +100,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The held cubic of the model cannot see the quad's starvation or the pair's headroom at the LO crossing, and a fit past the starvation edge spoils IIP3.
      - medium
      - The cubic is fitted only up to -17 dBm, 6 to 9 dB under the held quad's edge (I_Q over twice the driven share times a1) at every corner, and prints its residual (4e-5 or less). Compression comes from a time-domain run with the held core's large-signal fit, I_Q, the driven half's share and the source nodes' charging current. The pair's headroom at the LO crossing is not modelled.
-     - The same CI run. IIP3 from the cubic is 3.56 to 6.04 dBm. The model's compression meets the compression row within 0.07 dB at tt and 0.78 dB at ff_cold and ff_hot, and reads 1.56 dB high at ss_cold and 3.82 dB high at ss_hot (doc/notes/model-against-transistors.md), which stays in signoff/pending as the crossing headroom. The two-tone transient at tt gave 0.90 dBm with the core extracted, 4.1 dB below the model's 5.00 dBm (doc/notes/two-tone-iip3.md).
+     - The same CI run. IIP3 from the cubic is 3.56 to 6.04 dBm. The model's compression meets the compression row within 0.07 dB at tt and 0.78 dB at ff_cold and ff_hot, and reads 1.56 dB high at ss_cold and 3.82 dB high at ss_hot (doc/notes/model-against-transistors.md), which stays in signoff/pending as the crossing headroom. The two-tone transient at tt gave 0.90 dBm with the core extracted, 4.1 dB below the model's 5.00 dBm (doc/notes/two-tone-iip3.md). The model of cases R18 to R22 now holds that headroom and meets the row within 0.75 dB at every corner, and signoff/pending no longer lists it.
    * - R12
      - The dynamic range rests on a third-order product that one blocker does not make.
      - medium

@@ -41,7 +41,7 @@ ilmix_iq is the quadrature version of the mixer for the same receiver. Two mixer
  iref ── ilmix_bias ── both paths and the divider
 ```
 
-A Python model of the mixer's errors and noise, in model/, fits its parameters at each corner from runs of these blocks and computes IIP3, compression, the Terrovitis-Meyer noise figures, the IF offset from the kit's matching coefficients and the dynamic range of a 20 kb/s BFSK channel beside blockers. Its conversion gain is held against a transient of the whole mixer.
+A Python model of the mixer, in model/, takes tables at each corner from runs of these blocks (the transconductor with its quad-source nodes forced, their admittance, one quad device over its biases, the loads, followers and LO) and solves the quad in time on two time scales. From that solution it predicts the conversion gain, the two-tone IIP3, the input and blocker compression and the least quad-half current, and it computes the Terrovitis-Meyer noise figures, the IF offset from the kit's matching coefficients and the dynamic range of a 20 kb/s BFSK channel beside blockers. Its conversion gain is held against a transient of the whole mixer that it never takes as an input.
 
 ## 2. Results
 
@@ -61,7 +61,7 @@ Every figure in the extracted column of the first table comes from the CI run of
 | IIP3 from the model, every corner | at least -3 dBm | 3.55 dBm | | ff_cold |
 | Model against transistors, every corner | within 0.5 dB | -0.019 dB | | ss_cold |
 
-The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. The model's IIP3 is that of a cubic fitted to the held core, so it leaves out the quad's own distortion, and a two-tone transient of the whole mixer at tt gave 0.90 dBm with the core extracted, 4.1 dB below the model's 5.00 dBm of the CI run of commit 22c949f (doc/notes/two-tone-iip3.md). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the pair's headroom at the LO crossing, which the model's compression leaves out, and the second-order limit of its dynamic range. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
+The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together, and two-tone transients of the whole mixer with the core extracted gave 0.90 dBm at tt and -1.20 dBm at ss_cold, against the model's 0.94 and -1.34 dBm (`signoff sim` of the model on commit 333f1f1, and note "Two-tone intercept"). Its gain reads 0.20 to 0.27 dB below its own transient of the whole mixer, and its compression within 0.75 dB of the compression row at every corner (doc/datasheet.md, section 10). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, and the model's aims that are missed. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
 
 The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches 19 devices and 10 ports after parallel fingers are merged and shorted dummies dropped, its extraction gives 698 fF of wiring, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
 
@@ -109,7 +109,7 @@ Four commands do the work on a fresh machine. `make sim` runs every bench at the
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI runs of commits 1f4ecd5 and 9d6417a all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, findings on the tools, missed stretch rows and the CI time) gate nothing.
 
-`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run.
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (about 25 CPU minutes).
 
 Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and 11 and put their runs in build/records (`RECORDS=FOLDER` sets another folder, and `RECORDS_J` the cores, 2 by default). Their own benches are listed in bench/records.toml, which includes signoff/ilmix.toml and lies outside signoff/, so CI never runs them.
 
@@ -183,7 +183,7 @@ The folders are listed in the next table.
 | bench/ | ngspice decks, one a bench, and the mixer's, the pair's and the RF steps' files that they include |
 | layout/ | the script that draws ilmix_core from the kit's PCells |
 | measure/ | measurements made on the bench outputs (Fourier, compression point, quad current, margins, noise assembly) |
-| model/ | the model of the mixer's errors and noise, and its command bench |
+| model/ | the model of the mixer, which solves the quad in time from block tables, and its command bench |
 | rules/ | the project's own measurement of LU.b and the wide-line spacing rules on a GDS |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement and rule packages, their input files in tests/cases/, and the planted faults in tests/faults/ |

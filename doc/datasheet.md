@@ -99,8 +99,8 @@ The rows of the specification are given in the next table with the extracted fig
 | Largest IF harmonic at -30 dBm, schematic (dBc) | | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
 | Input 1 dB compression, extracted (dBm) | at least -12 | -7.37 | -10.22 | -9.50 | -8.34 | -7.06 |
 | Input 1 dB compression, schematic (dBm) | | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
-| IIP3 from the model, extracted (dBm) | at least -3 | 4.98 | 4.11 | 6.04 | 3.55 | 5.43 |
-| Model conversion gain less the transistors', extracted (dB) | within 0.5 | -0.009 | -0.019 | -0.011 | -0.008 | -0.002 |
+| IIP3 from the model, extracted (dBm) | at least -3 | 0.94 | -1.34 | 0.51 | -0.48 | 2.18 |
+| Model conversion gain less the transistors', extracted (dB) | within 0.5 | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
 
 Extraction costs 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated. It moves the compression point by less than 0.15 dB either way.
 
@@ -230,7 +230,7 @@ The architecture follows Thabet and Masmoudi, "Design optimization methodology o
 | Frequencies | LO 866.5 MHz, RF 866.6 MHz, IF 100 kHz (Section III.B) | LO 866.5 MHz, RF 868.5 MHz, IF 2 MHz | as typical | The specification's benches read a 2 MHz IF over whole periods, which keeps each transient short. |
 | Conversion gain | 12.5 dB (Section IV.A.3, Tables 5 and 6) | 13.75 dB | 11.79 dB at ff_hot | The loads are 1.4 kohm of rppd in place of 310 ohm, which the bleed's 45 % share of the pair current makes room for. The hot corner with fast resistors, which the paper does not simulate, costs about 2 dB. |
 | Input 1 dB compression | -10.25 dBm (abstract, Tables 5 and 6) | -7.37 dBm | -10.22 dBm at ss_cold | The 20 ohm rsil degeneration and the pair's 1.5 mA a side meet the specification's -12 dBm at every corner. The cold corner at 3.0 V with slow resistors loses the load headroom first. |
-| IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | 4.98 dBm from the model, 0.90 dBm from a two-tone transient | 3.55 dBm from the model, at ff_cold | The specification takes IIP3 from the model of section 10, whose held cubic leaves out the quad's own distortion. The two-tone transient of the whole mixer at tt (commit 6a5c07e) is the tighter figure. |
+| IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | 0.94 dBm from the model, 0.90 dBm from a two-tone transient | -1.34 dBm from the model and -1.20 dBm from a two-tone transient, at ss_cold | The specification takes IIP3 from the model of section 10, which solves the transconductor and the quad together and meets the two-tone transients of the whole mixer within 0.15 dB. |
 | SSB noise figure | 9.7 dB (Section IV.A.3, Table 5), 9.74 dB in the abstract and Table 6 | 13.62 dB, an estimate | not run | ngspice has no periodic noise analysis, so the figure is the estimate of section 9 at typical only. The rsil degeneration, the bleed and the followers add noise that an ideal, unloaded cell does not have. |
 | Supply power | 15 mW (Section IV.B, Table 6) | 18.22 mW at 3.3 V and 27 C | not run | The paper's figure is a 5 mA Gilbert cell at 3 V with an ideal LO and no IF load. ilmix's tail carries 3.08 mA (10.2 mW at 3.3 V), and the LO buffer, followers and bias draw the rest. |
 | LO drive | not given | -3 dBm a side from 50 ohm | -3 dBm a side | A CML buffer inside the IP drives the quad, so the LO pins take a level from 50 ohm, with the range of section 2.1. |
@@ -503,7 +503,8 @@ The items below are open, and each has a row in signoff/pending.
 
 | Item | State |
 |---|---|
-| The pair's headroom at the LO crossing in the model's compression | not modelled, so the model reads up to 3.8 dB above the compression row at ss_hot |
+| The model's gain against the transistors | 0.20 to 0.27 dB low, within the 0.5 dB row and beside the plan's aim of 0.2 dB |
+| The model's least quad-half current | 0.055 mA below the starvation bench at ss_cold and 0.033 mA at ff_hot on the schematic core, against the plan's aim of 0.03 mA |
 | Second-order limit of the BFSK dynamic range | not modelled, because no IIP2 is taken from the mismatch samples yet |
 | Model of the pair's image rejection under mismatch | not built, so the 30 transistor samples alone carry the row |
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
