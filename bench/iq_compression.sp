@@ -5,7 +5,11 @@
 * Pair, supply, 2LO and IF loads
 .include bench/iq_pair.inc
 
-* RF stepped every 0.53 us
+* 2LO 4 MHz below the datasheet's, for a 4 MHz IF
+* The LO is half the 2LO, so the IF is 4 MHz as in the mixer's stepped benches.
+.param lo2_frequency = 1729meg
+
+* RF stepped every 0.28 us
 .include bench/rf_steps.inc
 
 * Divider seed, as in the conversion bench
@@ -16,7 +20,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 23p 3.25u 0 23p
+tran 23p 1.80u 0 23p
 wrdata iq_compression.txt v(if_ip) v(if_in) v(if_qp) v(if_qn) v(rf) v(rf_source)
 .endc
 

@@ -3,8 +3,9 @@
 * ============================================================================
 * The mixer's own netlists come from mixer.inc, or from the cells that the
 * model command puts in its decks. Each bench drives rf_source. The defaults
-* of iref_current and lo_amplitude are the datasheet's values, and signoff
-* sim --at sets others, since the last .param wins.
+* of iref_current, lo_amplitude and lo_frequency are the datasheet's values,
+* and a deck after the include or signoff sim --at sets others, since the
+* last .param wins.
 
 * Supply and reference
 * The reference current is drawn from vdd, so the supply power counts it.
@@ -18,9 +19,10 @@ rrf    rf_source rf 50
 * LO at -3 dBm a side, 866.5 MHz, antiphase
 * lo_amplitude is the peak EMF of each 50 ohm source.
 .param lo_amplitude = 0.447
-vlop   lo_p_source 0 sin(0 {lo_amplitude} 866.5meg)
+.param lo_frequency = 866.5meg
+vlop   lo_p_source 0 sin(0 {lo_amplitude} {lo_frequency})
 rlop   lo_p_source lo_p 50
-vlon   lo_n_source 0 sin(0 {-lo_amplitude} 866.5meg)
+vlon   lo_n_source 0 sin(0 {-lo_amplitude} {lo_frequency})
 rlon   lo_n_source lo_n 50
 
 * Channel filter input

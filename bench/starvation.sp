@@ -8,7 +8,11 @@
 * Mixer, supply, LO and IF loads
 .include bench/mixer.inc
 
-* RF stepped every 0.53 us
+* LO 2 MHz below the datasheet's, for a 4 MHz IF
+* One IF period then reads a level in 0.25 us. The RF stays at 868.5 MHz.
+.param lo_frequency = 864.5meg
+
+* RF stepped every 0.28 us
 .include bench/rf_steps.inc
 
 .save v(if_p) v(if_n) v(rf) v(rf_source)
@@ -18,7 +22,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 23p 1.66u 0 23p
+tran 23p 0.96u 0 23p
 
 * Quad half currents
 let quad_p_i = @n.xdut.xcore.xquad.xm1.nsg13_hv_nmos[ids] + @n.xdut.xcore.xquad.xm2.nsg13_hv_nmos[ids]

@@ -6,12 +6,18 @@ import math
 
 import numpy
 
-from measure import IF_FREQUENCY, RF_FREQUENCY, MeasureError, signoff
+from measure import RF_FREQUENCY, MeasureError, signoff
 from measure.spectrum import tone, trace, whole, whole_periods
 
+# LO and IF of the stepped benches
+# Their decks set the LO 2 MHz below the other benches' for a 4 MHz IF, so
+# that one IF period reads a level in 0.25 us.
+LO_FREQUENCY = 864.5e6
+IF_FREQUENCY = RF_FREQUENCY - LO_FREQUENCY
+
 # step schedule, seconds
-FIRST = 0.07e-6
-STEP = 0.53e-6
+FIRST = 0.12e-6
+STEP = 0.28e-6
 SETTLE = 0.03e-6
 
 SOURCE_OHM = 50.0

@@ -2,8 +2,8 @@
 # iq_compression.py    input 1 dB compression of each path of the pair
 # ============================================================================
 
-from measure import IF_FREQUENCY, MeasureError, signoff
-from measure.compression import compression_point, read_window, stepped_gains, whole_steps
+from measure import MeasureError, signoff
+from measure.compression import IF_FREQUENCY, compression_point, read_window, stepped_gains, whole_steps
 from measure.iq import quadrature
 from measure.spectrum import tone
 

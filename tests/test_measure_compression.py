@@ -10,12 +10,12 @@ import numpy
 import pytest
 
 from measure import MeasureError
-from measure.compression import (FIRST, SETTLE, STEP, compression_point, read_window,
-                                 stepped_gains, whole_steps)
+from measure.compression import (FIRST, IF_FREQUENCY, LO_FREQUENCY, SETTLE, STEP, compression_point,
+                                 read_window, stepped_gains, whole_steps)
 
 ROOT = Path(__file__).resolve().parent.parent
 RF = 868.5e6
-IF = 2e6
+IF = 4e6
 
 # ----------------------------------------------------------------------------
 # compression_point
@@ -67,7 +67,7 @@ def test_point_refused(levels, gains, match):
 # ----------------------------------------------------------------------------
 
 # Shorter start-up than the real schedule, the read window still one IF period.
-SCHEDULE = {"first": 0.05e-6, "step": 0.55e-6, "settle": 0.05e-6}
+SCHEDULE = {"first": 0.05e-6, "step": 0.3e-6, "settle": 0.05e-6}
 STEP_LEVELS_DBM = [-30.0, -20.0, -10.0]
 STEP_GAINS_DB = [12.0, 11.5, 10.2]
 PIN_RATIO = [0.51, 0.49, 0.46]
@@ -118,12 +118,14 @@ def test_stepped_gains_past_the_data():
 def test_stepped_gains_window_not_one_period():
     time, if_p, if_n, rf_pin, rf_source = stepped_waveforms()
     with pytest.raises(MeasureError, match="IF period"):
-        stepped_gains(time, if_p, if_n, rf_pin, rf_source, 2, first=0.05e-6, step=0.5e-6, settle=0.05e-6)
+        stepped_gains(time, if_p, if_n, rf_pin, rf_source, 2, first=0.05e-6, step=0.55e-6, settle=0.05e-6)
 
 
 def test_real_schedule():
-    assert read_window(0) == pytest.approx((0.1e-6, 0.6e-6), abs=1e-18)
-    assert read_window(2) == pytest.approx((1.16e-6, 1.66e-6), abs=1e-18)
+    assert IF_FREQUENCY == IF
+    assert RF - LO_FREQUENCY == IF
+    assert read_window(0) == pytest.approx((0.15e-6, 0.4e-6), abs=1e-18)
+    assert read_window(2) == pytest.approx((0.71e-6, 0.96e-6), abs=1e-18)
     assert (STEP - SETTLE) * IF == pytest.approx(1.0, abs=1e-12)
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP])) == 3
     assert whole_steps(numpy.array([0.0, FIRST + 3 * STEP - 1e-9])) == 2
@@ -133,16 +135,18 @@ def test_real_schedule():
 # decks against the schedule
 # ----------------------------------------------------------------------------
 
-SPICE_SCALE = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+SPICE_SCALE = {"meg": 1e6, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 COMPRESSION_STEPS = 6
 STARVATION_STEPS = 3
+# EMF peaks of -30, -15, -12, -10, -8 and -6 dBm available
+STEP_PEAKS = [0.02, 0.11247, 0.15887, 0.2, 0.25179, 0.31698]
 
 
 def spice_number(text):
-    """A SPICE number with an optional u, n or p suffix."""
-    found = re.fullmatch(r"([-+0-9.e]+)([unp]?)", text.strip().lower())
+    """A SPICE number with an optional meg, u, n or p suffix."""
+    found = re.fullmatch(r"([-+0-9.e]+)(meg|[unp])?", text.strip().lower())
     assert found, text
-    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2) or "", 1.0)
 
 
 def stop_time(deck):
@@ -169,10 +173,35 @@ def test_steps_follow_the_schedule():
         assert times[2 * index] == pytest.approx(start, abs=1e-15)
         assert times[2 * index + 1] == pytest.approx(FIRST + (index + 1) * STEP, abs=1e-15)
         assert peaks[2 * index] == peaks[2 * index + 1]
-    assert (numpy.diff(peaks[0::2]) > 0).all()
+    assert peaks[0::2] == STEP_PEAKS
     assert 2e-9 < SETTLE
+
+
+def parameters(file_name):
+    """Values of every .param line of a bench file, in order."""
+    text = (ROOT / "bench" / file_name).read_text()
+    return re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text)
+
+
+@pytest.mark.parametrize("deck, sources, name, ratio", [
+    ("compression.sp", "mixer.inc", "lo_frequency", 1),
+    ("starvation.sp", "mixer.inc", "lo_frequency", 1),
+    ("iq_compression.sp", "iq_pair.inc", "lo2_frequency", 2),
+])
+def test_decks_set_the_stepped_lo(deck, sources, name, ratio):
+    values = [spice_number(value) for key, value in parameters(deck) if key == name]
+    assert values == [ratio * LO_FREQUENCY]
+    # The last .param wins, so the deck's must follow the sources' include.
+    text = (ROOT / "bench" / deck).read_text()
+    assert text.index(f".include bench/{sources}") < text.index(f".param {name}")
+
+
+def test_sources_keep_the_datasheet_lo():
+    values = [spice_number(value) for key, value in parameters("sources.inc") if key == "lo_frequency"]
+    assert values == [866.5e6]
 
 
 def test_decks_stop_after_their_steps():
     assert stop_time("compression.sp") == pytest.approx(FIRST + COMPRESSION_STEPS * STEP, abs=1e-15)
     assert stop_time("starvation.sp") == pytest.approx(FIRST + STARVATION_STEPS * STEP, abs=1e-15)
+    assert stop_time("iq_compression.sp") == pytest.approx(FIRST + COMPRESSION_STEPS * STEP, abs=1e-15)

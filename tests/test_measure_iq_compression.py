@@ -9,10 +9,10 @@ import pytest
 
 from measure import MeasureError
 from measure import iq_compression
-from measure.compression import FIRST, STEP
+from measure.compression import FIRST, IF_FREQUENCY, STEP
 
 RF = 868.5e6
-IF = 2e6
+IF = IF_FREQUENCY
 LEVELS_DBM = [-30.0, -15.0, -12.0, -10.0, -8.0, -6.0]
 WEAK_DB = [13.0, 12.95, 12.8, 12.5, 11.9, 11.0]      # 1 dB down at -8.333 dBm
 STRONG_DB = [13.1, 13.0, 12.9, 12.7, 12.3, 11.8]     # 1 dB down at -7.2 dBm
@@ -24,7 +24,8 @@ def write_table(path, i_gains, q_gains, names=NAMES, q_turn=1):
     """A stepped run whose paths have the given gain at each level."""
     step_of = lambda time: numpy.clip(((time - FIRST) // STEP).astype(int), 0, len(LEVELS_DBM) - 1)
     stop = FIRST + len(LEVELS_DBM) * STEP
-    time = numpy.arange(0, stop + 1e-12, 1 / (RF * 24))
+    # The simulator ends on the stop time, so the last level is whole.
+    time = numpy.append(numpy.arange(0, stop - 1e-12, 1 / (RF * 24)), stop)
     index = numpy.where(time < FIRST + STEP, 0, step_of(time))
     source = numpy.sqrt(8 * 50 * 1e-3 * 10 ** (numpy.array(LEVELS_DBM) / 10))[index]
     pin = PIN_SHARE * source

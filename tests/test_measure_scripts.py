@@ -12,11 +12,12 @@ from pathlib import Path
 import numpy
 import pytest
 
-from measure.compression import FIRST, SETTLE, STEP
+from measure.compression import FIRST, IF_FREQUENCY as STEPPED_IF, SETTLE, STEP
 from measure.conversion import PERIODS, START
 
 ROOT = Path(__file__).resolve().parent.parent
 RF = 868.5e6
+# The conversion bench's IF, half that of the stepped benches
 IF = 2e6
 NOMINAL = 1 / (RF * 50)
 
@@ -98,7 +99,7 @@ def test_compression(tmp_path):
     source = numpy.sqrt(8 * 50 * 1e-3 * 10 ** (numpy.array(LEVELS_DBM) / 10))[index]
     output = source * PIN_RATIO * 10 ** (numpy.array(GAINS_DB) / 20)[index]
     carrier = numpy.cos(2 * math.pi * RF * time - 0.4)
-    if_wave = numpy.cos(2 * math.pi * IF * time + 1.2)
+    if_wave = numpy.cos(2 * math.pi * STEPPED_IF * time + 1.2)
     write_table(tmp_path / "compression.txt", {
         "time": time, "v(if_p)": 1.6 + output / 2 * if_wave, "v(if_n)": 1.6 - output / 2 * if_wave,
         "v(rf)": source * PIN_RATIO * carrier, "v(rf_source)": source * numpy.cos(2 * math.pi * RF * time - 0.3)})
@@ -116,7 +117,7 @@ def test_compression(tmp_path):
 def test_compression_one_step(tmp_path):
     time = numpy.concatenate(([0.0], dense(FIRST + SETTLE - 5e-9, FIRST + STEP, 5), [FIRST + STEP]))
     carrier = numpy.cos(2 * math.pi * RF * time)
-    output = 0.1 * numpy.cos(2 * math.pi * IF * time)
+    output = 0.1 * numpy.cos(2 * math.pi * STEPPED_IF * time)
     write_table(tmp_path / "compression.txt", {
         "time": time, "v(if_p)": output / 2, "v(if_n)": -output / 2, "v(rf)": 0.01 * carrier,
         "v(rf_source)": 0.02 * carrier})

@@ -12,13 +12,12 @@ import numpy
 import pytest
 
 from measure import MeasureError
-from measure.compression import FIRST, STEP
+from measure.compression import FIRST, IF_FREQUENCY, STEP
 from measure.starvation import least_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEDULE = {"first": 0.05e-6, "step": 0.55e-6, "settle": 0.05e-6}
 RF = 868.5e6
-IF = 2e6
 
 
 # ----------------------------------------------------------------------------
@@ -74,9 +73,9 @@ def write_run(folder, columns):
     emf = numpy.where(time < FIRST + STEP, 0.0632456, 0.126191)
     source = emf * numpy.sin(2 * math.pi * RF * time)
     rf = 0.5 * source
-    output = 0.01 * numpy.sin(2 * math.pi * IF * time)
+    output = 0.01 * numpy.sin(2 * math.pi * IF_FREQUENCY * time)
     quad_p = numpy.full_like(time, 0.85e-3)
-    dip = (time > FIRST + STEP + 0.3e-6) & (time < FIRST + STEP + 0.31e-6)
+    dip = (time > FIRST + STEP + 0.15e-6) & (time < FIRST + STEP + 0.16e-6)
     quad_n = numpy.where(dip, 0.3e-3, 0.8e-3)
     table = {"time": time, "v(if_p)": output / 2, "v(if_n)": -output / 2, "v(rf)": rf, "v(rf_source)": source,
              "quad_p_i": quad_p, "quad_n_i": quad_n}

@@ -119,7 +119,7 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 - `make if-port` gives the IF common mode with the LO running and the differential output impedance at every corner with the core extracted.
 - `make two-tone` runs the two-tone bench at typical with the core extracted, in build/two-tone, and prints the IF tones, the third-order products, their slopes and the IIP3 from each of four levels. It takes about 45 minutes on one core.
 - `make divider-range` runs the divider bench at tt, ss_cold and ff_hot over a 2LO of 1.5 to 2.0 GHz at -3 dBm a side and over -9 to +3 dBm a side at 1733 MHz, and draws doc/plots/divider_range.png (it needs matplotlib).
-- `make iq-records` runs the pair's compression at ss_cold and at fast MOS with slow passives, cold, at 3.0 V, its supply power at tt, and its conversion at tt with the RF at 864.5 MHz, below the LO, all with the cores extracted. Each compression run takes about an hour of CPU.
+- `make iq-records` runs the pair's compression at ss_cold and at fast MOS with slow passives, cold, at 3.0 V, its supply power at tt, and its conversion at tt with the RF at 864.5 MHz, below the LO, all with the cores extracted. Each compression run took about 15 minutes of CPU at ss_cold after the stepped benches moved to a 4 MHz IF.
 
 ## 4. Run time
 
@@ -171,7 +171,7 @@ The earlier CI runs are given in the next table, each on a clean clone with an e
 | 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
 | 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign, on this machine |
 
-The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
+The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Compression and starvation at a 4 MHz IF", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 
 ## 5. Repository
 

@@ -227,7 +227,7 @@ The architecture follows Thabet and Masmoudi, "Design optimization methodology o
 |---|---|---|---|---|
 | Process | 0.35 um CMOS, channel length 0.35 um (Section III.B) | sg13_hv MOS of SG13G2 | | The thick-oxide devices of the kit carry the 3.3 V supply. |
 | Supply | 3 V (Section III.B) | 3.3 V | 3.0 V | The specification sets a range of 3.0 to 3.6 V, and the worst gain and compression both fall at 3.0 V. |
-| Frequencies | LO 866.5 MHz, RF 866.6 MHz, IF 100 kHz (Section III.B) | LO 866.5 MHz, RF 868.5 MHz, IF 2 MHz | as typical | The specification's benches read a 2 MHz IF over whole periods, which keeps each transient short. |
+| Frequencies | LO 866.5 MHz, RF 866.6 MHz, IF 100 kHz (Section III.B) | LO 866.5 MHz, RF 868.5 MHz, IF 2 MHz | as typical | The specification's benches read a 2 MHz IF over whole periods, which keeps each transient short. The stepped compression and starvation benches lower the LO to 864.5 MHz and read a 4 MHz IF, which halves their transients. |
 | Conversion gain | 12.5 dB (Section IV.A.3, Tables 5 and 6) | 13.75 dB | 11.79 dB at ff_hot | The loads are 1.4 kohm of rppd in place of 310 ohm, which the bleed's 45 % share of the pair current makes room for. The hot corner with fast resistors, which the paper does not simulate, costs about 2 dB. |
 | Input 1 dB compression | -10.25 dBm (abstract, Tables 5 and 6) | -7.37 dBm | -10.22 dBm at ss_cold | The 20 ohm rsil degeneration and the pair's 1.5 mA a side meet the specification's -12 dBm at every corner. The cold corner at 3.0 V with slow resistors loses the load headroom first. |
 | IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | 0.94 dBm from the model, 0.90 dBm from a two-tone transient | -1.34 dBm from the model and -1.20 dBm from a two-tone transient, at ss_cold | The specification takes IIP3 from the model of section 10, which solves the transconductor and the quad together and meets the two-tone transients of the whole mixer within 0.15 dB. |
@@ -239,12 +239,12 @@ The paper's own specification (its Table 1) asks for 12.7 dB of gain, 13 dB of n
 
 ## 8. Verification
 
-Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF source at 868.5 MHz, two antiphase 50 ohm LO sources at 866.5 MHz and -3 dBm each, and a 50 uA reference drawn from vdd, and each IF pin carries 2 pF. The input power is the available power of the source, P = Vs^2 / (8 x 50 ohm) with Vs the peak EMF. The conversion gain is the differential IF amplitude at 2 MHz over the RF amplitude at the rf pin. The benches are listed in the next table.
+Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF source at 868.5 MHz, two antiphase 50 ohm LO sources at 866.5 MHz and -3 dBm each, and a 50 uA reference drawn from vdd, and each IF pin carries 2 pF. The two stepped benches, compression and starvation, set their LO sources to 864.5 MHz, so that their IF is 4 MHz and one IF period reads a level in 0.25 us. The input power is the available power of the source, P = Vs^2 / (8 x 50 ohm) with Vs the peak EMF. The conversion gain is the differential IF amplitude at the IF over the RF amplitude at the rf pin. The benches are listed in the next table.
 
 | Bench | Method | Corners |
 |---|---|---|
 | conversion | transient of 0.6 us at -30 dBm, tones over one whole IF period after 0.1 us, harmonics 2 to 5 | all |
-| compression | one transient with the RF stepped every 0.53 us through -30, -15, -12, -10, -8 and -6 dBm, each read over one IF period 30 ns after its change and the first after 0.1 us, 1 dB point interpolated | all |
+| compression | one transient at a 4 MHz IF with the RF stepped every 0.28 us through -30, -15, -12, -10, -8 and -6 dBm, each read over one IF period (0.25 us) 30 ns after its change and the first after 0.15 us, 1 dB point interpolated | all |
 | noise | .ac and .noise with the quad held by DC, as in section 9 | tt |
 | offset | transient of 0.1 us with no RF and the LO running, mean over 43 whole LO periods after 50 ns | tt, 30 samples |
 | power | transient of 0.3 us with the LO running, mean supply current over 43 whole LO periods after 0.25 us | tt |

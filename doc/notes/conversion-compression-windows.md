@@ -112,3 +112,7 @@ The runs of the third cut are given in the next table against the second CI run,
 | starvation, ss_cold | 1.66 us, third cut | 92,219 | 88 s | quad_least 0.24265, 0.0066344, 0.0000066441 mA | under 0.01 uA |
 
 The 1 dB point moved by 0.0002 dB at most, and the gain of every remaining level agrees with the CI run to the printed digit of 0.001 dB. The compression runs have 17 % fewer time points. The elapsed seconds of the CI runs are not given, since they ran beside seven other simulations. The whole CI of commit 847fea1, with this cut, took 121.9 CPU minutes, and its five compression runs in signoff/ilmix.toml took 37.5 minutes against 43.9 in the run of 17681bf. Its 1 dB points were those of the table above at tt, ss_cold and ff_hot, -9.5027 dBm at ss_hot and -8.3441 dBm at ff_cold, against -9.5024 and -8.3457 dBm in the run of 15a091c.
+
+## 10. Fourth cut, a 4 MHz IF
+
+The compression and starvation benches now set their LO to 864.5 MHz, so that their IF is 4 MHz and one IF period reads a level in 0.25 us. A step lasts 0.28 us, and each later level is still read from 30 ns after its change. The first level is read from 0.15 us in place of 0.1 us, because over the shorter window the tail of the start-up weighs twice as much. The compression run now ends at 1.80 us in place of 3.25 us, and the starvation run at 0.96 us in place of 1.66 us. The note "Compression and starvation at a 4 MHz IF" records the trials that set this schedule, the figures before and after, and the move of the 1 dB point.

@@ -24,7 +24,7 @@ The power bench of the pair runs the whole pair with the 2LO running and no RF, 
 
 ## 4. Compression
 
-The compression bench of the pair steps the RF through -30, -15, -12, -10, -8 and -6 dBm every 0.53 us, as the single mixer's does, and reads each path's gain over one IF period after each step. The runs at ss_cold and at the crossing of fast MOS with slow passives, cold, at 3.0 V (ff_wcs_cold), the corners of the single mixer's least compression, gave the figures in the next table.
+When these records were made, the compression bench of the pair stepped the RF through -30, -15, -12, -10, -8 and -6 dBm every 0.53 us at a 2 MHz IF, as the single mixer's did, and read each path's gain over one IF period after each step. The runs at ss_cold and at the crossing of fast MOS with slow passives, cold, at 3.0 V (ff_wcs_cold), the corners of the single mixer's least compression, gave the figures in the next table.
 
 | Corner | I path | Q path | Single mixer, CI run of commit 847fea1 | Gain at -30 dBm, I path |
 |---|---|---|---|---|
@@ -32,6 +32,8 @@ The compression bench of the pair steps the RF through -30, -15, -12, -10, -8 an
 | ff_wcs_cold | -11.07 dBm | -11.08 dBm | -10.82 dBm | 15.94 dB |
 
 Both paths compress together, and both corners keep 0.9 dB or more above the specification's -12 dBm for the single mixer, a row that does not hold the pair. Each path compresses about 0.25 dB below the single mixer. Each path's gain at -30 dBm equals that of the pair's conversion bench within 0.001 dB at ss_cold, so the step schedule reads the same small-signal gain. The two runs took 3,891 CPU seconds together, 1,768 s at ss_cold and 2,116 s at ff_wcs_cold by their logs' spans. The post script then gained the sign of I + jQ over the first step, and run again on the two runs' tables it read +1 at both corners with the compression points above. The power bench has no RF, so it has no sign to print.
+
+The bench now sets the 2LO to 1729 MHz for a 4 MHz IF and steps every 0.28 us, as the single mixer's does (note "Compression and starvation at a 4 MHz IF"). These records were not made again on it.
 
 ## 5. Not run
 
