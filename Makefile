@@ -3,7 +3,7 @@
 # ============================================================================
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
-BENCHES := conversion compression noise offset power divider iq_conversion
+BENCHES := compression offset iq_conversion conversion power divider noise
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all build layout rules sim test signoff $(CONFIGS:%=signoff-%) diagnostic offset-200 \
@@ -27,8 +27,19 @@ rules: layout
 	python3 -m rules build/layout/ilmix_core.gds
 
 # Every bench at typical
+# One signoff sim a bench, side by side, and make prints each bench's output
+# whole as that bench ends, longest benches first. Each bench takes one core,
+# and the offset bench's 30 samples take the cores left over.
+SIM_OFFSET_CORES = $(shell echo $$(( $(CORES) > $(words $(BENCHES)) ? $(CORES) - $(words $(BENCHES)) + 1 : 1 )))
+
+.PHONY: $(BENCHES:%=sim-%)
+
 sim: build layout
-	signoff sim signoff/ilmix.toml $(BENCHES) --corner tt
+	@echo "$(words $(BENCHES)) benches at tt on $(CORES) cores, each printed as it ends"
+	@$(MAKE) --no-print-directory -O -k -j $(CORES) $(BENCHES:%=sim-%)
+
+$(BENCHES:%=sim-%): sim-%:
+	signoff sim signoff/ilmix.toml $* --corner tt -j $(if $(filter offset,$*),$(SIM_OFFSET_CORES),1)
 
 # What CI runs
 test: build layout
@@ -98,11 +109,12 @@ diagnostic: build
 offset-200: build layout
 	signoff sim signoff/ilmix.toml offset --corner tt --samples 200 --out build/offset-200
 
-# Two-tone intercept at typical, core extracted, outside CI
+# Two-tone intercept at one corner, core extracted, outside CI
 .PHONY: two-tone
-TWO_TONE_OUT := build/two-tone
+CORNER       ?= tt
+TWO_TONE_OUT ?= build/two-tone/$(CORNER)
 two-tone: build layout
-	signoff sim bench/records.toml two_tone --corner tt --out $(TWO_TONE_OUT)
+	signoff sim bench/records.toml two_tone --corner $(CORNER) --out $(TWO_TONE_OUT)
 
 # The model's two time scales against one solve through whole IF periods, at tt, outside CI
 .PHONY: model-check

@@ -103,9 +103,11 @@ The project needs these tools, which the machine image provides.
 | ngspice 45 | the simulator, with the kit's OSDI models |
 | IHP SG13G2 kit under $PDK_ROOT | device models, and the PCells of the drawn core |
 | KLayout 0.30 | draws the core from the kit's PCells, and its picture |
-| Python 3.11 with numpy, pytest and the klayout module | the measurement and rule packages and their tests |
+| Python 3.11 with numpy, pytest, the klayout module and matplotlib | the measurement and rule packages, their tests and the plots |
 
-Four commands do the work on a fresh machine. `make sim` runs every bench at the typical corner and prints its figures. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
+The Python packages are listed in requirements.txt, and `python3 -m pip install -r requirements.txt` installs them, as .ci/run does before its tests.
+
+Five commands do the work on a fresh machine. `make sim` runs every bench at the typical corner, one `signoff sim` a bench and as many at once as the machine has cores, and prints each bench's figures as that bench ends. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI runs of commits 1f4ecd5 and 9d6417a all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, findings on the tools, missed stretch rows and the CI time) gate nothing.
 
@@ -117,7 +119,7 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 - `make iref-range` runs the conversion bench at ff_hot and tt and the compression bench at ss_cold on the schematic at iref from 40 to 60 uA.
 - `make ports` gives the input impedance of rf, lo_p and lo_n at 868 MHz at every corner with the core extracted.
 - `make if-port` gives the IF common mode with the LO running and the differential output impedance at every corner with the core extracted.
-- `make two-tone` runs the two-tone bench at typical with the core extracted, in build/two-tone, and prints the IF tones, the third-order products, their slopes and the IIP3 from each of four levels. It takes about 45 minutes on one core.
+- `make two-tone` runs the two-tone bench with the core extracted at typical, or at another corner with `CORNER=NAME`, in build/two-tone/NAME (`TWO_TONE_OUT=FOLDER` sets another folder), and prints the IF tones, the third-order products, their slopes and the IIP3 from each of four levels. It took 45 minutes on one core at tt and 73 minutes at ss_cold.
 - `make divider-range` runs the divider bench at tt, ss_cold and ff_hot over a 2LO of 1.5 to 2.0 GHz at -3 dBm a side and over -9 to +3 dBm a side at 1733 MHz, and draws doc/plots/divider_range.png (it needs matplotlib).
 - `make iq-records` runs the pair's compression at ss_cold and at fast MOS with slow passives, cold, at 3.0 V, its supply power at tt, and its conversion at tt with the RF at 864.5 MHz, below the LO, all with the cores extracted. Each compression run took about 15 minutes of CPU at ss_cold after the stepped benches moved to a 4 MHz IF.
 

@@ -335,7 +335,7 @@ The IIP3 comes from two equal tones on an 8 by 8 grid of their phases, each poin
 | ff_cold | -0.48 | | | |
 | ff_hot | 2.18 | | | |
 
-The model meets both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 5 and 6). The mean of its four intercepts spans 0.23 to 0.37 dB over the two levels at each corner, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above these records.
+The model meets both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 4 and 5). The mean of its four intercepts spans 0.23 to 0.37 dB over the two levels at each corner, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above these records.
 
 The input 1 dB compression comes from single tones at eight phases and at levels from -21 to -3 dBm in steps of 3 dB, then at four levels inside the step that crosses 1 dB. The pair's headroom at the LO crossing is in the forced table, and the quad's starvation in the device table and the source nodes' charging. The 1 dB point is set beside the compression row of the CI run of commit 9d6417a in the next table.
 

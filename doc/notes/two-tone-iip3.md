@@ -1,8 +1,10 @@
-# Two-tone intercept at typical
+# Two-tone intercept
 
 The two-tone bench was run at the typical corner (tt, 3.3 V, 27 C) with the core extracted for capacitance and the LO buffer, bias and followers on the schematic. The bench and post script were those of commit 6a5c07e, whose netlists are unchanged from commit 14bcb17. The command was `make two-tone`, with its output folder set by TWO_TONE_OUT, which then ran `signoff sim` on a configuration of its own that included signoff/ilmix.toml and added the bench. That bench is now listed in bench/records.toml with the other records. The extracted IIP3 is 0.90 dBm, from 0.66 dBm at the highest level to 1.06 dBm at the lowest, and the third-order products rise at 3.07 dB/dB.
 
-This record is kept outside CI as the reference that the model's IIP3 is held against. The model fits a cubic to the transconductor with the quad held, so it cannot see the quad's own distortion during the LO transitions, which this transient of the whole mixer includes.
+Section 5 gives the same bench at ss_cold (slow MOS and slow passives, 3.0 V, -40 C), where the extracted IIP3 is -1.20 dBm, from -1.51 dBm at the highest level to -0.97 dBm at the lowest.
+
+These records are kept outside CI as the references that the model's IIP3 is held against. The model now solves the transconductor and the quad together in time, so it holds the quad's own distortion during the LO transitions, and section 4 sets its IIP3 beside both records.
 
 ## 1. Bench
 
@@ -54,4 +56,32 @@ On the schematic the step control shortens the step below its bound at reltol 1e
 
 ## 4. The model
 
-The model's IIP3 at typical is 5.00 dBm in the CI run of commit 22c949f, 4.1 dB above this record's 0.90 dBm and about 4 dB above its 1.02 to 1.06 dBm at -30 dBm a tone. The model's cubic is fitted with the quad held, where the on device passes the pair's current and adds little distortion of its own. Under the LO each quad pair steers a current that its gates split over a transition of about 135 ps, and the steering itself, the source nodes' charging and the pair's drain moving with them at twice the LO frequency all add third-order terms that the held fit cannot see. The model's commutation run would show them, but it runs at one level only. The model's IIP3 row is therefore an upper bound on the mixer's, and the 3.9 dB between the row's -3 dBm and this record's 0.90 dBm is the margin that the mixer itself has.
+The model's IIP3 was first that of a cubic fitted to the transconductor with the quad held: 5.00 dBm at tt in the CI run of commit 22c949f, and 4.98 and 4.11 dBm at tt and ss_cold in that of commit 9d6417a, 4.08 and 5.31 dB above these records. The held fit could not see the steering, the source nodes' charging and the pair's drain moving with them at twice the LO frequency, which all add third-order terms during the transitions.
+
+The model now takes two equal tones through the transconductor and the quad together, on an 8 by 8 grid of their phases, each point a periodic solution of the quad in time over one LO period ("ilmix architecture", section 5.1). It reads the products at both sides at -30 and -21 dBm a tone and takes the mean of the four intercepts, as the records take the mean of eight. Its figures (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, core extracted) are set beside the records in the next table.
+
+| Corner | Model at -30 dBm, lower and upper (dBm) | Model at -21 dBm, lower and upper (dBm) | Model (dBm) | Record (dBm) | Model less record (dB) |
+|---|---|---|---|---|---|
+| tt | 1.11 and 1.12 | 0.76 and 0.77 | 0.94 | 0.90 | +0.04 |
+| ss_cold | -1.17 and -1.16 | -1.53 and -1.52 | -1.34 | -1.20 | -0.14 |
+
+The model meets both records within 0.15 dB, against the plan's 1 dB, and it falls with the level as the records do, by 0.35 and 0.37 dB from -30 to -21 dBm at tt and ss_cold, against spans of 0.40 and 0.54 dB over the records' four levels. One solve through 2 us in time at tt gave the two time scales' intercept at -30 dBm within 0.009 dB (note "Model gain against the transistors", section 4.3).
+
+## 5. Record at ss_cold
+
+The bench was run at ss_cold (ss, 3.0 V, -40 C, with the wcs resistor, capacitor and HBT corners) with the core extracted for capacitance and the LO buffer, bias and followers on the schematic. The command was `make two-tone CORNER=ss_cold`, on commit 45d7f86 with two changes. The Makefile's two-tone target took the corner as CORNER and put its output in build/two-tone/ss_cold, and bench/records.toml raised the bench's time-out from 60 to 180 minutes. The deck, the post script and its checks are those of commit 45d7f86, and the mixer's netlists and the drawing of its core are unchanged from commit 6a5c07e of the record at tt. The run passed every check of section 1.
+
+The figures at each level are given in the next table, in the form of section 2.
+
+| Level a tone | Gain | Fundamentals | Products | Floor | IIP3, lower side | IIP3, upper side |
+|---|---|---|---|---|---|---|
+| -30 dBm | 15.24 dB | 115.06 and 115.00 mV | 144.98 and 143.66 uV | 1.58 uV | -1.00 dBm | -0.97 dBm |
+| -27 dBm | 15.22 dB | 162.07 and 161.98 mV | 414.9 and 411.0 uV | 4.93 uV | -1.08 dBm | -1.04 dBm |
+| -24 dBm | 15.16 dB | 227.56 and 227.44 mV | 1217.4 and 1206.7 uV | 22.10 uV | -1.28 dBm | -1.25 dBm |
+| -21 dBm | 15.05 dB | 317.25 and 317.08 mV | 3567.5 and 3536.1 uV | 99.93 uV | -1.51 dBm | -1.47 dBm |
+
+The least-squares slopes are 0.979 dB/dB for both fundamentals, and 3.094 dB/dB for both products. The IIP3 with the slopes held at 1 and 3 dB/dB is -1.20 dBm, and the eight figures span 0.54 dB. The intercept is 2.10 dB below that at tt, and it falls faster with the level, by 0.54 dB against 0.40 dB over the four levels, with a product slope of 3.094 against 3.07 dB/dB and floor bins that reach 99.93 uV against 33.42 uV at -21 dBm. The fifth-order terms are therefore larger at ss_cold, the corner where the mixer's 1 dB compression point is least. The products lie 39 dB above the floor bins at -30 dBm and 31 dB above them at -21 dBm. The gain at -30 dBm, 15.24 dB, agrees with the conversion bench's 15.26 dB at ss_cold with the core extracted.
+
+The run took 4355 s of wall time and 4361 s of CPU, both measured by GNU time around the make target, because ngspice's log gives no CPU time. Its log gives 749,991 time points, from 183,589 at -30 dBm to 191,551 at -21 dBm, or 5.81 ms a point against 3.86 ms at tt. Other simulations ran beside it on the machine, with load averages of 2.3 to 5.9 on 8 cores where they were read. A first start of the same run with a time-out of 90 minutes was stopped after its first level, which took 21.7 minutes and put the whole run near the time-out. That level's table is equal, byte for byte, to the one of this run.
+
+The model's IIP3 as it then stood, a held cubic, read 4.11 dBm at ss_cold in the CI run of commit 9d6417a, 5.31 dB above this record, and section 4 gives the model that replaced it. The record at ss_cold lies 1.80 dB above the IIP3 row's -3 dBm, and its least figure, -1.51 dBm at -21 dBm a tone, lies 1.49 dB above it.
