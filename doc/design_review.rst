@@ -110,7 +110,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The pair's benches at five corners with extracted cores, its 30 mismatch samples and its fault would take CI far past 180 CPU minutes, since an extracted pair costs several times a mixer.
      - high
      - The mismatch samples run on cores built from their leaf cells on the schematic at a 17.33 MHz IF, the divider's start-up has a bench of its own without followers or extracted cores, and its fault is aimed at it. The first runs of the conversion bench still cost 10 to 18 CPU minutes a corner, so the pair's decks set chgtol to 1e-13, which puts the step control's charge floor back at ngspice's default and halves their CPU time for 0.018 dB of gain at most, and the model's planted fault was moved to a row of the project's own at tt, which saves four model runs (doc/notes/iq-run-time.md).
-     - The CI run of commit 9d6417a took 32.2 minutes on 8 cores and 218.3 CPU minutes, over the aim of 30 and 180, of which the pair's benches and fault took 40.7 CPU minutes, within the 50 set for them. The benches that ran before the pair took 1.4 to 2.0 times their CPU minutes of the CI run of commit 847fea1 on this machine, as the README's run-time section gives, and the aim stays in signoff/pending.
+     - The CI run of commit 9d6417a took 32.2 minutes on 8 cores and 218.3 CPU minutes, over the aim of 30 and 180, of which the pair's benches and fault took 40.7 CPU minutes, within the 50 set for them. The benches that ran before the pair took 1.4 to 2.0 times their CPU minutes of the CI run of commit 847fea1 on this machine, as the README's run-time section gives. The CI run of commit d2c7c8b, with the model's quad in time and the stepped benches at a 4 MHz IF, took 21.4 minutes and 150.4 CPU minutes, within the aim, and the pair's benches and fault took 40.9.
    * - R14
      - Without mismatch the divider's ring is symmetric, so a noiseless transient can hold it at its balanced point, and a start from round-off measures the solver.
      - high
@@ -135,12 +135,12 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - A cubic fitted at the held core's drains already holds the loss to C_x, so a model that adds C_x again takes it twice, and a V_x dependence from a DC sweep never moves a1 and a3 with x, so the pair's headroom at the LO crossing stays out.
      - high
      - The transconductor's current out of each source node is a polynomial in the EMF to order 7 at seven forced levels of x (bench/model_forced.sp), with the quad off and the nodes held. An .ac run of the held core then showed x moving 0.78 V per volt of EMF, so the pair side's admittance with the quad off (0.19 mS and 197 fF a node at tt) is taken too, and its conductance acts on x less a copy of x high-passed at 53 MHz (doc/notes/model-gain-agreement.md, section 4.2).
-     - The model bench checks its held gain, the same tables with the gates held, against the held core's .ac gain and fails beyond 0.1 dB. It reads 0.020 to 0.062 dB low at the five corners (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1), against the plan's 0.05 dB, which tt misses by 0.012 dB. The compression at ss_hot reads 0.75 dB above the row, within 1 dB (doc/notes/model-against-transistors.md).
+     - The model bench checks its held gain, the same tables with the gates held, against the held core's .ac gain and fails beyond 0.1 dB. It reads 0.020 to 0.062 dB low at the five corners (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, and the CI run of commit d2c7c8b), against the plan's 0.05 dB, which tt misses by 0.012 dB. The compression at ss_hot reads 0.75 dB above the row, within 1 dB (doc/notes/model-against-transistors.md).
    * - R19
      - A device table at one drain voltage reads the drains' swing at the 1 dB point (0.48 to 0.70 V peak) as source motion, with up to 0.14 V of threshold error through the body effect.
      - high
      - The drains are states with their load, whose capacitance comes from the held core's load pole, and the quad device is a table of I_D over V_GS, V_S and V_DS from DC sweeps of one kit device at the corner, bulk at ground (bench/model_device.sp). The followers come from their DC transfer and the held core's IF response.
-     - Compression within 1 dB of the compression row at every corner, +0.15 dB at ss_cold and +0.75 dB at ss_hot, in the same run. The model prints its least quad V_DS at -30 dBm (0.38 V at ss_hot at least), beside the diagnostic bench's least quad margin at the crossing, which is V_DS less the saturation voltage and so a different figure (0.422 V at ss_hot in the CI run of commit 9d6417a).
+     - Compression within 1 dB of the compression row at every corner in the CI run of commit d2c7c8b, +0.19 dB at ss_cold and +0.75 dB at ss_hot. The model prints its least quad V_DS at -30 dBm (0.38 V at ss_hot at least), beside the diagnostic bench's least quad margin at the crossing, which is V_DS less the saturation voltage and so a different figure (0.422 V at ss_hot in the CI run of commit 9d6417a).
    * - R20
      - A solve through whole IF periods in time does not fit 3 CPU minutes, and the third-order product lies 90 dB below the drain current.
      - high

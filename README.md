@@ -45,23 +45,23 @@ A Python model of the mixer, in model/, takes tables at each corner from runs of
 
 ## 2. Results
 
-Every figure in the extracted column of the first table comes from the CI run of commit 847fea1 (.ci/run on a clean clone with an empty HOME, on 8 cores), and the CI run of commit 1f4ecd5 repeated each of them to the printed digits, with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. The worst corner is named for each row.
+Every figure in the extracted column of the first table comes from the CI run of commit d2c7c8b (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores), which repeated the earlier runs' figures to the printed digits except the compression rows, now read at a 4 MHz IF, and the model rows, now from the quad solved in time, with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node, and its compression at the 2 MHz IF of that time. The worst corner is named for each row.
 
 | Row | Limit | Extracted | Schematic | Where |
 |---|---|---|---|---|
 | Conversion gain, typical | at least 12 dB | 13.75 dB | 13.87 dB | tt |
 | Conversion gain, every corner | at least 10 dB | 11.79 dB | 11.93 dB | ff_hot |
 | Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -73.2 dBc | -66.7 dBc | ss_hot |
-| Input 1 dB compression, every corner | at least -12 dBm | -10.22 dBm | -10.33 dBm | ss_cold |
-| Input 1 dB compression, stretch | at least -9 dBm | -10.22 dBm, missed | -10.33 dBm, missed | ss_cold |
+| Input 1 dB compression, every corner | at least -12 dBm | -10.26 dBm | -10.33 dBm | ss_cold |
+| Input 1 dB compression, stretch | at least -9 dBm | -10.26 dBm, missed | -10.33 dBm, missed | ss_cold |
 | SSB noise figure estimate, typical | at most 15 dB | 13.62 dB | 14.55 dB | tt |
 | SSB noise figure estimate, stretch | at most 12 dB | 13.62 dB, missed | 14.55 dB, missed | tt |
 | IF offset, 3 sigma of 30 samples | at most 30 mV | 13.97 mV | 20.3 mV | tt |
 | Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | 18.22 mW | tt |
-| IIP3 from the model, every corner | at least -3 dBm | 3.55 dBm | | ff_cold |
-| Model against transistors, every corner | within 0.5 dB | -0.019 dB | | ss_cold |
+| IIP3 from the model, every corner | at least -3 dBm | -1.34 dBm | | ss_cold |
+| Model against transistors, every corner | within 0.5 dB | -0.267 dB | | ss_hot |
 
-The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together, and two-tone transients of the whole mixer with the core extracted gave 0.90 dBm at tt and -1.20 dBm at ss_cold, against the model's 0.94 and -1.34 dBm (`signoff sim` of the model on commit 333f1f1, and note "Two-tone intercept"). Its gain reads 0.20 to 0.27 dB below its own transient of the whole mixer, and its compression within 0.75 dB of the compression row at every corner (doc/datasheet.md, section 10). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, and the model's aims that are missed. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
+The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together, and two-tone transients of the whole mixer with the core extracted gave 0.90 dBm at tt and -1.20 dBm at ss_cold, against the model's 0.94 and -1.34 dBm (CI run of commit d2c7c8b, and note "Two-tone intercept"). Its gain reads 0.20 to 0.27 dB below its own transient of the whole mixer, and its compression within 0.75 dB of the compression row at every corner (doc/datasheet.md, section 10). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, and the model's aims that are missed. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
 
 The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches 19 devices and 10 ports after parallel fingers are merged and shorted dummies dropped, its extraction gives 698 fF of wiring, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
 
@@ -91,7 +91,7 @@ The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figu
 | Image rejection of I + jQ under mismatch, each of 30 samples | at least 30 dB | 40.65 dB | tt, sample 4 |
 | Divider start-up from the seed to full swing in quadrature, every corner | at most 200 ns | 2.31 ns | every corner |
 
-The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. Outside CI, a tone at 864.5 MHz, below the LO, read -65.09 dB and a sign of -1 at tt (`make iq-records`). The pair draws 48.88 mW at tt, 3.3 V and 27 C, and its input 1 dB compression, each path's, is -10.47 and -10.48 dBm at ss_cold and -11.07 and -11.08 dBm at fast MOS with slow passives, cold, at 3.0 V (records of the same target, cores extracted). doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
+The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. Outside CI, a tone at 864.5 MHz, below the LO, read -65.09 dB and a sign of -1 at tt (`make iq-records`). The pair draws 48.88 mW at tt, 3.3 V and 27 C, and its input 1 dB compression, each path's, is -10.47 and -10.48 dBm at ss_cold and -11.07 and -11.08 dBm at fast MOS with slow passives, cold, at 3.0 V (records of the same target on commit e4efb23, at a 2 MHz IF, cores extracted). At the 4 MHz IF of today's bench one run at ss_cold gave -10.53 and -10.55 dBm (note "Compression and starvation at a 4 MHz IF"). doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
 
 ## 3. Set-up and use
 
@@ -109,7 +109,7 @@ The Python packages are listed in requirements.txt, and `python3 -m pip install 
 
 Five commands do the work on a fresh machine. `make sim` runs every bench at the typical corner, one `signoff sim` a bench and as many at once as the machine has cores, and prints each bench's figures as that bench ends. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI runs of commits 1f4ecd5 and 9d6417a all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, findings on the tools, missed stretch rows and the CI time) gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit d2c7c8b, as in those of commits 1f4ecd5 and 9d6417a, all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, the model's missed aims, findings on the tools and missed stretch rows) gate nothing.
 
 `make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (about 25 CPU minutes).
 
@@ -125,43 +125,37 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit 9d6417a (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 32.2 minutes of wall time and 218.3 CPU minutes for `make test`, as GNU time measured it. Both are over the aim of 30 minutes on 8 cores and 180 CPU minutes, and section 4.1 gives the reason. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit d2c7c8b (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 21.4 minutes of wall time and 150.4 CPU minutes for `make test`, as GNU time measured it, within the aim of 30 minutes on 8 cores and 180 CPU minutes. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| signoff/ilmix.toml | all | | 166.0 |
-| | compression | 5 | 63.2 |
-| | iq_conversion | 5 | 33.1 |
-| | model | 5 | 31.1 |
-| | conversion | 5 | 13.1 |
-| | offset | 30 | 11.5 |
-| | iq_mismatch | 30 | 5.5 |
-| | model, planted fault bleed_reference_units | 1 | 4.4 |
-| | conversion, planted fault bleed_diode_decimal | 1 | 1.5 |
+| signoff/ilmix.toml | all | | 114.0 |
+| | compression | 5 | 36.2 |
+| | iq_conversion | 5 | 32.9 |
+| | conversion | 5 | 11.3 |
+| | offset | 30 | 11.2 |
+| | model | 5 | 10.6 |
+| | iq_mismatch | 30 | 5.8 |
+| | conversion, planted fault bleed_diode_decimal | 1 | 1.6 |
+| | model, planted fault bleed_reference_units | 1 | 1.6 |
 | | power | 1 | 1.2 |
-| | divider | 5 | 1.1 |
+| | divider | 5 | 1.2 |
 | | divider, planted fault divider_feedback_straight | 5 | 1.0 |
 | | noise | 1 | 0.0 |
-| signoff/margins.toml | all | | 22.9 |
-| | starvation | 8 | 15.3 |
-| | diagnostic | 8 | 7.6 |
-| signoff/crossings.toml | all | | 17.3 |
-| | compression | 1 | 15.2 |
-| | conversion | 1 | 2.0 |
-| signoff/ilmix_core.toml | all | | 9.5 |
-| | conversion | 4 | 8.9 |
+| signoff/margins.toml | all | | 15.3 |
+| | starvation | 8 | 8.3 |
+| | diagnostic | 8 | 7.0 |
+| signoff/crossings.toml | all | | 9.8 |
+| | compression | 1 | 7.6 |
+| | conversion | 1 | 2.3 |
+| signoff/ilmix_core.toml | all | | 9.2 |
+| | conversion | 4 | 8.6 |
 
-The four configurations took 215.6 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.7. The I/Q pair's benches and planted fault took 40.7 of them (iq_conversion, iq_mismatch, divider and its fault), within the 50 CPU minutes set for them. The extracted pair's conversion run took 5.9 to 7.2 minutes a corner, and the pair's decks set a charge tolerance of the step control that halved their CPU time (note "Run time of the I/Q pair"). The model's planted fault now runs one model bench at tt, 4.4 minutes, in place of five. The CI run of commit 1f4ecd5, with the same netlists, benches and configurations, took 33.2 minutes and 223.7 CPU minutes, and every figure of the two runs is the same.
+The four configurations took 148.3 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.1. Against the CI run of commit 9d6417a (218.3 CPU minutes and 32.2 minutes), two changes made the difference. The model bench now solves the quad in time from short block runs and took 10.6 CPU minutes at five corners in place of 31.1, 111 to 142 s a corner (137 s at ss_cold and 111 s at ff_cold, against the plan's 3 minutes), and its planted fault 1.6 in place of 4.4 (note "Run time of the model bench", section 9). The stepped compression and starvation benches read a 4 MHz IF, so each level lasts 0.28 us in place of 0.53 us, and the compression bench took 36.2 CPU minutes in place of 63.2, its crossing run 7.6 in place of 15.2, and the starvation bench 8.3 in place of 15.3 (note "Compression and starvation at a 4 MHz IF").
 
-`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores, and each run's span is close to its CPU time. signoff/ilmix.toml sets the length of the whole run, 31.2 minutes of the 32.2, of which its planted faults took the last 4.4 minutes with most cores idle. The other two lanes ended after 26.8 and 23.0 minutes. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 15 minutes), the run would take about 115 minutes on 2 cores if the runs cost as much there as here, and less if they cost what they cost on a quieter machine, an estimate that was not run.
+`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 20.4 minutes of the 21.4, and the other two lanes ended after 19.1 and 15.3 minutes. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 8 minutes), the run would take about 80 minutes on 2 cores if the runs cost as much there as here, an estimate that was not run.
 
-### 4.1 Against the aim
-
-Every bench that ran in the CI run of commit 847fea1 took 1.4 to 2.0 times its CPU minutes of that run in the CI run of commit 9d6417a, most of them 1.5 to 1.9 times, with the same decks and netlists and every figure repeated to the printed digits (compression 63.2 minutes against 37.5, the conversion bench 13.1 against 6.8, the offset 11.5 against 7.5). The conversion bench's run at tt, timed by its log, took 95 s alone on this machine, against 136 s and 153 s beside seven other runs in the CI runs of commits 9d6417a and 1f4ecd5, and 82 s a run on average in that of 847fea1. Eight runs at once on this machine therefore cost each run about 1.4 to 1.6 times its time alone, so the benches that stood at 121.9 CPU minutes in the run of 847fea1 would take about 200 here without the pair. The pair adds about 41 and the moved model fault saves about 25 (four model runs of about 6.3 minutes), so the whole stands near 220.
-
-The wall time follows the CPU time, since the eight cores are busy until the spec check of signoff/ilmix.toml ends, about 27 minutes in, and the planted faults then add 4.4 minutes. Moving runs between lanes cannot meet either aim on this machine, because every core is already busy. Fewer runs at once would lower the CPU minutes and lengthen the wall time, which was not tried. The model bench, 31.1 CPU minutes at five corners, is the largest part that the plan, section 5.3, still cuts (to at most 3 CPU minutes a corner). signoff/pending lists the aim as missed with these figures.
-
-The earlier CI runs are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
+The CI runs since the core was drawn are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
 
 | Commit | Wall minutes | CPU minutes | What changed |
 |---|---|---|---|
@@ -172,6 +166,7 @@ The earlier CI runs are given in the next table, each on a clean clone with an e
 | 847fea1 | 20.1 | 121.9 | compression sweep ends at -6 dBm and settles 30 ns a step |
 | 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
 | 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign, on this machine |
+| d2c7c8b | 21.4 | 150.4 | the model solving the quad in time, the stepped benches at a 4 MHz IF, on this machine |
 
 The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Compression and starvation at a 4 MHz IF", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 

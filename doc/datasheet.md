@@ -97,12 +97,12 @@ The rows of the specification are given in the next table with the extracted fig
 | Conversion gain, schematic (dB) | | 13.87 | 15.37 | 12.53 | 14.75 | 11.93 |
 | Largest IF harmonic at -30 dBm, extracted (dBc) | at most -30 | -75.4 | -73.6 | -73.2 | -73.9 | -78.8 |
 | Largest IF harmonic at -30 dBm, schematic (dBc) | | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
-| Input 1 dB compression, extracted (dBm) | at least -12 | -7.37 | -10.22 | -9.50 | -8.34 | -7.06 |
+| Input 1 dB compression, extracted (dBm) | at least -12 | -7.38 | -10.26 | -9.50 | -8.35 | -7.06 |
 | Input 1 dB compression, schematic (dBm) | | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
 | IIP3 from the model, extracted (dBm) | at least -3 | 0.94 | -1.34 | 0.51 | -0.48 | 2.18 |
 | Model conversion gain less the transistors', extracted (dB) | within 0.5 | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
 
-Extraction costs 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated. It moves the compression point by less than 0.15 dB either way.
+Extraction costs 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated. It moves the compression point by less than 0.15 dB either way, in runs at the 2 MHz IF. The extracted compression figures here and at the crossings come from the CI run of commit d2c7c8b, whose compression bench reads a 4 MHz IF, which moved the 1 dB points by -0.039 dB (ss_cold) to +0.0003 dB (ff_hot) against the 2 MHz figures of the CI run of commit 9d6417a (note "Compression and starvation at a 4 MHz IF"), and the schematic compression figures from the earlier runs at 2 MHz. The model's rows come from the same CI run.
 
 The same rows at the crossings of the ranges are given in the next table. The gain at ss_bcs_hot and the compression at ff_wcs_cold are rows of signoff/crossings.toml with the core extracted, since the crossings hold the least gain and the worst compression of any case run. The other figures of the table are schematic.
 
@@ -112,7 +112,7 @@ The same rows at the crossings of the ranges are given in the next table. The ga
 | Conversion gain, extracted (dB) | 10 | 11.11 | | |
 | Conversion gain, schematic (dB) | | 11.28 | 15.96 | 14.15 |
 | Largest IF harmonic at -30 dBm, schematic (dBc) | | -75.5 | -69.6 | -75.3 |
-| Input 1 dB compression, extracted (dBm) | -12 | | -10.82 | |
+| Input 1 dB compression, extracted (dBm) | -12 | | -10.86 | |
 | Input 1 dB compression, schematic (dBm) | | -7.04 | -10.96 | -7.96 |
 
 The typical-only rows are given in the next table.
@@ -259,7 +259,7 @@ The benches of the whole mixer share bench/mixer.inc (the netlists, supply, refe
 
 The drawn core is signed off in signoff/ilmix_core.toml, which requires zero DRC errors in the kit's KLayout deck, an LVS match, and the core's conversion gain at four corners with the core extracted. The project's own script (`make rules`, run in CI) measures two of the kit's rules on the same GDS as worded, LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, because the kit's deck misses a space between two wide lines and passes an N+ area that is only partly near a tie. On the drawn core the farthest N+ point lies 12.6 um from a tie.
 
-The measurements on the waveforms are made by the package measure/, whose tests run in CI. Four faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row at tt, the quad's cross-connection drawn straight in the layout script must fail LVS, and the divider's feedback wired straight must fail the divider's start-up row (section 11.7). signoff's fault check confirms all four. The model's fault is aimed at iip3_model_typical, a row of the project's own that holds the specification's IIP3 limit at tt alone, so that its check runs one model bench and not five, and the locked row still holds every corner. With the second, each quad half keeps about 0.19 mA, the held fit's a3 grows about seventeen-fold, and in the CI run of commit 847fea1 the model's IIP3 fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md).
+The measurements on the waveforms are made by the package measure/, whose tests run in CI. Four faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row at tt, the quad's cross-connection drawn straight in the layout script must fail LVS, and the divider's feedback wired straight must fail the divider's start-up row (section 11.7). signoff's fault check confirms all four. The model's fault is aimed at iip3_model_typical, a row of the project's own that holds the specification's IIP3 limit at tt alone, so that its check runs one model bench and not five, and the locked row still holds every corner. With the second, each quad half keeps about 0.19 mA and starves at small RF levels. In the CI run of commit 847fea1 the held-cubic model's IIP3 fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md), and in that of commit d2c7c8b the quad in time gave -6.48 dBm at tt, with a least quad-half current of 0.07 uA at -30 dBm.
 
 ## 9. Noise estimate
 
@@ -271,7 +271,7 @@ The estimate at typical is 14.55 dB on the schematic and 13.62 dB with the core 
 
 ## 10. Model
 
-The model in model/ is Python that predicts the mixer's figures from block runs at each corner ("ilmix architecture", sections 5 and 5.1). Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and solves the quad in time from their tables. The figures of this section come from `signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1 unless a paragraph names another run, and section 3 gives the model's rows from the CI run. The decks are listed in the next table.
+The model in model/ is Python that predicts the mixer's figures from block runs at each corner ("ilmix architecture", sections 5 and 5.1). Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and solves the quad in time from their tables. The figures of this section come from `signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1 unless a paragraph names another run, and the CI run of commit d2c7c8b repeated every one of them. Section 3 gives the model's rows from that CI run. The decks are listed in the next table.
 
 | Deck | Circuit | Gives |
 |---|---|---|
@@ -311,8 +311,8 @@ At each of 16 phases of the RF against the LO, the RF is frozen in phase over on
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model at 8 MHz (dB) | 13.468 | 14.920 | 11.986 | 14.410 | 11.518 |
-| Transistors, the bench's own conversion run at 8 MHz (dB) | 13.667 | 15.146 | 12.253 | 14.607 | 11.737 |
+| Model at 8 MHz (dB) | 13.468 | 14.919 | 11.986 | 14.410 | 11.518 |
+| Transistors, the bench's own conversion run at 8 MHz (dB) | 13.666 | 15.146 | 12.253 | 14.607 | 11.737 |
 | Model less transistors (dB) | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
 | Model at 2 MHz (dB) | 13.577 | 15.066 | 12.152 | 14.490 | 11.605 |
 | Commutation coefficient, over the held core's a1 | 0.5759 | 0.5776 | 0.5481 | 0.5864 | 0.5588 |
@@ -335,16 +335,19 @@ The IIP3 comes from two equal tones on an 8 by 8 grid of their phases, each poin
 | ff_cold | -0.48 | | | |
 | ff_hot | 2.18 | | | |
 
-The model meets both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 4 and 5). The mean of its four intercepts spans 0.23 to 0.37 dB over the two levels at each corner, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above these records.
+The model meets both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 4 and 5). Its IIP3 at each corner is plotted below.
 
-The input 1 dB compression comes from single tones at eight phases and at levels from -21 to -3 dBm in steps of 3 dB, then at four levels inside the step that crosses 1 dB. The pair's headroom at the LO crossing is in the forced table, and the quad's starvation in the device table and the source nodes' charging. The 1 dB point is set beside the compression row of the CI run of commit 9d6417a in the next table.
+![IIP3 from the model at each corner](plots/iip3.png)
+ The mean of its four intercepts spans 0.23 to 0.37 dB over the two levels at each corner, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above these records.
+
+The input 1 dB compression comes from single tones at eight phases and at levels from -21 to -3 dBm in steps of 3 dB, then at four levels inside the step that crosses 1 dB. The pair's headroom at the LO crossing is in the forced table, and the quad's starvation in the device table and the source nodes' charging. The 1 dB point is set beside the compression row of the CI run of commit d2c7c8b, whose compression bench reads a 4 MHz IF, in the next table.
 
 | Corner | Model (dBm) | Compression row (dBm) | Model less row (dB) |
 |---|---|---|---|
-| tt | -7.46 | -7.37 | -0.09 |
-| ss_cold | -10.07 | -10.22 | +0.15 |
+| tt | -7.46 | -7.38 | -0.08 |
+| ss_cold | -10.07 | -10.26 | +0.19 |
 | ss_hot | -8.76 | -9.50 | +0.75 |
-| ff_cold | -8.47 | -8.34 | -0.13 |
+| ff_cold | -8.47 | -8.35 | -0.13 |
 | ff_hot | -6.98 | -7.06 | +0.08 |
 
 The model meets the row within 1 dB at every corner, against 0.75 dB below to 3.82 dB above with the earlier model, which left out the pair's headroom. doc/notes/model-against-transistors.md is generated from a whole run by `make model-records`.
@@ -399,7 +402,7 @@ In that curve the wanted signal's top is the single blocker's 1 dB level and its
 
 ![Dynamic range against blocker level](plots/dynamic_range.png)
 
-The four plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit 22c949f, with the model of that commit, whose IIP3 came from a held cubic, so they show the earlier figures.
+The three plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit d2c7c8b.
 
 ## 11. I/Q pair
 
@@ -509,4 +512,3 @@ The items below are open, and each has a row in signoff/pending.
 | Model of the pair's image rejection under mismatch | not built, so the 30 transistor samples alone carry the row |
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
 | Resistor body capacitance in the extraction | left on floating nodes, worked by hand as negligible |
-| CI time | 218.3 CPU minutes and 32.2 minutes on 8 cores in the CI run of commit 9d6417a, over the aim of 180 and 30, as the README's run-time section gives |

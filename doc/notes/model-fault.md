@@ -20,3 +20,7 @@ The last slip is the planted fault bleed_reference_units, aimed at the IIP3 row,
 The first check of the fit's steps compared the rf pin's amplitude from step to step with the listed levels. In the fourth slip the pair's input changes with level, so the check refused a deck that was right. The check now reads the envelope node of the deck, which carries the source's listed level exactly, and the fit still uses the source EMF.
 
 The starvation edge of the third slip in the table, a quad half that the charging current alone turns off, stopped the whole bench. The model now prints no starvation edge in that case and records it in model.json.
+
+## 4. With the quad in time
+
+The model now solves the quad in time from block tables ("ilmix architecture", section 5.1), so the fault reaches the IIP3 row by another path. Each quad half is left with a quarter of its current, the quad starves at small RF levels, and the two-tone solution's products grow. In the CI run of commit d2c7c8b the fault's model bench at tt gave an IIP3 of -6.48 dBm against the row's -3 dBm, an input 1 dB point of -15.96 dBm and a least quad-half current of 0.07 uA at -30 dBm, and signoff's fault check caught it. The patch's own comment says the same.

@@ -44,7 +44,7 @@ The model now predicts the quad's commutation instead of measuring it ("ilmix ar
 
 ### 4.1 Last comparison with the commutation transient
 
-The commutation coefficient is the drains' IF current over the held core's a1 times the source amplitude at -30 dBm. The last figures that the commutation deck measured (CI run of commit 9d6417a) are set beside the coefficient that the quad in time predicts (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, core extracted) in the next table.
+The commutation coefficient is the drains' IF current over the held core's a1 times the source amplitude at -30 dBm. The last figures that the commutation deck measured (CI run of commit 9d6417a) are set beside the coefficient that the quad in time predicts (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, core extracted, whose figures the CI run of commit d2c7c8b repeated) in the next table.
 
 | Corner | Measured under the LO | Predicted | Predicted less measured (dB) |
 |---|---|---|---|
@@ -62,8 +62,8 @@ The model's gain at the 8 MHz IF is set beside its conversion deck's in the next
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model at 8 MHz (dB) | 13.468 | 14.920 | 11.986 | 14.410 | 11.518 |
-| Transistors at 8 MHz (dB) | 13.667 | 15.146 | 12.253 | 14.607 | 11.737 |
+| Model at 8 MHz (dB) | 13.468 | 14.919 | 11.986 | 14.410 | 11.518 |
+| Transistors at 8 MHz (dB) | 13.666 | 15.146 | 12.253 | 14.607 | 11.737 |
 | Model less transistors (dB) | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
 | Model at 2 MHz (dB) | 13.577 | 15.066 | 12.152 | 14.490 | 11.605 |
 | Model's held gain less the held .ac gain (dB) | -0.062 | -0.044 | -0.039 | -0.020 | -0.047 |
