@@ -1,7 +1,7 @@
 * ============================================================================
 * model_source_range.sp  quad-source range under the LO, whole mixer
 * ============================================================================
-* Run by hand through model.simulate, which puts the kit header and the
+* Run outside signoff through model.simulate, which puts the kit header and the
 * cells after this title line. rf_emf is the RF source's peak EMF, 20 mV
 * for -30 dBm, and a .param line added after this deck's own sets others.
 * One IF period is read after 30 ns, so that every phase of the RF against

@@ -21,7 +21,7 @@ import time
 import numpy
 
 from model import IF_FREQUENCY, LO_FREQUENCY, ZERO_CELSIUS, ModelError, amplitude_from_dbm
-from model import blocks, dbm_from_amplitude, dynamic_range, lo, noise_figure, offset, quad, simulate
+from model import blocks, dynamic_range, lo, noise_figure, offset, quad, simulate
 from model import tables
 
 DECKS = {
@@ -78,7 +78,12 @@ def simulate_all(folder):
 # ----------------------------------------------------------------------------
 
 def chain(folder, supply):
-    """rf port share, loads, drain capacitance, followers and the IF response."""
+    """rf port share, loads, drain capacitance, followers and the IF response.
+
+    The drain capacitance is 1 / (2 pi f_p R_L) from the held load's pole, and
+    the IF response is the held core's transimpedance to the IF pins over its
+    value at 1 kHz ("ilmix architecture", section 5.1, drains).
+    """
     held = blocks.held_ac(folder)
     bias = blocks.held_bias(folder)
     impedances = blocks.transimpedances(folder)
@@ -172,7 +177,12 @@ def build(folder, supply):
 
 
 def conversion(folder, links, parts, model):
-    """Predicted gain at the IF and at the deck's IF, beside the transistors' gain."""
+    """Predicted gain at the IF and at the deck's IF, beside the transistors' gain.
+
+    G = |IF at the pins| / (|EMF| |v_rf / v_source|), with the IF from the
+    quad in time ("ilmix architecture", section 5.1). The commutation
+    coefficient is the drains' IF current over the held a1 times the EMF.
+    """
     emf = amplitude_from_dbm(SMALL_DBM)
     gain, least_current, least_drain_source, solution = quad.conversion(model, emf)
     deck_gain = gain * abs(links["response"](blocks.DECK_IF) / links["response"](IF_FREQUENCY))
@@ -199,7 +209,12 @@ def conversion(folder, links, parts, model):
 # ----------------------------------------------------------------------------
 
 def linearity(model):
-    """Two-tone IIP3 of transconductor and quad together, input and blocker 1 dB points."""
+    """Two-tone IIP3 of transconductor and quad together, input and blocker 1 dB points.
+
+    Each side's intercept is P + (A1 - A3) / 2 in dB, extrapolated at 1 and
+    3 dB/dB (Razavi, "RF Microelectronics", 2nd edition, section 2.2), and
+    the IIP3 is the mean of the four, as the two-tone record takes it.
+    """
     intercepts = []
     for level in TWO_TONE_DBM:
         lower, upper, lower_product, upper_product = quad.two_tone(

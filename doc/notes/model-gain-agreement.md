@@ -74,10 +74,10 @@ The first cut took the transconductor's current with both source nodes forced an
 
 ### 4.3 Attempts at the aim of 0.2 dB
 
-Three attempts to find the loss that the prediction adds were made at tt, each on the tables of the run above or on those of a run by hand at tt with the decks of commit fe5f2eb.
+Three attempts to find the loss that the prediction adds were made at tt, each on the tables of the run above or on those of a run at tt outside signoff, through model.simulate, with the decks of commit fe5f2eb.
 
 1. Steps. The solution at 64, 96 and 192 steps an LO period moved the gain by 0.0002 dB at most, and the IIP3 at ss_cold by 0.007 dB from 64 to 96 steps, so the time steps are not the cause.
-2. Time scales. One solve through 2 us in time, 1733 LO periods with the RF at its own frequency, against the two time scales on the same tables (`make model-check` on commit cab8724, 64 steps an LO period), gave the gain within 0.0003 dB (13.5384 against 13.5381 dB at the IF pins) and the lower side's intercept of two tones at -30 dBm within 0.009 dB (1.1095 against 1.1185 dBm), against the plan's bounds of 0.02 and 0.1 dB. Each solve in time took about 8 minutes of CPU. The same check on a run by hand with the decks of commit fe5f2eb at 96 steps gave the same differences. The solution on two time scales is not the cause.
+2. Time scales. One solve through 2 us in time, 1733 LO periods with the RF at its own frequency, against the two time scales on the same tables (`make model-check` on commit cab8724, 64 steps an LO period), gave the gain within 0.0003 dB (13.5384 against 13.5381 dB at the IF pins) and the lower side's intercept of two tones at -30 dBm within 0.009 dB (1.1095 against 1.1185 dBm), against the plan's bounds of 0.02 and 0.1 dB. Each solve in time took about 8 minutes of CPU. The same check on that run outside signoff, with the decks of commit fe5f2eb at 96 steps, gave the same differences. The solution on two time scales is not the cause.
 3. Source nodes. With the LO alone, x_p over the LO period in the model has a mean of 1.0888 V, a range of 0.884 to 1.243 V and a second LO harmonic of 0.173 V, against 1.0862 V, 0.870 to 1.242 V and 0.170 V in a whole-mixer transient at -30 dBm (the tables note's range run at tt). C_x lowered by 10 % raised the gain by 0.07 dB, the gates' injection taken out lowered it by 0.009 dB, and C_x at the crossing set equal to that with the gates held raised it by 0.02 dB. The source nodes' own motion is right, and none of these moves the gain by the 0.2 dB left.
 
 The same model on the schematic core at tt (the margins configuration's cells with the schematic core, outside CI) read 0.198 dB low as well, so extraction is not the cause. What is left is the pair side's admittance, taken at 868.5 MHz and held constant over frequency, against the RF current's images at the RF plus and minus twice the LO, which the switching quad puts on the source nodes. Without it the gain reads 0.57 dB high at tt, so a 35 % error in it at 2.6 GHz would explain the loss. It was not measured at 2.6 GHz.

@@ -154,6 +154,6 @@ The seconds of each deck, from ngspice's own total, and of the Python solution, 
 | ff_cold | 9.2 | 42.2 | 6.6 | 11.0 | 40.1 | 22.8 | 137 |
 | ff_hot | 21.6 | 36.1 | 4.7 | 11.2 | 33.8 | 23.5 | 133 |
 
-A run by hand at tt with the decks of commit fe5f2eb (a conversion deck of 175 ns and an LO read over 20 periods), with two or three other simulations beside it, took 78 s for its decks, so the load of the machine sets much of each span. The CI run's seconds are in the README's run-time table.
+A run at tt outside signoff, through model.simulate, with the decks of commit fe5f2eb (a conversion deck of 175 ns and an LO read over 20 periods), with two or three other simulations beside it, took 78 s for its decks, so the load of the machine sets much of each span. The CI run's seconds are in the README's run-time table.
 
 In the CI run of commit d2c7c8b, with signoff/ilmix.toml on six cores and two other configurations beside it, the bench's spans were 128 s at tt, 137 s at ss_cold, 142 s at ss_hot, 111 s at ff_cold and 117 s at ff_hot, within the plan's 3 CPU minutes a corner, and 10.6 CPU minutes at five corners in all, against 31.1 in the CI run of commit 9d6417a. Its planted fault, bleed_reference_units, ran the bench at tt in 1.6 minutes and was caught, at -6.48 dBm against the row's -3 dBm.

@@ -78,7 +78,7 @@ The followers hang on sources of their own in the forced deck, biased from ilmix
 
 ## 6. Cost
 
-The CPU seconds of each deck are given in the next table, as ngspice's own total elapsed time and as the user and system seconds of /usr/bin/time. The runs were made one at a time, beside two or three other helpers' ngspice runs on the same machine.
+The CPU seconds of each deck are given in the next table, as ngspice's own total elapsed time and as the user and system seconds of /usr/bin/time. The runs were made one at a time, beside two or three other simulations on the same machine.
 
 | Deck | tt, ngspice (s) | tt, user and system (s) | ss_cold, ngspice (s) | ss_cold, user and system (s) |
 |---|---|---|---|---|
