@@ -4,8 +4,9 @@
 """The model's two-time-scale solution against one solve through whole IF periods.
 
 Run outside CI on the folder of a finished model bench, for example
-`python3 -m model.check build/model-check/tt 3.3`. It builds the same quad
-from that folder's tables and solves it step by step through whole IF
+`python3 -m model.check build/model-check/spec/model/tt 3.3`, which
+`make model-check` runs. It builds the same quad from that folder's tables
+and solves it step by step through whole IF
 periods with the RF at its own frequency ("ilmix architecture", section
 5.1): the gain at -30 dBm and the third-order products of two tones, each
 through 2 us, the shortest span that holds whole periods of the LO and of

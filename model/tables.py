@@ -7,7 +7,11 @@ The transconductor is i = sum c_k v(t - delay)^k per side, with i the
 current drawn out of the quad-source node and v the RF source's EMF. A tone
 of amplitude A gives a fundamental sum c_k f_k A^k over odd k and a DC
 level sum c_k d_k A^k over even k, with f_k = C(k, (k-1)/2) / 2^(k-1) and
-d_k = C(k, k/2) / 2^k (3/4, 5/8, 35/64 and 1/2, 3/8, 5/16).
+d_k = C(k, k/2) / 2^k (3/4, 5/8, 35/64 and 1/2, 3/8, 5/16), the power
+series of a tone as in Razavi, "RF Microelectronics", 2nd edition, section
+2.2. The forced-x run, C_x from the forcing sources' admittance and the
+device table over V_G, V_S and V_D are those of "ilmix architecture",
+section 5.1, and its design review, R18, R19 and R22.
 """
 
 import math

@@ -111,7 +111,7 @@ Five commands do the work on a fresh machine. `make sim` runs every bench at the
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit d2c7c8b, as in those of commits 1f4ecd5 and 9d6417a, all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, the model's missed aims, findings on the tools and missed stretch rows) gate nothing.
 
-`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (about 25 CPU minutes).
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (17.7 CPU minutes on commit cab8724).
 
 Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and 11 and put their runs in build/records (`RECORDS=FOLDER` sets another folder, and `RECORDS_J` the cores, 2 by default). Their own benches are listed in bench/records.toml, which includes signoff/ilmix.toml and lies outside signoff/, so CI never runs them.
 

@@ -54,7 +54,7 @@ The commutation coefficient is the drains' IF current over the held core's a1 ti
 | ff_cold | 0.6006 | 0.5864 | -0.21 |
 | ff_hot | 0.5746 | 0.5588 | -0.24 |
 
-The point-by-point coefficient read 0.15 to 0.60 dB above the measured one, and the prediction reads 0.21 to 0.28 dB below it.
+The point-by-point coefficient read 0.15 to 0.60 dB above the measured one, and the prediction reads 0.21 to 0.28 dB below it. The first cut of the prediction divided the drains' IF current by the forced table's c_1, which carries no loss to the source node, so its coefficient read about 1 dB below these (0.5239 at tt), and the noise model's trapezoid of that coefficient needed a transition wider than the LO's swing: the bench stopped with "LO amplitude 1.118 V does not reach the pair's steering voltage 1.301 V" at tt. The coefficient is now taken over the held core's a1, the RF current that reaches the drains with the gates held, as the commutation deck took it.
 
 ### 4.2 Predicted gain against the transistors
 
