@@ -3,9 +3,12 @@
 * ============================================================================
 * Each output node carries about 204 fF at ss_cold (own drains, hold gates,
 * the next latch's track gates, the LO buffer's input and wiring), so with
-* 476 ohm of load there R_L C is 97 ps. The hold pair is three times the
+* 476 ohm of load there R_L C is 98 ps. The hold pair is three times the
 * track pair: its gm R_L must stay above one at the hot corners, or a weak
 * 2LO cannot start the ring, and the track pair is kept small for the node.
+* The tails set the swing, and with it the pair's gain against the single
+* mixer's: the divider's near-square drive at 0.79 V cost the pair 0.52 dB
+* at ss_bcs_hot, so the tails carry 52 units and not the 44 of its start.
 
 .subckt ilmix_div2 vdd vss lo2_p lo2_n m_p m_n s_p s_n vb_tail vb_clock
 
@@ -22,7 +25,7 @@ xmmh1  m_n   m_p   mh  vss sg13_hv_nmos w=30u l=0.45u ng=2  ; hold pair, gm R_L 
 xmmh2  m_p   m_n   mh  vss sg13_hv_nmos w=30u l=0.45u ng=2
 xmmc1  mt    ck_p  mtail vss sg13_hv_nmos w=80u l=0.45u ng=8 ; clock pair, steers at -9 dBm, tail drain at 0.35 V or more
 xmmc2  mh    ck_n  mtail vss sg13_hv_nmos w=80u l=0.45u ng=8
-xmms   mtail vb_tail vss vss sg13_hv_nmos w=880u l=1u ng=44 ; 2.2 mA, 44 units, 0.8 V swing at ss_bcs_hot
+xmms   mtail vb_tail vss vss sg13_hv_nmos w=1040u l=1u ng=52 ; 2.5 mA, 52 units, 1.0 V swing at ss_bcs_hot
 xrm1   vdd   m_p   vss rppd w=5u l=8.15u                  ; 437 ohm, 476 ohm at ss_cold
 xrm2   vdd   m_n   vss rppd w=5u l=8.15u
 
@@ -34,7 +37,7 @@ xmsh1  s_n   s_p   sh  vss sg13_hv_nmos w=30u l=0.45u ng=2
 xmsh2  s_p   s_n   sh  vss sg13_hv_nmos w=30u l=0.45u ng=2
 xmsc1  st    ck_n  stail vss sg13_hv_nmos w=80u l=0.45u ng=8
 xmsc2  sh    ck_p  stail vss sg13_hv_nmos w=80u l=0.45u ng=8
-xmss   stail vb_tail vss vss sg13_hv_nmos w=880u l=1u ng=44
+xmss   stail vb_tail vss vss sg13_hv_nmos w=1040u l=1u ng=52
 xrs1   vdd   s_p   vss rppd w=5u l=8.15u
 xrs2   vdd   s_n   vss rppd w=5u l=8.15u
 
