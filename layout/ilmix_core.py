@@ -14,14 +14,14 @@ import pya
 # Everything below is placed from these and from the PCells' boxes.
 
 SIZE = {
-    "pair":  {"w": 160, "l": 0.5, "ng": 16},   # ilmix_gm xm1 xm2
-    "tail":  {"w": 1300, "l": 1.0, "ng": 65},  # ilmix_gm xmt
-    "degen": {"w": 4, "l": 10},                # ilmix_gm xrs1 xrs2, rsil
+    "pair":  {"w": 320, "l": 0.5, "ng": 32},   # ilmix_gm xm1 xm2
+    "tail":  {"w": 1500, "l": 1.0, "ng": 75},  # ilmix_gm xmt
+    "degen": {"w": 4, "l": 2.5},               # ilmix_gm xrs1 xrs2, rsil
     "bias":  {"w": 0.5, "l": 40},              # ilmix_gm xrgp xrgn, rppd
     "cin":   {"w": 45, "l": 45},               # ilmix_gm xcin xcgnd, cmim
-    "bleed": {"w": 110, "l": 2.0, "ng": 11},   # ilmix_bleed xmb1 xmb2
+    "bleed": {"w": 55, "l": 1.5, "ng": 11},    # ilmix_bleed xmb1 xmb2
     "quad":  {"w": 40, "l": 0.45, "ng": 4},    # ilmix_quad xm1 to xm4
-    "load":  {"w": 5, "l": 27},                # ilmix_quad xrl1 xrl2, rppd
+    "load":  {"w": 5, "l": 19.3},              # ilmix_quad xrl1 xrl2, rppd
     "cfilt": {"w": 36, "l": 36},               # ilmix_quad xcf1 xcf2, cmim
 }
 PORTS = "vdd vss rf lo_qp lo_qn out_p out_n vb_rf vb_tail vb_bleed".split()

@@ -5,8 +5,8 @@
 .subckt ilmix_bleed vdd x_p x_n vb_bleed
 
 * Bleed sources
-* Narrow and long, so the overdrive sits near 1 V and the drain adds little to C_x.
-xmb1   x_p   vb_bleed vdd vdd sg13_hv_pmos w=110u l=2u ng=11   ; 0.65 mA, 44 % of the pair current
-xmb2   x_n   vb_bleed vdd vdd sg13_hv_pmos w=110u l=2u ng=11
+* Narrow, so the overdrive sits above 1 V, and gm and drain capacitance stay small.
+xmb1   x_p   vb_bleed vdd vdd sg13_hv_pmos w=55u l=1.5u ng=11  ; 0.7 mA, 39 % of the pair current, half the width for less noise
+xmb2   x_n   vb_bleed vdd vdd sg13_hv_pmos w=55u l=1.5u ng=11
 
 .ends ilmix_bleed

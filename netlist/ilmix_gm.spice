@@ -13,14 +13,14 @@ xcgnd  g_n   vss   cap_cmim w=45u l=45u                 ; 3.0 pF, 61 ohm at 868 
 xrgn   vb_rf g_n   vss rppd w=0.5u l=40u                ; matches the RF side's bias resistor
 
 * Pair
-xm1    x_p   g_p   s_p vss sg13_hv_nmos w=160u l=0.5u ng=16 ; 1.5 mA at 0.3 V overdrive for linearity
-xm2    x_n   g_n   s_n vss sg13_hv_nmos w=160u l=0.5u ng=16
+xm1    x_p   g_p   s_p vss sg13_hv_nmos w=320u l=0.5u ng=32 ; 1.78 mA near 0.23 V overdrive, gm for the noise stretch
+xm2    x_n   g_n   s_n vss sg13_hv_nmos w=320u l=0.5u ng=32
 
 * Degeneration
-xrs1   s_p   tail  vss rsil w=4u l=10u                  ; 20 ohm, sets gm_eff near 8 mS
-xrs2   s_n   tail  vss rsil w=4u l=10u
+xrs1   s_p   tail  vss rsil w=4u l=2.5u                 ; short, its noise falls with its ohms, IIP3 kept by the pair's current
+xrs2   s_n   tail  vss rsil w=4u l=2.5u
 
 * Tail
-xmt    tail  vb_tail vss vss sg13_hv_nmos w=1300u l=1u ng=65  ; 3.0 mA, 65 units, VDSAT 0.21 V keeps the tail node near 0.28 pF
+xmt    tail  vb_tail vss vss sg13_hv_nmos w=1500u l=1u ng=75  ; 3.55 mA, 75 units, the extra 10 units all go to the quad
 
 .ends ilmix_gm

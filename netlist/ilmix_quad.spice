@@ -11,8 +11,8 @@ xm3    out_n lo_qp x_n vss sg13_hv_nmos w=40u l=0.45u ng=4
 xm4    out_p lo_qn x_n vss sg13_hv_nmos w=40u l=0.45u ng=4
 
 * Loads
-xrl1   vdd   out_p vss rppd w=5u l=27u                  ; 1.4 kohm, 1.19 V drop at 0.85 mA
-xrl2   vdd   out_n vss rppd w=5u l=27u
+xrl1   vdd   out_p vss rppd w=5u l=19.3u                ; 1.0 kohm at 1.08 mA, the gain of the 27 um load at the higher gm_eff
+xrl2   vdd   out_n vss rppd w=5u l=19.3u
 
 * IF filter
 xcf1   out_p vss   cap_cmim w=36u l=36u                 ; 2.0 pF, pole near 57 MHz against the load
