@@ -117,6 +117,7 @@ Point c3 is commit fb696bd, and the commit after it changes only the comments be
 | Conversion gain, extracted | 12 dB | `signoff sim signoff/ilmix.toml conversion --corner tt` | 13.75 dB | 14.02 dB |
 | Conversion gain, extracted | 10 dB | the same at ff_hot | 11.79 dB | 11.88 dB |
 | Conversion gain at ss_bcs_hot, extracted | 10 dB | `signoff sim signoff/crossings.toml conversion --corner ss_bcs_hot` | 11.11 dB | 11.22 dB |
+| I/Q pair's gain of the weaker path, extracted | 10 dB | `signoff sim signoff/ilmix.toml iq_conversion --corner ff_hot` | 11.61 dB | 11.56 dB |
 | Largest IF harmonic at -30 dBm, extracted | -30 dBc | the conversion runs at tt | -75.4 dBc | -75.0 dBc |
 | Largest IF harmonic at -30 dBm, extracted | -30 dBc | the conversion runs at ff_hot | -78.8 dBc | -78.5 dBc |
 | Input 1 dB compression, extracted | -12 dBm, stretch -9 dBm | `signoff sim signoff/ilmix.toml compression --corner ss_cold` | -10.26 dBm | -10.18 dBm |
@@ -128,13 +129,13 @@ Point c3 is commit fb696bd, and the commit after it changes only the comments be
 | IIP3 from the model, extracted | -3 dBm | `signoff sim signoff/ilmix.toml model --corner ss_cold` | -1.34 dBm | -1.95 dBm |
 | Model gain less the transistors', extracted | within 0.5 dB | the same | -0.227 dB | -0.275 dB |
 | Supply power | 20 mW | `signoff sim signoff/ilmix.toml power --corner tt` | 18.22 mW | 19.78 mW |
-| Tail margin, schematic | 0.1 V | `signoff sim signoff/margins.toml diagnostic --corner ss_bcs_hot` | 0.145 V | 0.144 V |
-| Pair margin, schematic | 0 V | the same | 0.111 V | 0.127 V |
+| Least tail margin, schematic | 0.1 V | `signoff sim signoff/margins.toml diagnostic --corner ss_cold` | 0.130 V | 0.128 V |
+| Least pair margin, schematic | 0 V | the same at ss_bcs_hot | 0.111 V | 0.127 V |
 | Bleed margin, schematic | 0 V | the same at ss_hot | 1.034 V | 0.968 V |
 | Quad margin at the LO crossing, schematic | 0 V | the same at ss_hot | 0.422 V | 0.557 V |
 | Least quad-half current at -30 dBm, schematic | 0.1 mA | `signoff sim signoff/margins.toml starvation --corner ff_wcs_cold` | 0.218 mA | 0.251 mA |
 
-The diagnostic run at ss_bcs_hot read a tail current of 3.57 mA, a bleed current of 0.697 mA a side and a quad-half current of 1.086 mA, against 3.09, 0.699 and 0.845 mA at commit 37f536a, so the 10 added tail units went to the quad as planned. The margins of commit 37f536a come from the CI run of commit 847fea1 (the datasheet's section 4), and its compression, gain, power and model figures from the CI run of commit d2c7c8b.
+The diagnostic bench ran at all eight corners of signoff/margins.toml, and every margin was met. The least tail margin was that of ss_cold and the least other margin the pair's at ss_bcs_hot, as before, and the quad-half current lay between 1.063 (ss_cold) and 1.094 mA (ff_hot). The run at ss_bcs_hot read a tail current of 3.57 mA, a bleed current of 0.697 mA a side and a quad-half current of 1.086 mA, against 3.09, 0.699 and 0.845 mA at commit 37f536a, so the 10 added tail units went to the quad as planned. The margins of commit 37f536a come from the CI run of commit 847fea1 (the datasheet's section 4), and its compression, gain, power and model figures from the CI run of commit d2c7c8b.
 
 The held RF stage's factor fell from 8.26 to 5.44, and its excess by 39 %. The IF side's factor fell from 2.62 to 2.18, because the shorter loads make less noise at the IF for the same gain. On the extracted core the pair now makes 67.4 % of the excess, the loads 9.0 %, the degeneration 10.8 %, the bleed 8.7 % and the quad 3.0 % (`python3 -m measure.noise_breakdown` on the run above).
 
@@ -167,11 +168,11 @@ Point k1 keeps the ratio near that of commit 37f536a with the 10 added units, a 
 
 The following were not run on commit fb696bd, and each is open until it is.
 
-- The I/Q pair's conversion at ss_bcs_hot, whose 10.58 dB is the tightest gain of the locked rows. The mixer's gain at the same crossing rose by 0.11 dB, and the LO buffer and the quad are unchanged, so the pair's gain is expected to rise by about as much.
-- The I/Q pair's other rows (its conversion at the five corners, image rejection, divider start-up and mismatch), since the quad and its gate load are unchanged.
+- The I/Q pair's conversion at ss_bcs_hot, whose 10.58 dB is the tightest gain of the locked rows. The mixer's gain at that crossing rose by 0.11 dB, but the pair's gain at ff_hot fell by 0.05 dB where the mixer's rose by 0.09 dB, so the pair may lose about 0.1 dB there and keep about 0.5 dB.
+- The I/Q pair's other rows (its conversion at tt, ss_cold, ss_hot and ff_cold, image rejection at those corners, divider start-up and mismatch). Its image rejection at ff_hot read 62.3 dB in the run above.
 - The harmonic row at ss_cold, ss_hot and ff_cold, and the model at any corner but ss_cold on the commit itself. On the tree of point c3 the model at ff_cold gave an IIP3 of -1.08 dBm.
 - The offset row. The loads shrink from 5 um by 27 um to 5 um by 19.3 um, which by the area alone raises their 3-sigma share of the offset budget (section 3.5 of "ilmix architecture") from 7 to about 7.5 mV on the lower drop of 1.08 V.
-- The diagnostic bench at tt, ss_cold, ff_cold, ff_hot, ff_wcs_cold and ss_bcs_cold, and the starvation bench at every corner but ff_wcs_cold.
+- The starvation bench at every corner but ff_wcs_cold.
 - The bleed's own degeneration was screened on the schematic alone and is not drawn.
 
 The PMOS unit of the bias block is no longer the bleed's finger, since the bleed's fingers are now 5 um by 1.5 um while the mirror devices keep 10 um by 2 um. The bleed diode takes 3 of the bleed's new fingers, so the bleed ratio of 11 / 3 is kept, and the datasheet's section 5 names the old unit.
