@@ -8,12 +8,18 @@
 .include bench/mixer.inc
 
 * RF at -30 dBm available, 868.5 MHz
-vrf    rf_source 0 sin(0 20m 868.5meg)
+* signoff sim --at rf_dbm=LEVEL reads the margins at another level. signoff
+* wants {rf_dbm} written whole in the deck, so rf_level carries it into the EMF.
+.param rf_dbm = -30
+.param rf_level = {rf_dbm}
+.param rf_emf = {sqrt(8 * 50 * 1m * pow(10, rf_level / 10))}
+vrf    rf_source 0 sin(0 {rf_emf} 868.5meg)
 
 * Nets
 .save v(vdd) v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) v(xdut.lo_qp) v(xdut.lo_qn)
 + v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.xgm.s_p) v(xdut.xcore.xgm.s_n) v(xdut.xcore.xgm.tail)
 + v(xdut.xlobuf.t) v(xdut.xlobuf.d_p) v(xdut.xlobuf.d_n) v(xdut.xlobuf.a_p) v(xdut.xlobuf.a_n)
++ v(xdut.vb_tail) v(xdut.vb_bleed)
 
 * Branch currents
 .save @n.xdut.xcore.xgm.xmt.nsg13_hv_nmos[ids]
@@ -66,7 +72,8 @@ let lo_pair_n_m = v(xdut.xlobuf.d_p) - v(xdut.xlobuf.t) - @n.xdut.xlobuf.xm2.nsg
 let lo_quad    = v(xdut.lo_qp) - v(xdut.lo_qn)
 let lo_buffer  = v(xdut.xlobuf.a_p) - v(xdut.xlobuf.a_n)
 
-wrdata diagnostic.txt v(xdut.xcore.xgm.s_p) v(xdut.xcore.xgm.s_n) v(xdut.xcore.xgm.tail)
+wrdata diagnostic.txt v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vb_tail) v(xdut.vb_bleed)
++ v(xdut.xcore.xgm.s_p) v(xdut.xcore.xgm.s_n) v(xdut.xcore.xgm.tail)
 + tail_i bleed_p_i bleed_n_i quad_p_i quad_n_i
 + tail_m pair_p_m pair_n_m quad_1_m quad_2_m quad_3_m quad_4_m bleed_p_m bleed_n_m sink_p_m sink_n_m
 + lo_tail_m lo_pair_p_m lo_pair_n_m lo_quad lo_buffer

@@ -78,7 +78,8 @@ def lo_peak(time, drive, start=START, end=END):
 
 def figures():
     """Currents in mA, the driven share, the LO at the quad and each margin in V."""
-    names = ["time", "v(xdut.xcore.xgm.s_p)", "v(xdut.xcore.xgm.s_n)", "v(xdut.xcore.xgm.tail)"]
+    names = ["time", "v(vdd)", "v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.vb_tail)", "v(xdut.vb_bleed)",
+             "v(xdut.xcore.xgm.s_p)", "v(xdut.xcore.xgm.s_n)", "v(xdut.xcore.xgm.tail)"]
     names += [name for group in CURRENTS.values() for name in group]
     names += [name for group in WINDOW_MARGINS.values() for name in group]
     for group, drive in CROSSING_MARGINS.values():
@@ -89,6 +90,18 @@ def figures():
     rows = []
     for figure, group in CURRENTS.items():
         rows.append((figure, 1e3 * sum(mean(time, vectors[name]) for name in group) / len(group)))
+    # load drop I_Q R_L, and R_L as that drop over the quad-half current (design review R25)
+    drop = mean(time, numpy.asarray(vectors["v(vdd)"])
+                - (numpy.asarray(vectors["v(xdut.out_p)"]) + numpy.asarray(vectors["v(xdut.out_n)"])) / 2)
+    half = dict(rows)["quad_half_ma"] * 1e-3
+    if half <= 0:
+        raise MeasureError("no current in the quad")
+    rows.append(("load_drop_v", drop))
+    rows.append(("load_ohm", drop / half))
+    # gate-source voltages of the two reference diodes, candidates for a held drop
+    rows.append(("reference_vgs_v", mean(time, vectors["v(xdut.vb_tail)"])))
+    bleed_vsg = numpy.asarray(vectors["v(vdd)"]) - numpy.asarray(vectors["v(xdut.vb_bleed)"])
+    rows.append(("bleed_vsg_v", mean(time, bleed_vsg)))
     rows.append(("driven_share", driven_share(time, vectors["v(xdut.xcore.xgm.s_p)"],
                                               vectors["v(xdut.xcore.xgm.s_n)"], vectors["v(xdut.xcore.xgm.tail)"])))
     rows.append(("lo_peak_v", lo_peak(time, vectors["lo_quad"])))

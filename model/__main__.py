@@ -225,8 +225,11 @@ def linearity(model):
     reference = abs(quad.single_tone(model, [amplitude_from_dbm(SMALL_DBM - 20)], quad.COMPRESSION_PHASES)[0][0])
     compression, curve = quad.input_compression(model, reference, highest)
     blocker, _ = quad.blocker_compression(model, highest)
+    # quad at the 1 dB input: starved if its least current nears zero, out of saturation if its V_DS does
+    least_current, least_drain_source = quad.extremes(model, amplitude_from_dbm(compression))
     return {"iip3_dbm": float(numpy.mean(intercepts)), "iip3_spread_db": float(numpy.ptp(intercepts)),
-            "icp1db_dbm": compression, "blocker_1db_dbm": blocker}, curve
+            "icp1db_dbm": compression, "blocker_1db_dbm": blocker,
+            "least_quad_half_1db_ma": least_current * 1e3, "least_quad_vds_1db_v": least_drain_source}, curve
 
 
 # ----------------------------------------------------------------------------

@@ -429,6 +429,14 @@ def conversion(mixer, emf, phases=16):
     return gain, float(solution.half_currents.min()), float(solution.drain_source.min()), solution
 
 
+def extremes(mixer, emf, phases=16):
+    """Least quad-half current and least quad V_DS over the LO period and the RF phases of one tone."""
+    if not math.isfinite(emf) or emf < 0:
+        raise ModelError(f"the tone's EMF {emf!r} is not a level")
+    solution = periodic(mixer.core, tone_drives(mixer.core, emf * _phases(phases), mixer.delays))
+    return float(solution.half_currents.min()), float(solution.drain_source.min())
+
+
 def two_tone(mixer, emf, spacing, grid=8):
     """Fundamentals and third-order products of two equal tones, on a grid of their phases.
 

@@ -128,7 +128,10 @@ def columns(stop=1.6e-6):
     wave = numpy.cos(2 * math.pi * 2e6 * time)
     tail = 0.35 + 0.0 * time
     return time, {
-        "time": time, "v(xdut.xcore.xgm.s_p)": tail + 0.4 + 0.3 * rf, "v(xdut.xcore.xgm.s_n)": tail + 0.4 - 0.1 * rf,
+        "time": time, "v(vdd)": 3.0 + 0 * time, "v(xdut.out_p)": 1.85 + 0.2 * wave,
+        "v(xdut.out_n)": 1.83 - 0.2 * wave, "v(xdut.vb_tail)": 0.84 + 0.01 * drive,
+        "v(xdut.vb_bleed)": 1.3 + 0 * time,
+        "v(xdut.xcore.xgm.s_p)": tail + 0.4 + 0.3 * rf, "v(xdut.xcore.xgm.s_n)": tail + 0.4 - 0.1 * rf,
         "v(xdut.xcore.xgm.tail)": tail,
         "tail_i": 3.0e-3 + 0 * time, "bleed_p_i": 0.70e-3 + 0 * time, "bleed_n_i": 0.66e-3 + 0 * time,
         "quad_p_i": 0.8e-3 + 0.1e-3 * wave, "quad_n_i": 0.84e-3 - 0.1e-3 * wave,
@@ -161,10 +164,11 @@ def test_script_figures(tmp_path):
     found = dict(line.split(" = ") for line in done.stdout.splitlines())
     expected = {"tail_ma": 3.0, "bleed_ma": 0.68, "quad_half_ma": 0.82, "driven_share": 0.75,
                 "margin_tail_v": 0.14, "margin_pair_v": 0.20, "margin_bleed_v": 1.0, "margin_sink_v": 0.55,
-                "margin_lo_tail_v": 0.3, "margin_quad_v": 0.45, "margin_lo_pair_v": 0.2, "lo_peak_v": 0.5}
+                "margin_lo_tail_v": 0.3, "margin_quad_v": 0.45, "margin_lo_pair_v": 0.2, "lo_peak_v": 0.5,
+                "load_drop_v": 1.16, "load_ohm": 1.16 / 0.82e-3, "reference_vgs_v": 0.84, "bleed_vsg_v": 1.7}
     assert sorted(found) == sorted(expected)
     for name, value in expected.items():
-        assert float(found[name]) == pytest.approx(value, abs=2e-3), name
+        assert float(found[name]) == pytest.approx(value, abs=2e-3, rel=1e-3), name
 
 
 def test_script_missing_vector(tmp_path):
@@ -202,3 +206,13 @@ def test_script_garbled(tmp_path):
     done = run(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def test_script_without_the_load_drop(tmp_path):
+    _, table = columns()
+    del table["v(xdut.out_n)"]
+    write_table(tmp_path / "diagnostic.txt", table)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "v(xdut.out_n)" in done.stderr

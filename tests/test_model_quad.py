@@ -164,3 +164,22 @@ def test_demand_holds_coefficients_beyond_its_levels():
     assert demand.outside == 1
     with pytest.raises(ModelError):
         quad.Demand([1.0], [numpy.zeros((1, 2))])
+
+
+def test_extremes_at_a_level_follow_the_tone():
+    mixer = _mixer(_core())
+    # no RF: the same least figures as the conversion's solution at no RF
+    current, drain_source = quad.extremes(mixer, 0.0)
+    solution = quad.periodic(mixer.core, quad.tone_drives(mixer.core, [0.0], (0.0, 0.0)))
+    assert current == pytest.approx(float(solution.half_currents.min()), rel=1e-9)
+    assert drain_source == pytest.approx(float(solution.drain_source.min()), rel=1e-9)
+    # a large tone takes current from one half and swings the drains down
+    large_current, large_drain_source = quad.extremes(mixer, amplitude_from_dbm(-10))
+    assert large_current < current
+    assert large_drain_source < drain_source
+
+
+@pytest.mark.parametrize("emf", [-1e-3, float("nan"), float("inf")])
+def test_extremes_refuse_a_garbled_level(emf):
+    with pytest.raises(ModelError):
+        quad.extremes(_mixer(_core()), emf)
