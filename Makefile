@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all build layout rules sim test signoff $(CONFIGS:%=signoff-%) diagnostic offset-200 \
         plots model-plots model-records layout-plot clean lo-drive iref-range ports if-port \
-        divider-range iq-records model-check
+        divider-range iq-records model-check compression-stretch-plot
 
 all: test
 
@@ -137,6 +137,10 @@ RUN ?= $(shell git rev-parse --short HEAD)
 model-records:
 	python3 doc/model_records.py build/signoff $(RUN) > build/model-against-transistors.md
 	mv build/model-against-transistors.md doc/notes/model-against-transistors.md
+
+# Trade of the compression stretch levers, from the table of the model runs
+compression-stretch-plot:
+	python3 doc/compression_stretch_plot.py plot doc/notes/compression-stretch.csv doc/plots/compression_stretch.png
 
 # Picture of the drawn core
 layout-plot: layout

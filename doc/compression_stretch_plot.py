@@ -2,8 +2,8 @@
 # compression_stretch_plot.py  gain against compression over the stretch levers
 # ============================================================================
 # python3 doc/compression_stretch_plot.py table CSV LEVER:SETTING:CORE:FOLDER ...
-# reads the model bench's runs that signoff sim left in each folder and
-# writes one line a point. python3 doc/compression_stretch_plot.py plot CSV
+# reads the model bench's runs that signoff sim left in each folder (several
+# joined by '+') and writes one line a point. python3 doc/compression_stretch_plot.py plot CSV
 # PNG draws the least gain of ss_bcs_hot and ff_hot against the least 1 dB
 # point of ss_cold and ff_cold, one curve a lever. Both files are generated.
 
@@ -29,32 +29,38 @@ STRETCH_DBM = -9.0
 GAIN_LIMIT_DB = 10.0
 
 
-def printed(folder, corner, name):
-    """One figure that the model bench printed at a corner, or nan where the run has none."""
-    log = Path(folder) / "spec" / "model" / corner / "command.log"
-    if not log.is_file():
+def printed(folders, corner, name):
+    """One figure that the model bench printed at a corner in one of the folders, or nan where none has it."""
+    logs = [Path(folder) / "spec" / "model" / corner / "command.log" for folder in folders]
+    logs = [log for log in logs if log.is_file()]
+    if not logs:
         return math.nan
-    found = re.findall(rf"(?m)^{name} = (\S+)$", log.read_text(encoding="utf-8", errors="replace"))
+    if len(logs) > 1:
+        raise SystemExit(f"{corner}: run in more than one folder of the point")
+    found = re.findall(rf"(?m)^{name} = (\S+)$", logs[0].read_text(encoding="utf-8", errors="replace"))
     if len(found) != 1:
-        raise SystemExit(f"{log}: {name} printed {len(found)} times")
+        raise SystemExit(f"{logs[0]}: {name} printed {len(found)} times")
     return float(found[0])
 
 
 def table(path, points):
-    """One line a point, LEVER:SETTING:CORE:FOLDER, the folder's runs read."""
+    """One line a point, LEVER:SETTING:CORE:FOLDER, where FOLDER may join several with '+'."""
     rows = []
     for point in points:
         parts = point.split(":")
         if len(parts) != 4:
             raise SystemExit(f"{point}: not LEVER:SETTING:CORE:FOLDER")
-        lever, setting, core, folder = parts
-        if not Path(folder, "spec", "model").is_dir():
-            raise SystemExit(f"{folder}: no model runs")
-        row = {"lever": lever, "setting": setting, "core": core, "run": Path(folder).name}
+        lever, setting, core, joined = parts
+        folders = joined.split("+")
+        for folder in folders:
+            if not Path(folder, "spec", "model").is_dir():
+                raise SystemExit(f"{folder}: no model runs")
+        row = {"lever": lever, "setting": setting, "core": core,
+               "run": " ".join(Path(folder).name for folder in folders)}
         for column, corner, name in FIGURES:
-            row[column] = printed(folder, corner, name)
+            row[column] = printed(folders, corner, name)
         if all(math.isnan(row[column]) for column, _, _ in FIGURES):
-            raise SystemExit(f"{folder}: no figure at any corner")
+            raise SystemExit(f"{joined}: no figure at any corner")
         rows.append(row)
     with open(path, "w", encoding="utf-8", newline="") as handle:
         handle.write(HEADER + "\n")

@@ -63,3 +63,15 @@ def test_plot_refuses_another_table(tmp_path):
     table.write_text("a,b\n1,2\n")
     done = script("plot", str(table), str(tmp_path / "trade.png"))
     assert done.returncode != 0
+
+
+def test_table_joins_folders_and_refuses_a_corner_twice(tmp_path):
+    cold = model_run(tmp_path / "model_cold", {"ss_cold": {"icp1db_dbm": -9.5}})
+    hot = model_run(tmp_path / "model_hot", {"ff_hot": {"transistor_cg_db": 11.2}})
+    table = tmp_path / "trade.csv"
+    done = script("table", str(table), f"shift:0.35 V:extracted:{cold}+{hot}")
+    assert done.returncode == 0, done.stderr
+    assert table.read_text().splitlines()[2].split(",")[-1] == "11.200"
+    done = script("table", str(table), f"shift:0.35 V:extracted:{cold}+{cold}")
+    assert done.returncode != 0
+    assert "more than one folder" in done.stderr
