@@ -54,18 +54,20 @@ test: build layout
 # ----------------------------------------------------------------------------
 # Sign-off lanes
 # ----------------------------------------------------------------------------
-# On 6 cores or more the mixer's configuration takes all cores but two, and
-# the other configurations run on two lanes of one core each, side by side.
-# Below 6 cores the configurations run one after another on every core. So no
-# more runs than cores go at once, and each run's time is its CPU time.
-# GNU time records each configuration's wall and CPU seconds in build/run-time.
+# On 8 cores or more the mixer's configuration takes all cores but three, the
+# crossings run on a lane of two cores, and the margins and then the drawn
+# core on a lane of one, side by side. Below 8 cores the configurations run
+# one after another on every core. So no more runs than cores go at once, and
+# each run's time is its CPU time. GNU time records each configuration's wall
+# and CPU seconds in build/run-time.
 
-CORES        := $(shell nproc)
-LANE_MIXER   := ilmix
-LANE_FIRST   := crossings ilmix_core
-LANE_SECOND  := margins
-MIXER_CORES  := $(shell expr $(CORES) - 2)
-JOBS         ?= $(CORES)
+CORES          := $(shell nproc)
+LANE_MIXER     := ilmix
+LANE_FIRST     := crossings
+LANE_SECOND    := margins ilmix_core
+MIXER_CORES    := $(shell expr $(CORES) - 3)
+CROSSING_CORES := 2
+JOBS           ?= $(CORES)
 
 ifneq ($(sort $(LANE_MIXER) $(LANE_FIRST) $(LANE_SECOND)),$(sort $(CONFIGS)))
 $(error the sign-off lanes do not hold every configuration in signoff/: $(sort $(CONFIGS)))
@@ -76,7 +78,7 @@ endif
 signoff: layout
 	@rm -rf build/run-time
 	@mkdir -p build/run-time
-ifeq ($(shell test $(CORES) -ge 6 && echo wide),wide)
+ifeq ($(shell test $(CORES) -ge 8 && echo wide),wide)
 	$(MAKE) --no-print-directory -O -k -j 3 lane-mixer lane-first lane-second
 else
 	$(MAKE) --no-print-directory -k -j 1 $(CONFIGS:%=signoff-%) JOBS=$(CORES)
@@ -89,7 +91,7 @@ lane-mixer:
 	@$(call LANE,$(LANE_MIXER),$(MIXER_CORES))
 
 lane-first:
-	@$(call LANE,$(LANE_FIRST),1)
+	@$(call LANE,$(LANE_FIRST),$(CROSSING_CORES))
 
 lane-second:
 	@$(call LANE,$(LANE_SECOND),1)

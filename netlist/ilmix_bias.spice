@@ -47,11 +47,11 @@ xrbf   bd    vb_bleed vss rppd w=0.5u l=5u                ; 2.5 kohm filter
 xcbl   vdd   vb_bleed cap_cmim w=36u l=36u                ; 2.0 pF to vdd, the bleed sources' reference
 
 * Quad gate bias
-* A pair replica follows vb_rf down to the pair's source voltage, and 0.4 V of shift
+* A pair replica follows vb_rf down to the pair's source voltage, and 0.3 V of shift
 * in rsh sets the pair's drain-source voltage. A quad replica adds the quad's own VGS.
 xmsf   vdd   vb_rf slo vss sg13_hv_nmos w=11.093u l=0.6u  ; pair replica as follower at 50 uA, 0.6 um at vdd, same W/L
 xmsk   slo   vb_tail vss vss sg13_hv_nmos w=40u l=1u ng=2  ; 2 units, 100 uA, follower and shift currents
-xrsh   hlo   slo   vss rppd w=0.5u l=15u                  ; 8 kohm, 0.4 V at 50 uA
+xrsh   hlo   slo   vss rppd w=0.5u l=11.25u               ; 6 kohm, 0.3 V at 50 uA, quad room at 3.0 V
 xmqr   vb_lo vb_lo hlo vss sg13_hv_nmos w=4.7u l=0.45u    ; quad replica at the crossing current density
 xmplo  vb_lo pd    vdd vdd sg13_hv_pmos w=20u l=2u ng=2    ; 50 uA
 xclo   vb_lo vss   cap_cmim w=36u l=36u                   ; 2.0 pF, holds vb_lo against LO from the gate resistors

@@ -5,8 +5,8 @@
 .subckt ilmix_lobuf vdd vss lo_p lo_n lo_qp lo_qn vb_lobuf vb_lo vb_tail
 
 * Input coupling and bias
-xcip   lo_p  a_p   cap_cmim w=30u l=30u                   ; 1.35 pF, 0.3 dB against the pair's 45 fF a side
-xcin   lo_n  a_n   cap_cmim w=30u l=30u
+xcip   lo_p  a_p   cap_cmim w=20u l=20u                   ; 0.6 pF, 0.6 dB against the pair's gate
+xcin   lo_n  a_n   cap_cmim w=20u l=20u
 xrip   vb_lobuf a_p vss rppd w=0.5u l=20u                 ; 10 kohm, 200 times the 50 ohm drive
 xrin   vb_lobuf a_n vss rppd w=0.5u l=20u
 
