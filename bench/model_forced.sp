@@ -85,8 +85,10 @@ wrdata follower.txt v(follow_p) v(if_p)
 
 * Forced levels less vb_lo, and the gates of the admittance runs
 * Under the LO up to -3 dBm, x spans vb_lo less 1.29 V to vb_lo plus 0.55 V
-* over the corners.
-set levels = ( -1.4 -1.15 -0.9 -0.6 -0.25 0.15 0.6 )
+* over the corners. The pair's triode edge lies near vb_lo less 0.7 V with the
+* quad gate shift of 0.3 V, and the spline through levels 0.3 V apart there
+* read the held gain 0.103 dB low at tt, so -0.75 and -0.45 are added.
+set levels = ( -1.4 -1.15 -0.9 -0.75 -0.6 -0.45 -0.25 0.15 0.6 )
 set biases = ( held crossing )
 set gates = ( 0.5 0 )
 
@@ -94,7 +96,7 @@ set gates = ( 0.5 0 )
 * then at the RF with the quad off
 * A real vector in an .ac plot is written as one column, so the DC levels
 * are made complex by adding zero times an admittance.
-foreach index 1 2 3 4 5 6 7
+foreach index 1 2 3 4 5 6 7 8 9
   alter vxp dc = $levels[$index]
   alter vxn dc = $levels[$index]
   op
@@ -151,7 +153,7 @@ alter eqn gain = 0
 alter vqp dc = 0
 alter vqn dc = 0
 save i(vxp) i(vxn) v(rf_step) v(envelope) v(xcore.x_p) v(xcore.x_n) v(vb_lo)
-foreach index 1 2 3 4 5 6 7
+foreach index 1 2 3 4 5 6 7 8 9
   alter vxp dc = $levels[$index]
   alter vxn dc = $levels[$index]
   tran 46p 27.93n 0 46p

@@ -5,7 +5,7 @@ ilmix design review
 1. Findings
 ===========
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. A review of the first landing (cases L1 to L5) ran the shortest benches at the crossings of the ranges and read every netlist and bench, a second review of the layout and model plans (cases R8 to R12) read signoff's help and code and worked its cases by hand, a third review of the I/Q pair's plan (cases R13 to R17) read the plan, the built netlists and the measured figures, and a fourth review of the model plan (cases R18 to R22) read the model, its decks and its notes. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the CI run of commit acce31a, with the core drawn and extracted in every configuration but signoff/margins.toml, which runs the schematic, unless the row names another run. The CI run of commit 22c949f, which added the model, gave the same row figures.
+The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added case S1. A review of the first landing (cases L1 to L5) ran the shortest benches at the crossings of the ranges and read every netlist and bench, a second review of the layout and model plans (cases R8 to R12) read signoff's help and code and worked its cases by hand, a third review of the I/Q pair's plan (cases R13 to R17) read the plan, the built netlists and the measured figures, a fourth review of the model plan (cases R18 to R22) read the model, its decks and its notes, and a fifth review of the plan's work beyond the specification (cases R23 to R27) read the netlists, configurations, datasheet and notes with held-out runs of the I/Q pair at its crossings beside them. The table below keeps each failing case, its severity, the fix taken and the test or run that covers it. Figures are from the CI run of commit acce31a, with the core drawn and extracted in every configuration but signoff/margins.toml, which runs the schematic, unless the row names another run. The CI run of commit 22c949f, which added the model, gave the same row figures.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,31 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - medium
      - C_x comes from the imaginary part of the forcing sources' admittance at 1.733 GHz at every forced level, with the gates held and at the crossing and the drains held at AC ground, so that nothing reached through a channel counts. It reads 220 to 230 fF at the held x level, 60 % above the old 139 fF. The part above the pair side's is the quad's own, which each conducting device couples to its gate.
      - The model's least quad-half current at -30 dBm against the starvation bench, which runs the schematic core. The model on the schematic core (`signoff sim signoff/ilmix.toml model -j 5 --schematic` on commit 333f1f1, outside CI) reads within 0.03 mA at tt (+0.025), ss_hot (+0.026) and ff_cold (-0.003), and misses at ss_cold (-0.055) and ff_hot (-0.033). With the core extracted, as CI runs it, C_x is about 45 fF larger and it reads 0.039 to 0.057 mA below the bench. signoff/pending lists the aim as missed, with its attempts in doc/notes/model-gain-agreement.md, section 4.4.
+   * - R23
+     - The I/Q pair's weakest case was no row. At slow MOS with fast passives, 85 C and 3.0 V (ss_bcs_hot) its weaker path read 10.58 dB against the single mixer's 11.11 dB, and 9.99 dB with 2LO at -9 dBm a side, so a lever screened on the single mixer could pass CI and lose the pair's 10 dB.
+     - high
+     - The pair's conversion joins signoff/crossings.toml at ss_bcs_hot and at fast MOS with slow passives, -40 C and 3.0 V (ff_wcs_cold), with its gain (10 dB) and image rejection (30 dB) limits. The loss was traced to the divider's drive, a near-square wave of 0.786 V whose fundamental lay 1.7 dB below the single mixer's sine, and not to the shared rf pin or the bias nets. The divider's tails went from 44 to 52 units (note "Drive of the I/Q pair").
+     - The rows iq_cg_crossings and iq_image_rejection_crossings in the CI run of commit de3655e, 10.90 dB and 65.9 dB at ss_bcs_hot and 16.36 dB and 61.6 dB at ff_wcs_cold. The pair's weaker path lies within 0.2 dB of the single mixer at every corner and crossing (note "Drive of the I/Q pair", section 9). The trade curve of the compression levers takes the single mixer's gain from the model, and the pair's offset from it is stated beside the curve in the datasheet.
+   * - R24
+     - The divider's drive budget had no row and about 0.15 dB of gain over the LO buffer's need at ss_bcs_hot, and a held-back slip of the divider's drive left 0.40 V of swing and 8.7 dB of gain there while every row passed.
+     - high
+     - The least swing at the LO buffers' inputs is a row of the project's own, at least 0.67 V at every corner (signoff/ilmix.toml) and at ss_bcs_hot (signoff/crossings.toml), with the planted slip divider_tail_length, both tails typed 2 um long. The tails of 52 units raised the swing at ss_bcs_hot from 0.794 to 0.98 V. The pair's 2LO range is stated by its gain, and the divider's own range apart from it. The buffer's input coupling of 1.35 pF was tried and taken back, since it cost the single mixer compression at ss_cold. The divider's R_L C is checked again when the divider is drawn.
+     - The divider_swing rows in the CI run of commit de3655e (least SWING_LEAST) and the fault check, which caught the slip. The 2LO sweep at ss_bcs_hot on commit 13e80f8 held 10 dB down to -12 dBm a side, and the landed design read IQ_MINUS9 at -9 dBm a side there (note "Drive of the I/Q pair", sections 6 and 9).
+   * - R25
+     - A load drop held against the resistor corner needs a voltage that the corners do not move, and the candidates either cancel the correction or move the wrong way at the slow, cold corners.
+     - high
+     - The voltage was named and shown before any build. The diagnostic bench now prints the load drop, the load and the reference diodes' gate-source voltages. I_Q R_L spans -12.0 to +11.7 % of its typical value over the eight cases, and no voltage available here holds it within 3 %: an NMOS V_GS spans 9.4 % each way, the bleed diode's V_SG 7.8 % and the supply 9.1 %. The lever was not built, and the quad gate shift and the bleed share led (note "Compression stretch", sections 2 and 3).
+     - The diagnostic bench of signoff/margins.toml at the eight cases, outside CI on the tree of commit 8426bee, and the compression rows with the core extracted in the CI run of commit de3655e, -9.85 dBm at ss_cold, -8.92 dBm at ss_hot and -10.14 dBm at ff_wcs_cold. The stretch stays unmet at ss_cold and ff_cold and is listed in signoff/pending.
+   * - R26
+     - A low-power mode through the shared bias would scale the divider's tails and the quad gate shift with the reference, stopping the divider and taking the pair's margin at ss_bcs_hot.
+     - medium
+     - Planned for the modes, after every block is drawn: the mode switches gate-connected unit groups of the tail, the bleed, the bleed reference and the LO buffer's tail, and keeps vb_tail, the shift's current and the divider at full current, with rows of its own.
+     - Not built. The modes are the last step of the plan's work beyond the specification.
+   * - R27
+     - Extracted finger by finger, the LO chain, the followers and the bias would add about 60 MOS instances to the mixer and 240 to the pair, about 50 CPU minutes on CI.
+     - medium
+     - Planned for the drawn blocks: each block's drawing is timed first with one extracted conversion and one iq_conversion run, the LO chain is drawn first, and runs are cut only where before and after trials show the figures unmoved.
+     - Not built. The CI run of commit de3655e, with the pair's crossings added, took CI_WALL minutes on 8 cores and CI_CPU CPU minutes, as the README's run-time section gives.
 
 2. Sound as planned
 ===================

@@ -28,7 +28,7 @@ from model.blocks import complex_table, load_table
 SIDES = ("p", "n")
 
 # Forced quad-source levels less vb_lo, as written in bench/model_forced.sp
-X_OFFSETS = (-1.4, -1.15, -0.9, -0.6, -0.25, 0.15, 0.6)
+X_OFFSETS = (-1.4, -1.15, -0.9, -0.75, -0.6, -0.45, -0.25, 0.15, 0.6)
 
 # Stepped RF of the forced transient, whole RF periods a step
 # The first step carries no RF and gives c_0.

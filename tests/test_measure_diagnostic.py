@@ -171,14 +171,15 @@ def test_script_figures(tmp_path):
         assert float(found[name]) == pytest.approx(value, abs=2e-3, rel=1e-3), name
 
 
-def test_script_missing_vector(tmp_path):
+@pytest.mark.parametrize("vector", ["lo_buffer", "v(xdut.out_n)"])
+def test_script_missing_vector(tmp_path, vector):
     _, table = columns()
-    del table["lo_buffer"]
+    del table[vector]
     write_table(tmp_path / "diagnostic.txt", table)
     done = run(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
-    assert "lo_buffer" in done.stderr
+    assert vector in done.stderr
 
 
 def test_script_run_ends_before_the_window(tmp_path):
@@ -206,13 +207,3 @@ def test_script_garbled(tmp_path):
     done = run(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
-
-
-def test_script_without_the_load_drop(tmp_path):
-    _, table = columns()
-    del table["v(xdut.out_n)"]
-    write_table(tmp_path / "diagnostic.txt", table)
-    done = run(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "v(xdut.out_n)" in done.stderr

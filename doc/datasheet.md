@@ -4,9 +4,9 @@
 
 ilmix is a double-balanced Gilbert down-conversion mixer IP for zero-IF receivers of frequency-hopped BFSK sensor nodes in the 863 to 870 MHz band. It is built on the 3.3 V sg13_hv MOS devices of IHP SG13G2 with the kit's rsil, rppd and cap_cmim passives, and it runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 45 % of each pair device's current. The pair then runs at 1.5 mA a side for linearity while the quad and its 1.4 kohm rppd loads carry 0.84 mA a side, which keeps 1.2 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 2.1 V.
+The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 39 % of each pair device's current. The pair then runs at 1.78 mA a side for its transconductance while the quad and its 1.0 kohm rppd loads carry 1.08 mA a side, which keeps 1.1 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 1.8 V.
 
-The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. Figures marked extracted in section 3 come from the CI run of commit 847fea1, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only), with the read windows of section 8. Figures marked extracted elsewhere come from the CI run of commit acce31a, whose netlists are those of 847fea1 and whose benches read longer windows, and the model's figures of section 10 from the CI run of commit 22c949f, before the model's decks were shortened. Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node. A section that names another run says so.
+The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. This datasheet describes the design of commit de3655e, with the noise stretch's core (note "Noise stretch"), the quad gate shift of 0.3 V (note "Compression stretch") and the divider's tails of 52 units (note "Drive of the I/Q pair"). Figures marked extracted, the margins of section 4 and the figures of sections 8 to 11 come from the CI run of commit de3655e, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only), with the read windows of section 8. That run failed, because the model bench stopped at tt and one planted fault could then catch nothing (sections 8 and 10). Every other row of its four configurations was met, the stretch of -9 dBm compression excepted, which gates nothing (section 3.1). Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with 30 fF of estimated wiring on each quad-source node, on the netlists before the noise stretch and the quad gate shift, and they were not run again on this design. The records of section 2 were also made on earlier netlists. A section that names another run says so.
 
 ## 2. Pins
 
@@ -38,6 +38,8 @@ The LO level was swept at ff_hot, the corner of least gain, with the conversion 
 
 Every row holds at ff_hot from -9 to +3 dBm a side on the schematic. The gain sets the lower edge, near -9.8 dBm by interpolation, and no upper edge was reached. With the core extracted, the conversion bench gave 10.22 dB at -9 dBm and 9.13 dB at -10.5 dBm, so the lower edge there lies near -9.3 dBm, about 6 dB below the nominal -3 dBm.
 
+These records were made on the netlists of commit ea045a8, before the noise stretch and the quad gate shift of 0.3 V, and were not run again on the design of commit de3655e. The LO buffer's input coupling is 0.6 pF, as in those records (note "Drive of the I/Q pair", section 4).
+
 ### 2.2 Reference current range
 
 The reference current was swept with the conversion bench at ff_hot, the corner of least gain, and at tt, and with the compression bench at ss_cold, the corner of least compression, all on the schematic. The current is set by the bench parameter iref_current, and each run was checked to carry its value at the source. The figures were made by `make iref-range` (40 to 60 uA) on the netlists and benches of commit ea045a8, with 30, 35 and 57.5 uA run after it to find the edges, and are given in the next table. The largest IF harmonic stays below -71 dBc at every value.
@@ -56,6 +58,8 @@ The reference current was swept with the conversion bench at ff_hot, the corner 
 
 Every row holds from 35 to 55 uA on the schematic. The gain sets the lower edge near 32 uA, and the compression at ss_cold sets the upper edge near 55.6 uA, only 11 % above the nominal 50 uA. With the core extracted, the gain at ff_hot was 10.21 dB at 35 uA and 10.86 dB at 40 uA, which puts the lower edge near 33.7 uA. The compression at ss_cold is best at 40 to 45 uA and falls by 1.8 dB from 50 to 55 uA, so the reference must hold 50 uA within about +10 % and -30 %.
 
+These records were made on the netlists of commit ea045a8, before the noise stretch and the quad gate shift of 0.3 V, and were not run again on the design of commit de3655e. The quad gate shift follows iref through its rppd, so the upper edge set by the compression at ss_cold may lie elsewhere on this design.
+
 ### 2.3 Input impedances
 
 The input impedances of rf, lo_p and lo_n at 868 MHz come from an .ac run of the whole mixer with the core extracted, at the operating point with the LO at rest, so the quad sits at its crossing. Each pin in turn takes a test current while every source keeps its 50 ohm, which the post script then takes out. The figures were made by `make ports` on the netlists and benches of commit ea045a8 and are given in the next table, as series parts, as a resistance in parallel with a capacitance, and as a reflection coefficient against 50 ohm.
@@ -73,6 +77,8 @@ The input impedances of rf, lo_p and lo_n at 868 MHz come from an .ac run of the
 
 The lo_n pin matches lo_p within 0.1 kohm and 0.1 fF at every corner. Every pin is a high impedance, with a return loss below 0.1 dB against 50 ohm, so an LNA sees the rf pin as about 0.27 pF, and each LO pin sees nearly the whole peak EMF of its source. The LO pins' impedance with the LO running is a large-signal figure, which this small-signal run does not give.
 
+These records were made on the netlists of commit ea045a8, before the noise stretch and the quad gate shift of 0.3 V, and were not run again on the design of commit de3655e. The pair of 320 um, twice the width of those netlists, loads the rf pin with more gate capacitance than the table gives.
+
 ### 2.4 IF outputs
 
 The IF outputs are DC-coupled, so a channel filter after the mixer must accept their common mode and their output impedance. The common mode is the mean of if_p and if_n over 173 whole LO periods of a transient with the LO running and no RF. The differential output impedance comes from .ac runs at 20 kHz, in the BFSK signal band, and at 2 MHz, with the two 2 pF loads taken out. Both come from the core extracted, by `make if-port` on the netlists and benches of commit ea045a8, and are given in the next table.
@@ -87,120 +93,152 @@ The IF outputs are DC-coupled, so a channel filter after the mixer must accept t
 
 The common mode is the supply less the load drop and the followers' VGS, so it spans 0.69 to 1.51 V over the corners, and the two outputs differ by 0.13 mV or less without mismatch. Each output is a source follower, so each side drives the filter from about half the differential figure, 285 to 371 ohm.
 
+These records were made on the netlists of commit ea045a8, before the noise stretch and the quad gate shift of 0.3 V, and were not run again on the design of commit de3655e. The load drop is now 0.97 to 1.22 V over the corners (section 4), so the common mode differs from the table.
+
 ## 3. Characteristics
 
-The rows of the specification are given in the next table with the extracted figure at each corner and the schematic figure below it. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.0 V, 85 C), with the slow or fast resistor and capacitor corners beside the slow or fast MOS.
+The rows of the specification are given in the next table with the extracted figure at each corner and the schematic figure below it. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.0 V, 85 C), with the slow or fast resistor and capacitor corners beside the slow or fast MOS. The extracted figures come from the CI run of commit de3655e, and the schematic figures from the earlier netlists of commit 4d1c76f.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Conversion gain, extracted (dB) | 12 at tt, 10 elsewhere | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
-| Conversion gain, schematic (dB) | | 13.87 | 15.37 | 12.53 | 14.75 | 11.93 |
-| Largest IF harmonic at -30 dBm, extracted (dBc) | at most -30 | -75.4 | -73.6 | -73.2 | -73.9 | -78.8 |
-| Largest IF harmonic at -30 dBm, schematic (dBc) | | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
-| Input 1 dB compression, extracted (dBm) | at least -12 | -7.38 | -10.26 | -9.50 | -8.35 | -7.06 |
-| Input 1 dB compression, schematic (dBm) | | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
-| IIP3 from the model, extracted (dBm) | at least -3 | 0.94 | -1.34 | 0.51 | -0.48 | 2.18 |
-| Model conversion gain less the transistors', extracted (dB) | within 0.5 | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
+| Conversion gain, extracted (dB) | 12 at tt, 10 elsewhere | 13.93 | 15.63 | 13.05 | 14.49 | 11.71 |
+| Conversion gain, schematic of commit 4d1c76f (dB) | | 13.87 | 15.37 | 12.53 | 14.75 | 11.93 |
+| Largest IF harmonic at -30 dBm, extracted (dBc) | at most -30 | -74.8 | -72.9 | -76.7 | -78.6 | -77.5 |
+| Largest IF harmonic at -30 dBm, schematic of commit 4d1c76f (dBc) | | -73.6 | -77.6 | -66.7 | -71.9 | -77.3 |
+| Input 1 dB compression, extracted (dBm) | at least -12 | -8.44 | -9.85 | -8.92 | -9.29 | -8.00 |
+| Input 1 dB compression, schematic of commit 4d1c76f (dBm) | | -7.39 | -10.33 | -9.65 | -8.28 | -7.20 |
+| IIP3 from the model, extracted (dBm) | at least -3 | no figure, 0.94 in the CI run of commit d2c7c8b | -1.42 | 0.59 | -0.93 | 0.72 |
+| Model conversion gain less the transistors', extracted (dB) | within 0.5 | no figure, -0.198 in the CI run of commit d2c7c8b | -0.265 | -0.274 | -0.249 | -0.282 |
 
-Extraction costs 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated. It moves the compression point by less than 0.15 dB either way, in runs at the 2 MHz IF. The extracted compression figures here and at the crossings come from the CI run of commit d2c7c8b, whose compression bench reads a 4 MHz IF, which moved the 1 dB points by -0.039 dB (ss_cold) to +0.0003 dB (ff_hot) against the 2 MHz figures of the CI run of commit 9d6417a (note "Compression and starvation at a 4 MHz IF"), and the schematic compression figures from the earlier runs at 2 MHz. The model's rows come from the same CI run.
+The schematic rows were not run again on this design, so they do not measure what extraction costs here. On the netlists of commit 847fea1 extraction cost 0.10 to 0.16 dB of gain at every corner, mostly through the 64 fF of wiring on each quad-source node against the 30 fF that the schematic estimated, and the drawn core of this design carries 70 fF there (section 6). The extracted compression figures come from the compression bench at a 4 MHz IF (section 8), and the schematic ones from the earlier runs at 2 MHz. The model bench stopped at tt in the CI run of commit de3655e (section 10), so the model's rows have no figure at tt on this design, and their cells there give the figure of the CI run of commit d2c7c8b, on the netlists before the noise stretch.
 
-The same rows at the crossings of the ranges are given in the next table. The gain at ss_bcs_hot and the compression at ff_wcs_cold are rows of signoff/crossings.toml with the core extracted, since the crossings hold the least gain and the worst compression of any case run. The other figures of the table are schematic.
+The same rows at the crossings of the ranges are given in the next table. The gain at ss_bcs_hot and the compression at ff_wcs_cold are rows of signoff/crossings.toml with the core extracted, since the crossings hold the least gain and the worst compression of any case run, and the harmonic at ss_bcs_hot comes from the same conversion run, all in the CI run of commit de3655e. The other figures of the table are schematic, from the earlier netlists of commit 4d1c76f. The I/Q pair's rows at the crossings are given in section 11.5.
 
 | Figure | Limit | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold |
 |---|---|---|---|---|
 | Supply and temperature | | 3.0 V, 85 C | 3.0 V, -40 C | 3.6 V, -40 C |
-| Conversion gain, extracted (dB) | 10 | 11.11 | | |
-| Conversion gain, schematic (dB) | | 11.28 | 15.96 | 14.15 |
-| Largest IF harmonic at -30 dBm, schematic (dBc) | | -75.5 | -69.6 | -75.3 |
-| Input 1 dB compression, extracted (dBm) | -12 | | -10.86 | |
-| Input 1 dB compression, schematic (dBm) | | -7.04 | -10.96 | -7.96 |
+| Conversion gain, extracted (dB) | 10 | 11.02 | | |
+| Conversion gain, schematic of commit 4d1c76f (dB) | | 11.28 | 15.96 | 14.15 |
+| Largest IF harmonic at -30 dBm, extracted (dBc) | | -78.0 | | |
+| Largest IF harmonic at -30 dBm, schematic of commit 4d1c76f (dBc) | | -75.5 | -69.6 | -75.3 |
+| Input 1 dB compression, extracted (dBm) | -12 | | -10.14 | |
+| Input 1 dB compression, schematic of commit 4d1c76f (dBm) | | -7.04 | -10.96 | -7.96 |
 
 The typical-only rows are given in the next table.
 
-| Figure | Limit | Extracted | Schematic |
+| Figure | Limit | Extracted | Schematic of commit 4d1c76f |
 |---|---|---|---|
-| SSB noise figure estimate | at most 15 dB | 13.62 dB | 14.55 dB |
-| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 13.97 mV | 20.3 mV |
-| Supply power with the LO running, iref included | at most 20 mW | 18.22 mW | 18.22 mW |
+| SSB noise figure estimate | at most 15 dB | 11.97 dB | 14.55 dB |
+| IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 12.86 mV | 20.3 mV |
+| Supply power with the LO running, iref included | at most 20 mW | 19.73 mW | 18.22 mW |
 
-Extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic, where they keep 0.45 dB and 9.7 mV of margin. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda), and the quad's length mismatch leads the change (doc/notes/offset-after-extraction.md).
+On the same netlists, extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic. Neither was run on the schematic of this design. The schematic estimate of the noise stretch's core with the quad gate shift of 0.4 V was 13.39 dB (note "Noise stretch", section 5), 1.6 dB inside the limit. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples on the netlists of commit 0070fda, and the quad's length mismatch leads the change (doc/notes/offset-after-extraction.md). It was not run again on this design.
 
-The stretch rows of -9 dBm compression and 12 dB noise figure are missed, at -10.22 dBm (ss_cold, extracted) and 13.62 dB (extracted). The two model rows come from the model bench of section 10, and both are met at every corner.
+The two model rows come from the model bench of section 10. Both are met at ss_cold, ss_hot, ff_cold and ff_hot. At tt they have no figure, which the CI run of commit de3655e counts as an error of its spec check.
 
 The gain against the RF level at each corner is plotted below. The dashed line marks the -12 dBm limit.
 
 ![Conversion gain against RF level](plots/compression.png)
 
-The least current of either quad half over each level's read window is plotted below for the corners and the crossings (dashed). It comes from the starvation bench, which steps the RF through -30, -15 and -12 dBm on the schematic, since it reads the core's devices. It shows where the bleed starts to starve the quad, from -15 dBm at the cold corners, 4 to 5 dB below the 1 dB point, because a half that is off for part of each RF period still carries the rest.
+The least current of either quad half over each level's read window is plotted below for the corners and the crossings (dashed). It comes from the starvation bench, which steps the RF through -30, -15 and -12 dBm on the schematic, since it reads the core's devices. It shows where the bleed starts to starve the quad, from -15 dBm at the cold corners, about 5 dB below the 1 dB point, because a half that is off for part of each RF period still carries the rest.
 
 ![Least quad-half current against RF level](plots/quad_current.png)
 
-Both plots were drawn by doc/plots.py from the CI run of commit acce31a.
+Both plots were drawn by doc/plots.py (`make plots`) from the CI run of commit de3655e.
+
+### 3.1 Stretch rows
+
+The two stretch rows gate nothing, and signoff prints them. The noise stretch asks for an SSB noise estimate of at most 12 dB at tt, and the compression stretch for an input 1 dB compression of at least -9 dBm at the five corners, both with the core extracted. In the CI run of commit de3655e the noise stretch is met, at 11.97 dB. The compression stretch is missed at ss_cold, at -9.85 dBm, and at ff_cold, at -9.29 dBm, and it holds at tt, ss_hot and ff_hot.
+
+The two stretches pull the core apart. At a fixed gain the load drop I_Q R_L goes as I_Q over gm_eff, and the compression at ss_cold, set by the stack's headroom at the IF trough, falls as that ratio rises. The starvation edge at ff_cold goes as the quad current left after the charging of the quad-source nodes, over gm_eff, so the compression there falls as the ratio falls (note "Noise stretch", section 6). The noise stretch needs gm_eff about 40 % higher, and the power row left room for 10 tail units, which raised the quad current by 0.24 mA a side, less than that ratio needs.
+
+The best point found for each stretch is given in the next table, with the other stretch's figure and the supply power. No point run meets both stretches.
+
+| Point | Noise estimate at tt | Worst input 1 dB compression | Supply power at tt | Run |
+|---|---|---|---|---|
+| Stretch | at most 12 dB | at least -9 dBm | | |
+| Before the stretches, commit 37f536a | 13.62 dB | -10.26 dBm at ss_cold | 18.22 mW | CI runs of commits 847fea1 (noise and power) and d2c7c8b (compression) |
+| Best compression with the noise stretch met, this design, commit de3655e | 11.97 dB | -9.85 dBm at ss_cold, -9.29 dBm at ff_cold | 19.73 mW | CI run of commit de3655e |
+| Best noise estimate with the compression nearest its stretch, the core before the noise stretch with the quad gate shift of 0.3 V and the bleed 10 % up, commit 2b21330 | 13.68 dB | -9.37 dBm at ss_cold | 18.18 mW | `signoff sim` outside CI (note "Compression stretch", section 5) |
+
+The noise stretch spends 10 tail units, all of them on the quad, about 0.47 mA or 1.5 mW at 3.3 V, and the supply power at tt rose from 18.22 to 19.73 mW, 0.27 mW inside the 20 mW row. The quad gate shift costs no power, since it shortens the shift's rppd at the same 50 uA. The bleed step of the compression point moves current from the bleed to the quad and draws no more from the supply. The I/Q pair's divider carries tails of 52 units in place of 44 for the pair's gain at ss_bcs_hot (section 11.3), which cost the pair about 0.8 mA, 2.6 mW at 3.3 V (note "Drive of the I/Q pair", section 4).
+
+The trade of the compression levers is plotted below, as the least gain of ss_bcs_hot and ff_hot against the least 1 dB point of ss_cold and ff_cold, one curve a lever. Both figures come from the model bench with the core extracted, and its gain is that of the bench's own conversion transient. The model reads -10.22 dBm at ss_cold on this design against the compression bench's -9.85 dBm. doc/compression_stretch_plot.py draws the plot (`make compression-stretch-plot`) from its table doc/notes/compression-stretch.csv, which names the runs of each point. The curves shift, bleed, bleed at shift 0.35 V, bleed at shift 0.30 V and bleed finger are on the core before the noise stretch, from the runs model_base, model_shift350, model_shift300 with model_shift300_hot, model_bleed110, model_shift350_bleed110, model_shift300_bleed110 with model_shift300_bleed110_hot, model_shift300_bleed120, model_base_schematic and model_finger7_schematic on the tree of commit 8426bee (note "Compression stretch", section 3). The curve shift at the noise point is on the core of this design, from the runs model_base, model_shift350 and model_shift300 at ss_cold, ff_cold, ss_bcs_hot and ss_hot on the tree of commit de3655e (same note, section 7), and its point at 0.30 V is this design. The bleed at 0.90 and 0.95 of its current on this core (runs model_shift300_bleed90 and model_shift300_bleed95 at ss_cold and ff_cold) has no gain figure, so it is in the table and not in the plot. Every run of the plot is a `signoff sim` of a scratch configuration outside CI.
+
+![Gain against compression over the compression stretch levers](plots/compression_stretch.png)
+
+The levers left are a gain flatter over temperature and a quad gate shift and load drop held against the resistor corner, which need a steady voltage that only a new bandgap block would give here, and more quad current at ff_cold, for which the power row leaves 0.27 mW at tt (note "Compression stretch", sections 6 and 7).
 
 ## 4. Operating point
 
-The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.3 to 0.8 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The figures come from signoff/margins.toml in the CI run of commit 847fea1, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes, so the pair's margins read up to 10 mV below those of the schematic run of section 1.
+The branch currents, averaged over the read window, and the least margins of drain-source voltage over saturation voltage are given in the next table. They come from the diagnostic bench of signoff/margins.toml, which runs on the schematic at -30 dBm, reads the saturation voltage of each device at every time point of the transient, and takes the least margin over the read window of 0.3 to 0.8 us. The quad's and the LO buffer pair's margins are taken at the crossings of their own drive, since a switch may enter triode at its peak. The load drop is the mean of vdd less the quad drains, and the load resistance that drop over the quad-half current. The figures come from signoff/margins.toml in the CI run of commit de3655e, and `make diagnostic` prints them. The core's schematic there carries no wiring estimate on the quad-source nodes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Tail current (mA) | 3.08 | 3.02 | 3.09 | 3.06 | 3.11 |
-| Bleed current a side (mA) | 0.698 | 0.684 | 0.699 | 0.697 | 0.705 |
-| Quad-half current (mA) | 0.841 | 0.827 | 0.846 | 0.836 | 0.851 |
-| LO peak at a quad gate (V) | 0.57 | 0.62 | 0.57 | 0.55 | 0.51 |
-| Tail margin (V) | 0.153 | 0.130 | 0.147 | 0.162 | 0.147 |
-| Pair margin (V) | 0.197 | 0.235 | 0.177 | 0.217 | 0.119 |
-| Quad margin at the LO crossing (V) | 0.933 | 0.596 | 0.422 | 1.432 | 0.752 |
-| Bleed margin (V) | 1.427 | 1.191 | 1.034 | 1.869 | 1.170 |
-| Follower sink margin (V) | 0.834 | 0.460 | 0.412 | 1.267 | 0.713 |
-| LO buffer tail margin (V) | 0.503 | 0.499 | 0.494 | 0.512 | 0.431 |
-| LO buffer pair margin at its crossing (V) | 1.214 | 0.884 | 0.735 | 1.699 | 1.029 |
-| Driven half's share of the RF current | 0.588 | 0.586 | 0.601 | 0.577 | 0.593 |
+| Tail current (mA) | 3.55 | 3.49 | 3.57 | 3.54 | 3.59 |
+| Bleed current a side (mA) | 0.696 | 0.682 | 0.696 | 0.696 | 0.703 |
+| Quad-half current (mA) | 1.080 | 1.062 | 1.087 | 1.073 | 1.092 |
+| Load drop (V) | 1.096 | 1.174 | 1.224 | 0.973 | 1.010 |
+| Load resistance (ohm) | 1015 | 1105 | 1127 | 907 | 924 |
+| LO peak at a quad gate (V) | 0.56 | 0.61 | 0.56 | 0.54 | 0.50 |
+| Tail margin (V) | 0.147 | 0.126 | 0.142 | 0.157 | 0.143 |
+| Pair margin (V) | 0.121 | 0.154 | 0.096 | 0.145 | 0.054 |
+| Quad margin at the LO crossing (V) | 1.153 | 0.820 | 0.664 | 1.631 | 0.955 |
+| Bleed margin (V) | 1.477 | 1.247 | 1.073 | 1.915 | 1.204 |
+| Follower sink margin (V) | 0.912 | 0.541 | 0.496 | 1.339 | 0.786 |
+| LO buffer tail margin (V) | 0.383 | 0.378 | 0.365 | 0.403 | 0.323 |
+| LO buffer pair margin at its crossing (V) | 1.353 | 1.028 | 0.885 | 1.825 | 1.154 |
+| Driven half's share of the RF current | 0.572 | 0.569 | 0.579 | 0.565 | 0.578 |
 
 The same figures at the crossings of the ranges are given in the next table. The slow MOS with fast passives is named ss_bcs, and the fast MOS with slow passives ff_wcs.
 
 | Figure | ss_bcs_hot | ff_wcs_cold | ss_bcs_cold |
 |---|---|---|---|
-| Tail current (mA) | 3.09 | 3.05 | 3.04 |
-| Bleed current a side (mA) | 0.699 | 0.690 | 0.690 |
-| Quad-half current (mA) | 0.845 | 0.833 | 0.829 |
-| LO peak at a quad gate (V) | 0.49 | 0.64 | 0.54 |
-| Tail margin (V) | 0.145 | 0.134 | 0.157 |
-| Pair margin (V) | 0.111 | 0.244 | 0.208 |
-| Quad margin at the LO crossing (V) | 0.754 | 0.581 | 1.444 |
-| Bleed margin (V) | 1.173 | 1.184 | 1.873 |
-| Follower sink margin (V) | 0.614 | 0.554 | 1.163 |
-| LO buffer tail margin (V) | 0.415 | 0.520 | 0.492 |
-| LO buffer pair margin at its crossing (V) | 1.044 | 0.860 | 1.718 |
-| Driven half's share of the RF current | 0.598 | 0.582 | 0.581 |
+| Tail current (mA) | 3.56 | 3.52 | 3.51 |
+| Bleed current a side (mA) | 0.697 | 0.689 | 0.689 |
+| Quad-half current (mA) | 1.085 | 1.070 | 1.065 |
+| Load drop (V) | 1.003 | 1.182 | 0.966 |
+| Load resistance (ohm) | 924 | 1105 | 907 |
+| LO peak at a quad gate (V) | 0.48 | 0.62 | 0.53 |
+| Tail margin (V) | 0.141 | 0.128 | 0.154 |
+| Pair margin (V) | 0.047 | 0.164 | 0.137 |
+| Quad margin at the LO crossing (V) | 0.955 | 0.809 | 1.640 |
+| Bleed margin (V) | 1.202 | 1.245 | 1.915 |
+| Follower sink margin (V) | 0.685 | 0.637 | 1.233 |
+| LO buffer tail margin (V) | 0.309 | 0.395 | 0.386 |
+| LO buffer pair margin at its crossing (V) | 1.164 | 1.009 | 1.841 |
+| Driven half's share of the RF current | 0.581 | 0.566 | 0.568 |
 
-The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 2.9 % over the corners and the crossings.
+The bleed reference is a replica of the tail at the tail's own drain voltage, so the tail and the bleed share one mirror error. The quad-half current, the difference of the two, moves by 2.8 % over the corners and the crossings. The load drop follows the rppd corner, from 0.97 V at ss_bcs_cold to 1.22 V at ss_hot, since the quad current holds and the loads do not.
 
-The driven half of the pair carries about 0.6 of the differential RF current, not 0.5, because the tail node is loaded by the tail's drain and the pair's sources. The compression row includes this imbalance.
+The quad gate shift of 0.3 V gives the quad 0.1 V more room than the 0.4 V before it and takes the same from the pair's drain, so the least pair margin, at ss_bcs_hot, is 0.047 V, against 0.127 V with the shift of 0.4 V on the same core (note "Noise stretch", section 5). The shift also lowers vb_lobuf, the LO buffer's input bias, and with it the buffer's tail margin, whose least is 0.309 V at ss_bcs_hot.
+
+The driven half of the pair carries about 0.57 of the differential RF current, not 0.5, because the tail node is loaded by the tail's drain and the pair's sources. The compression row includes this imbalance.
 
 ## 5. Bias
 
-The bias block derives every bias from iref. Every mirror device, diode and tail replica is a whole number of one unit per device type, taken from the core's own fingers. The NMOS unit is one finger of 20 um by 1 um (the tail's), and the PMOS unit one finger of 10 um by 2 um (the bleed's). A reference diode of one unit sets vb_tail, which biases the tail (65 units), the LO buffer tail (28 units), the follower sinks (5 units each) and the replicas. A PMOS diode of two units, fed by one NMOS unit, mirrors 25 uA a unit into the stacks.
+The bias block derives every bias from iref. Every mirror device, diode and tail replica is a whole number of one unit per device type. The NMOS unit is one finger of 20 um by 1 um, the tail's own. The PMOS unit of the mirrors is one finger of 10 um by 2 um, which was the bleed's finger before the noise stretch and is kept in the mirrors, while the bleed diode takes the bleed's own fingers of 5 um by 1.5 um. A reference diode of one unit sets vb_tail, which biases the tail (75 units), the LO buffer tail (28 units), the follower sinks (5 units each) and the replicas, and in the I/Q pair the divider's tails (52 units each). A PMOS diode of two units, fed by one NMOS unit, mirrors 25 uA a unit into the stacks.
 
-The first stack sets vb_rf. It carries 75 uA through a pair replica at the pair's current density and a replica of the degeneration into the node rft, which copies the tail's drain. A tail replica of two units sinks at rft, and a follower of one unit holds rft at the gate-source voltage of six units in series carrying 50 uA, less its own. The stack runs at about six times the unit's density, so rft sits a share of the overdrive above the tail's saturation voltage. It follows the tail over MOS corner and temperature, and no resistor corner enters it. The pair's gate sits one replica VGS and one degeneration drop above rft.
+The first stack sets vb_rf. It carries 75 uA through a pair replica at the pair's current density and a replica of the degeneration, 20 times its squares, into the node rft, which copies the tail's drain. A tail replica of two units sinks at rft, and a follower of one unit holds rft at the gate-source voltage of six units in series carrying 50 uA, less its own. The stack runs at about six times the unit's density, so rft sits a share of the overdrive above the tail's saturation voltage. It follows the tail over MOS corner and temperature, and no resistor corner enters it. The pair's gate sits one replica VGS and one degeneration drop above rft.
 
-The bleed reference is a tail replica of 4 units, held at the tail's own drain voltage by a pair replica and a degeneration replica from vb_rf. It feeds 185 uA into a PMOS diode of 3 units, and the bleed sources of 11 units carry 11/3 of that, 0.68 mA a side.
+The bleed reference is a tail replica of 4 units, held at the tail's own drain voltage by a replica of three pair fingers and a degeneration replica from vb_rf. It feeds 185 uA into a PMOS diode of 3 of the bleed's fingers, 15 um by 1.5 um, and the bleed sources of 11 such fingers carry 11/3 of that, 0.68 mA a side by the ratio and 0.70 mA at tt in section 4. The 10 tail units that the noise stretch added are not mirrored into the bleed, so they all go to the quad.
 
-vb_lo is a level shift with no loop. A pair replica follows vb_rf down to the pair's source voltage, 0.4 V of rppd drop is added, and a quad replica at the crossing current density adds the quad's VGS. The quad's sources therefore sit 0.4 V above the pair's sources at the LO crossing over process and temperature. vb_lobuf is vb_lo through a 10 kohm filter.
+vb_lo is a level shift with no loop. A pair replica follows vb_rf down to the pair's source voltage, 0.3 V of rppd drop is added (6 kohm at 50 uA), and a quad replica at the crossing current density adds the quad's VGS. The quad's sources therefore sit 0.3 V above the pair's sources at the LO crossing over process and temperature. The shift was 0.4 V before the compression stretch, and the 0.1 V taken from it gives the quad room at the IF trough at 3.0 V (same note, section 7). The shift is a mirror of iref through an rppd, so it follows the resistor corner, 9 % larger at wcs and 10 % smaller at bcs, which is the wrong way for both the quad and the pair (note "Compression stretch", section 2). vb_lobuf is vb_lo through a 10 kohm filter.
 
 ## 6. Layout
 
-The Gilbert core, ilmix_core, is drawn by layout/ilmix_core.py from the kit's PCells (sg13_hv_nmos, sg13_hv_pmos, rsil, rppd, cmim, ptap1 and ntap1), with its wiring typed out in the script. `make layout` writes build/layout/ilmix_core.gds, and the GDS is never committed. The core measures 217.4 um by 152.6 um (33,169 um2). Its arrangement is given in the next table, from the bottom of the cell upwards.
+The Gilbert core, ilmix_core, is drawn by layout/ilmix_core.py from the kit's PCells (sg13_hv_nmos, sg13_hv_pmos, rsil, rppd, cmim, ptap1 and ntap1), with its wiring typed out in the script. `make layout` writes build/layout/ilmix_core.gds, and the GDS is never committed. The core measures 227.7 um by 132.4 um (30,135 um2, the area that the ilmix_core configuration reports in the CI run of commit de3655e). Before the noise stretch it measured 217.4 um by 152.6 um (33,169 um2). Its arrangement is given in the next table, from the bottom of the cell upwards.
 
 | Part | Arrangement |
 |---|---|
-| Tail | one row of 65 fingers on the core's axis, between two substrate strips |
-| Pair and degeneration | mirrored about the axis, each rsil under its device |
+| Tail | one row of 75 fingers on the core's axis, between two substrate strips |
+| Pair and degeneration | mirrored about the axis, each device of 32 fingers with its rsil under it |
 | Bleed sources | one row in one NWell over a 1 um ntap1 strip, x_p and x_n fingers alternating, a dummy tied to vdd at each end |
 | Quad | two rows about a shared x_p and x_n source channel, each device in two halves of two fingers, ordered 1 2 3 4 and 4 3 2 1, a dummy tied to vss at each end of a row |
 | Loads | each rppd in two parallel strips of 2.5 um, ordered out_p, out_n, out_n, out_p |
 | Capacitors and gate bias | the RF coupling and AC-ground cmim, the gate bias rppd and the IF cmim in two side columns, mirrored |
 
-Every port is labelled on metal in the top cell, vss on Metal3, rf on TopMetal1 and the others on Metal2. The extraction (capacitance only) gives 698 fF of wiring, of which each quad-source node carries 64 fF, each IF output 36 to 38 fF and each pair gate 34 to 48 fF. The extracted netlist has one device a finger, 121 NMOS, 24 PMOS, 6 rppd, 2 rsil and 4 cmim, and LVS matches it to the schematic's 19 devices after parallel fingers are merged and the shorted dummies dropped. The drawing is shown below, as rendered by doc/layout_plot.py.
+Every port is labelled on metal in the top cell, vss on Metal3, rf on TopMetal1 and the others on Metal2. The extraction (capacitance only) gives 735 fF of wiring, of which each quad-source node carries 70 fF, each IF output 36 to 38 fF and each pair gate 51 to 65 fF, counted on the extracted netlist of the CI run of commit de3655e. The extracted netlist has one device a finger, 163 NMOS, 24 PMOS, 6 rppd, 2 rsil and 4 cmim, and LVS matches it to the schematic's 19 devices after parallel fingers are merged and the shorted dummies dropped. The drawing is shown below, as rendered by doc/layout_plot.py (`make layout-plot`) from the layout script of commit de3655e.
 
 ![ilmix_core layout](plots/layout.png)
 
@@ -211,31 +249,31 @@ The architecture was simulated before in a 0.35 um, 3 V process. The changes mad
 | Original | ilmix | Reason |
 |---|---|---|
 | 0.35 um CMOS, 3 V | sg13_hv MOS, 3.0 to 3.6 V | the thick-oxide devices carry 3.3 V |
-| inductive degeneration | 20 ohm of rsil a side | an on-chip coil at 868 MHz has a Q of 2 to 3, and the kit has no inductor model |
-| ideal load resistors | 1.4 kohm rppd, 5 um by 27 um | low temperature coefficient and good matching |
+| inductive degeneration | about 5 ohm of rsil a side, 4 um by 2.5 um | an on-chip coil at 868 MHz has a Q of 2 to 3, and the kit has no inductor model |
+| ideal load resistors | 1.0 kohm rppd, 5 um by 19.3 um | low temperature coefficient and good matching |
 | differential RF drive | one RF pin, the other gate AC-grounded by 3 pF of cap_cmim | no balun between LNA and mixer |
 | ideal LO and bias | CML LO buffer and a mirror bias from iref | no ideal element inside the IP |
 | unloaded IF | followers into 2 pF a side | the channel filter's input |
 
-The plan's operating point was changed in six places, each recorded in doc/notes/ or in doc/design_review.rst. The pair is 160 um wide, twice the first cut, to reach the planned gm_eff. The tail's saturation voltage is near 0.2 V rather than 0.12 V, which keeps the tail at 1.3 mm and its drain capacitance near 0.28 pF. The LO buffer's loads are 1.0 kohm, so the LO reaches 0.49 to 0.64 V peak a side at the quad gates rather than 0.25 V, which buys gain at slow MOS with fast passives, hot. The quad gates sit 0.4 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V. The follower sinks share the tail's unit, so their saturation voltage is 0.21 V rather than 0.13 V, and their least margin is 0.41 V at ss_hot. The followers are 80 um wide, twice the first cut, for noise. The tail's drain is referred to its saturation voltage by a stack of units rather than to an rppd drop, as in section 5.
+The plan's operating point was changed in the places below, each recorded in doc/notes/ or in doc/design_review.rst. The pair was first widened to 160 um, twice the first cut, to reach the planned gm_eff. The noise stretch then widened it to 320 um, cut the degeneration to a quarter of its length, added 10 tail units whose current all goes to the quad, narrowed the bleed to 55 um by 1.5 um in 11 fingers, and shortened the loads from 27 to 19.3 um to hold the gain (note "Noise stretch"). The tail's saturation voltage is near 0.2 V rather than 0.12 V, which makes the tail 1.5 mm wide for its 3.55 mA. The LO buffer's loads are 1.0 kohm, so the LO reaches 0.48 to 0.62 V peak a side at the quad gates rather than 0.25 V, which buys gain at slow MOS with fast passives, hot. The quad gates sit 0.3 V, not 0.55 V, above the pair's drain need, which buys compression at 3.0 V (note "Compression stretch"). The follower sinks share the tail's unit, so their saturation voltage is 0.21 V rather than 0.13 V, and their least margin is 0.50 V at ss_hot. The followers are 80 um wide, twice the first cut, for noise. The tail's drain is referred to its saturation voltage by a stack of units rather than to an rppd drop, as in section 5.
 
 ### 7.1 Published figures beside ilmix's
 
-The architecture follows Thabet and Masmoudi, "Design optimization methodology of CMOS direct down-conversion mixer for wireless sensors" (DTIS 2008), whose third approach is the Gilbert cell with current-reuse bleeding (Section IV.A.3). The paper's figures are simulations of a schematic at one condition, and its text states no corner or temperature. The ilmix figures are those of section 3, from the CI run of commit 847fea1 with the core extracted. The worst corner is the worst of the five corners of section 3, and a row that section 3 gives at typical alone has no worst-corner figure. The figures are set side by side in the next table, with each change and its reason.
+The architecture follows Thabet and Masmoudi, "Design optimization methodology of CMOS direct down-conversion mixer for wireless sensors" (DTIS 2008), whose third approach is the Gilbert cell with current-reuse bleeding (Section IV.A.3). The paper's figures are simulations of a schematic at one condition, and its text states no corner or temperature. The ilmix figures are those of section 3, from the CI run of commit de3655e with the core extracted, unless the cell names another run. The worst corner is the worst of the five corners of section 3, and a row that section 3 gives at typical alone has no worst-corner figure. The figures are set side by side in the next table, with each change and its reason.
 
 | Figure | Paper, third approach | ilmix, typical | ilmix, worst corner | Change and reason |
 |---|---|---|---|---|
 | Process | 0.35 um CMOS, channel length 0.35 um (Section III.B) | sg13_hv MOS of SG13G2 | | The thick-oxide devices of the kit carry the 3.3 V supply. |
 | Supply | 3 V (Section III.B) | 3.3 V | 3.0 V | The specification sets a range of 3.0 to 3.6 V, and the worst gain and compression both fall at 3.0 V. |
 | Frequencies | LO 866.5 MHz, RF 866.6 MHz, IF 100 kHz (Section III.B) | LO 866.5 MHz, RF 868.5 MHz, IF 2 MHz | as typical | The specification's benches read a 2 MHz IF over whole periods, which keeps each transient short. The stepped compression and starvation benches lower the LO to 864.5 MHz and read a 4 MHz IF, which halves their transients. |
-| Conversion gain | 12.5 dB (Section IV.A.3, Tables 5 and 6) | 13.75 dB | 11.79 dB at ff_hot | The loads are 1.4 kohm of rppd in place of 310 ohm, which the bleed's 45 % share of the pair current makes room for. The hot corner with fast resistors, which the paper does not simulate, costs about 2 dB. |
-| Input 1 dB compression | -10.25 dBm (abstract, Tables 5 and 6) | -7.37 dBm | -10.22 dBm at ss_cold | The 20 ohm rsil degeneration and the pair's 1.5 mA a side meet the specification's -12 dBm at every corner. The cold corner at 3.0 V with slow resistors loses the load headroom first. |
-| IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | 0.94 dBm from the model, 0.90 dBm from a two-tone transient | -1.34 dBm from the model and -1.20 dBm from a two-tone transient, at ss_cold | The specification takes IIP3 from the model of section 10, which solves the transconductor and the quad together and meets the two-tone transients of the whole mixer within 0.15 dB. |
-| SSB noise figure | 9.7 dB (Section IV.A.3, Table 5), 9.74 dB in the abstract and Table 6 | 13.62 dB, an estimate | not run | ngspice has no periodic noise analysis, so the figure is the estimate of section 9 at typical only. The rsil degeneration, the bleed and the followers add noise that an ideal, unloaded cell does not have. |
-| Supply power | 15 mW (Section IV.B, Table 6) | 18.22 mW at 3.3 V and 27 C | not run | The paper's figure is a 5 mA Gilbert cell at 3 V with an ideal LO and no IF load. ilmix's tail carries 3.08 mA (10.2 mW at 3.3 V), and the LO buffer, followers and bias draw the rest. |
+| Conversion gain | 12.5 dB (Section IV.A.3, Tables 5 and 6) | 13.93 dB | 11.71 dB at ff_hot | The loads are 1.0 kohm of rppd in place of 310 ohm, which the bleed's 39 % share of the pair current makes room for. The hot corner with fast resistors, which the paper does not simulate, costs about 2.2 dB. |
+| Input 1 dB compression | -10.25 dBm (abstract, Tables 5 and 6) | -8.44 dBm | -9.85 dBm at ss_cold | The quad gate shift of 0.3 V and the bleed's share of the pair current meet the specification's -12 dBm at every corner. The cold corner at 3.0 V with slow resistors loses the stack's headroom at the IF trough first. |
+| IIP3 | not given for the paper's mixer, which states only its expression (Eq. 3) and quotes IIP3 only for other published mixers (Table 6) | no figure from the model on this design, 0.94 dBm from the model in the CI run of commit d2c7c8b and 0.90 dBm from a two-tone transient on the netlists of commit 6a5c07e | -1.42 dBm from the model at ss_cold, and -1.20 dBm from a two-tone transient at ss_cold on the netlists of commit 45d7f86 | The specification takes IIP3 from the model of section 10, which solves the transconductor and the quad together. On the earlier netlists it met the two-tone transients of the whole mixer within 0.15 dB, and the transients were not run again on this design. |
+| SSB noise figure | 9.7 dB (Section IV.A.3, Table 5), 9.74 dB in the abstract and Table 6 | 11.97 dB, an estimate | not run | ngspice has no periodic noise analysis, so the figure is the estimate of section 9 at typical only. The rsil degeneration, the bleed and the followers add noise that an ideal, unloaded cell does not have. |
+| Supply power | 15 mW (Section IV.B, Table 6) | 19.73 mW at 3.3 V and 27 C | not run | The paper's figure is a 5 mA Gilbert cell at 3 V with an ideal LO and no IF load. ilmix's tail carries 3.55 mA (11.7 mW at 3.3 V), and the LO buffer, followers and bias draw the rest. |
 | LO drive | not given | -3 dBm a side from 50 ohm | -3 dBm a side | A CML buffer inside the IP drives the quad, so the LO pins take a level from 50 ohm, with the range of section 2.1. |
 
-The paper's own specification (its Table 1) asks for 12.7 dB of gain, 13 dB of noise figure and -9 dBm of input compression, and its third approach misses the last by 1.25 dB. ilmix's specification asks for 12 dB at typical and 10 dB at every corner, a noise estimate of at most 15 dB and -12 dBm at every corner, with -9 dBm and 12 dB as stretch rows.
+The paper's own specification (its Table 1) asks for 12.7 dB of gain, 13 dB of noise figure and -9 dBm of input compression, and its third approach misses the last by 1.25 dB. ilmix's specification asks for 12 dB at typical and 10 dB at every corner, a noise estimate of at most 15 dB and -12 dBm at every corner, with -9 dBm and 12 dB as stretch rows. This design's noise estimate meets the 12 dB stretch and the paper's 13 dB, and its compression misses -9 dBm at ss_cold by 0.85 dB (section 3.1).
 
 ## 8. Verification
 
@@ -248,18 +286,20 @@ Every bench is a plain ngspice deck in bench/. The sources are a 50 ohm RF sourc
 | noise | .ac and .noise with the quad held by DC, as in section 9 | tt |
 | offset | transient of 0.1 us with no RF and the LO running, mean over 43 whole LO periods after 50 ns | tt, 30 samples |
 | power | transient of 0.3 us with the LO running, mean supply current over 43 whole LO periods after 0.25 us | tt |
-| diagnostic | transient of 0.8 us at -30 dBm on the schematic, read over one IF period after 0.3 us, branch currents, the driven half's share and the saturation margins of section 4 | all and the crossings |
+| diagnostic | transient of 0.8 us at -30 dBm on the schematic (another level by its parameter rf_dbm), read over one IF period after 0.3 us, branch currents, load drop, the driven half's share and the saturation margins of section 4 | all and the crossings |
 | starvation | the compression bench's RF steps through -30, -15 and -12 dBm on the schematic, least current of either quad half over each read window | all and the crossings |
 | model | a Python command that runs five decks of its own and computes the model's figures, as in section 10 | all |
-| iq_conversion | transient of the I/Q pair of 0.6 us at -30 dBm, I and Q tones over one whole IF period after 0.1 us, as in section 11 | all |
-| divider | transient of the divider, its bias and both LO buffers with their quads, 52 LO periods from a 1 mV seed | all |
+| iq_conversion | transient of the I/Q pair of 0.6 us at -30 dBm, I and Q tones over one whole IF period after 0.1 us, as in section 11 | all, ss_bcs_hot and ff_wcs_cold |
+| divider | transient of the divider, its bias and both LO buffers with their quads, 52 LO periods from a 1 mV seed | all and ss_bcs_hot |
 | iq_mismatch | transient of the I/Q pair with schematic cores at a 17.33 MHz IF, one IF period after 30 ns | tt, 30 samples |
 
-The benches of the whole mixer share bench/mixer.inc (the netlists, supply, reference, LO sources, source impedance and IF loads), and the two stepped benches share bench/rf_steps.inc. The row benches (conversion, compression, offset and power) read only ports and nets of the top level, so they run on the extracted core. The diagnostic and starvation benches read nets and devices inside the core, so signoff/margins.toml, which lists no layout, runs them on the schematic. signoff/crossings.toml holds the gain at slow MOS with fast passives (85 C, 3.0 V) and the compression at fast MOS with slow passives (-40 C, 3.0 V) to the specification's limits with the core extracted, with limits of the project's own.
+The benches of the whole mixer share bench/mixer.inc (the netlists, supply, reference, LO sources, source impedance and IF loads), and the two stepped benches share bench/rf_steps.inc. The row benches (conversion, compression, offset and power) read only ports and nets of the top level, so they run on the extracted core. The diagnostic and starvation benches read nets and devices inside the core, so signoff/margins.toml, which lists no layout, runs them on the schematic. signoff/crossings.toml holds the gain at slow MOS with fast passives (85 C, 3.0 V) and the compression at fast MOS with slow passives (-40 C, 3.0 V) to the specification's limits with the core extracted, with limits of the project's own. It also holds the I/Q pair's weaker path's gain (at least 10 dB) and image rejection (at least 30 dB) at both crossings, and the divider's least swing (at least 0.67 V) at ss_bcs_hot, where the LO buffer's gain is least. signoff/ilmix.toml holds the same swing row, divider_swing, at every corner.
 
-The drawn core is signed off in signoff/ilmix_core.toml, which requires zero DRC errors in the kit's KLayout deck, an LVS match, and the core's conversion gain at four corners with the core extracted. The project's own script (`make rules`, run in CI) measures two of the kit's rules on the same GDS as worded, LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, because the kit's deck misses a space between two wide lines and passes an N+ area that is only partly near a tie. On the drawn core the farthest N+ point lies 12.6 um from a tie.
+The drawn core is signed off in signoff/ilmix_core.toml, which requires zero DRC errors in the kit's KLayout deck, an LVS match, and the core's conversion gain at four corners with the core extracted. The project's own script (`make rules`, run in CI) measures two of the kit's rules on the same GDS as worded, LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, because the kit's deck misses a space between two wide lines and passes an N+ area that is only partly near a tie. On the drawn core the farthest N+ point lies 12.1 um from a tie, and no rule is violated, in the CI run of commit de3655e.
 
-The measurements on the waveforms are made by the package measure/, whose tests run in CI. Four faults are planted in copies of the project. The bleed diode's width typed as 3 um in place of 30 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row at tt, the quad's cross-connection drawn straight in the layout script must fail LVS, and the divider's feedback wired straight must fail the divider's start-up row (section 11.7). signoff's fault check confirms all four. The model's fault is aimed at iip3_model_typical, a row of the project's own that holds the specification's IIP3 limit at tt alone, so that its check runs one model bench and not five, and the locked row still holds every corner. With the second, each quad half keeps about 0.19 mA and starves at small RF levels. In the CI run of commit 847fea1 the held-cubic model's IIP3 fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md), and in that of commit d2c7c8b the quad in time gave -6.48 dBm at tt, with a least quad-half current of 0.07 uA at -30 dBm.
+The measurements on the waveforms are made by the package measure/, whose tests run in CI. Five faults are planted in copies of the project. The bleed diode's width typed as 1.5 um in place of 15 um must fail the typical gain row, the bleed reference's tail replica typed as 8 units in place of 4 must fail the model's IIP3 row at tt, the quad's cross-connection drawn straight in the layout script must fail LVS, the divider's feedback wired straight must fail the divider's start-up row, and the divider's tails typed 2 um long in place of 1 um must fail the divider's swing row (section 11.7). The model's fault is aimed at iip3_model_typical, a row of the project's own that holds the specification's IIP3 limit at tt alone, so that its check runs one model bench and not five, and the locked row still holds every corner. With the second fault, each quad half keeps about 0.43 mA at the model's operating point and starves at small RF levels.
+
+In the CI run of commit de3655e signoff's fault check confirmed four of the five, and it failed the fifth. The bleed diode's fault gave -106.08 dB of gain at tt, the quad's fault failed LVS, the divider's straight feedback gave a start-up of 1e6 ns at every corner, and the short divider tails gave a least swing of 0.356 V at ff_hot. The model's fault could not be judged, because iip3_model_typical had no figure without the fault, the model bench having stopped at tt (section 10). In the faulted copy the model ran through at tt and gave an IIP3 of -3.69 dBm, below the row's -3 dBm, with a least quad-half current of 6.5 uA at -30 dBm, so the fault still moves its row, but signoff counts no catch until the row has a figure on the design itself. In the CI run of commit 847fea1 the held-cubic model's IIP3 under this fault fell to between -10.61 and -4.85 dBm at the five corners (doc/notes/model-fault.md), and in that of commit d2c7c8b the quad in time gave -6.48 dBm at tt.
 
 ## 9. Noise estimate
 
@@ -267,11 +307,27 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 A second .noise run at 2 MHz with the output at the IF pins gives the IF-side noise. Only the quad, its loads, the followers and their sinks are counted there, because the transconductor's low-frequency noise is commutated to the LO harmonics. Extraction renames and splits the core's devices, so the post script finds these devices by the nets of their terminals, and it fails unless each class has the schematic's number of fingers and total width. That noise is referred to the input through a conversion gain of 2/pi times the held gain, corrected by the ratio of the IF and RF transimpedances from a test current at the quad drains.
 
-The estimate at typical is 14.55 dB on the schematic and 13.62 dB with the core extracted, against the 15 dB limit. The kit's models give the multi-finger pair and bleed more gate, bulk and well resistance noise as one schematic instance each than as the single fingers of the extracted core, which accounts for the difference. The estimate leaves out the quad's own noise during the LO transitions, which the model's Terrovitis-Meyer figure of section 10.4 adds.
+The estimate at typical is 11.97 dB with the core extracted in the CI run of commit de3655e, against the 15 dB limit and the 12 dB stretch. Its noise factor of 15.74 is the held RF stage's 5.48 times pi^2/4, 13.53, plus 2.21 from the IF side. Before the noise stretch the two parts were 20.38 and 2.62 and the estimate 13.62 dB (note "Noise stretch", section 3). The shares of the held RF stage's output noise power at the quad drains are given in the next table, from `python3 -m measure.noise_breakdown` on the noise bench's run folder of the same CI run. The excess is the noise of every class but the 50 ohm source.
+
+| Class | Of the whole | Of the excess |
+|---|---|---|
+| Pair, two devices | 54.8 % | 67.4 % |
+| Degeneration rsil | 8.7 % | 10.8 % |
+| Loads | 7.4 % | 9.1 % |
+| Bleed sources | 7.0 % | 8.6 % |
+| Quad, held | 2.5 % | 3.0 % |
+| Followers, tail, gate bias, capacitors and bias block | 1.0 % | 1.1 % |
+| 50 ohm source | 18.8 % | |
+
+Of the pair's noise, channel noise makes 81.5 %, induced gate noise 13.9 % and gate resistance 3.1 %. The pair leads, so a further cut of the estimate needs more gm_eff, which the compression at the cold corners and the power row both limit (section 3.1).
+
+The estimate on the schematic was not run on this design. It read 14.55 dB on the netlists of commit 4d1c76f, against 13.62 dB extracted on those of commit 847fea1, and 13.39 dB on the noise stretch's core with the quad gate shift of 0.4 V (commit fb696bd), against 11.93 dB extracted (note "Noise stretch", section 5). The kit's models give the multi-finger pair and bleed more gate, bulk and well resistance noise as one schematic instance each than as the single fingers of the extracted core, which accounts for the difference. The estimate leaves out the quad's own noise during the LO transitions, which the model's Terrovitis-Meyer figure of section 10.4 adds.
 
 ## 10. Model
 
-The model in model/ is Python that predicts the mixer's figures from block runs at each corner ("ilmix architecture", sections 5 and 5.1). Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and solves the quad in time from their tables. The figures of this section come from `signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1 unless a paragraph names another run, and the CI run of commit d2c7c8b repeated every one of them. Section 3 gives the model's rows from that CI run. The decks are listed in the next table.
+The model in model/ is Python that predicts the mixer's figures from block runs at each corner ("ilmix architecture", sections 5 and 5.1). Its bench, model, runs in every whole run of signoff/ilmix.toml at the five corners. It runs its own decks through the kit header and the cells that signoff gives it, with the core extracted, and solves the quad in time from their tables. The figures of this section come from the model bench in the CI run of commit de3655e unless a paragraph names another run, and section 3 gives the model's rows from that run.
+
+In that run the bench stopped at tt. Its held gain, the model's tables with the gates held at vb_lo plus and minus 0.5 V, missed the held core's .ac gain by -0.103 dB, beyond the bench's 0.1 dB check (design review R18), so it printed no figure there and the rows iip3_model, iip3_model_typical and model_agreement have no figure at tt. The same check read -0.091 dB at ss_cold and -0.040 to -0.062 dB at the other corners. The tt column of every table of this section therefore gives the figure of the CI run of commit d2c7c8b, on the netlists before the noise stretch, and is not a figure of this design. The model at tt stays open until the bench runs there (section 12). The decks are listed in the next table.
 
 | Deck | Circuit | Gives |
 |---|---|---|
@@ -285,89 +341,89 @@ The model in model/ is Python that predicts the mixer's figures from block runs 
 
 The transconductor is the current that the pair and the bleed draw out of each quad-source node, a polynomial of order 7 in the source EMF, taken one period after its own delay, at each forced level. c_1 and c_3 come from the six small steps, as I/A = c_1 + (3/4) c_3 A^2, c_2 from their DC shift, and the higher orders from the five large steps. Each coefficient follows V_x along a cubic spline through the levels, so the pair's headroom at a low x is in the table. The pair side's admittance with the quad off, a conductance from the pair's drain and from the Miller feedback through its gate, and a capacitance, loads each node beside the transconductor. The quad device is a tensor-product cubic spline through its DC table, the drains are states with the load and the capacitance that the held core's load pole gives, and the followers pass their DC transfer and the held core's IF response (note "Block tables of the quad solver"). The parameters at each corner, at the held core's operating point, are given in the next table.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt, CI run of commit d2c7c8b | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Transconductor, half the difference of the sides' c_1 (mS) | 3.890 | 4.293 | 3.324 | 4.627 | 3.563 |
-| Pair side's conductance a node (mS) | 0.194 | 0.195 | 0.169 | 0.227 | 0.205 |
-| Pair side's capacitance a node (fF) | 197.0 | 201.2 | 202.9 | 191.9 | 196.2 |
-| C_x with the gates held (fF) | 225.1 | 228.6 | 230.4 | 220.6 | 225.2 |
-| C_x at the crossing (fF) | 217.5 | 223.1 | 231.5 | 196.9 | 210.5 |
-| Model's held gain less the held .ac gain (dB) | -0.062 | -0.044 | -0.039 | -0.020 | -0.047 |
-| Driven half's share of the RF current | 0.558 | 0.556 | 0.565 | 0.552 | 0.562 |
-| rf pin share of the source EMF (dB) | -0.039 | -0.037 | -0.037 | -0.042 | -0.042 |
-| Quad-half current (mA) | 0.849 | 0.838 | 0.870 | 0.843 | 0.861 |
-| LO at the quad gates, gate to gate (V peak) | 1.119 | 1.213 | 1.102 | 1.080 | 0.990 |
-| Largest LO slope, gate to gate (V/ns) | 6.68 | 7.63 | 6.28 | 6.77 | 5.49 |
-| Load, single-ended (ohm) | 1399 | 1518 | 1527 | 1251 | 1272 |
-| Load pole (MHz) | 53.9 | 45.3 | 44.5 | 66.7 | 65.2 |
-| Drain capacitance (pF) | 2.11 | 2.32 | 2.34 | 1.91 | 1.92 |
-| Follower gain at 1 kHz (dB) | -1.566 | -1.692 | -1.807 | -1.397 | -1.609 |
+| Transconductor, half the difference of the sides' c_1 (mS) | 3.890 | 6.428 | 5.091 | 6.616 | 5.188 |
+| Pair side's conductance a node (mS) | 0.194 | 0.383 | 0.327 | 0.450 | 0.409 |
+| Pair side's capacitance a node (fF) | 197.0 | 258.0 | 258.6 | 249.8 | 254.1 |
+| C_x with the gates held (fF) | 225.1 | 285.0 | 285.7 | 278.1 | 282.8 |
+| C_x at the crossing (fF) | 217.5 | 285.5 | 292.5 | 257.7 | 273.5 |
+| Model's held gain less the held .ac gain (dB) | -0.062 | -0.091 | -0.062 | -0.040 | -0.054 |
+| Driven half's share of the RF current | 0.558 | 0.547 | 0.554 | 0.546 | 0.553 |
+| rf pin share of the source EMF (dB) | -0.039 | -0.099 | -0.100 | -0.101 | -0.103 |
+| Quad-half current (mA) | 0.849 | 1.074 | 1.104 | 1.082 | 1.104 |
+| LO at the quad gates, gate to gate (V peak) | 1.119 | 1.191 | 1.089 | 1.060 | 0.971 |
+| Largest LO slope, gate to gate (V/ns) | 6.68 | 7.44 | 6.07 | 6.53 | 5.22 |
+| Load, single-ended (ohm) | 1399 | 1091 | 1108 | 898 | 914 |
+| Load pole (MHz) | 53.9 | 63.1 | 61.8 | 92.8 | 90.8 |
+| Drain capacitance (pF) | 2.11 | 2.31 | 2.32 | 1.91 | 1.92 |
+| Follower gain at 1 kHz (dB) | -1.566 | -1.662 | -1.767 | -1.386 | -1.586 |
 
-The bench fails if its held gain, the same tables with the gates held at vb_lo plus and minus 0.5 V, misses the held core's .ac gain by more than 0.1 dB (design review R18).
+The bench fails if its held gain, the same tables with the gates held at vb_lo plus and minus 0.5 V, misses the held core's .ac gain by more than 0.1 dB (design review R18), as it did at tt on this design. Against the netlists before the noise stretch, the pair of 320 um doubles the pair side's conductance, C_x grows by 55 to 58 fF, and the check's error grew at every corner, from -0.020 to -0.062 dB on those netlists to -0.040 to -0.103 dB here.
 
 ### 10.2 Conversion gain
 
-At each of 16 phases of the RF against the LO, the RF is frozen in phase over one LO period and the periodic state of the quad's two source nodes and two drains over that period is found by shooting, 64 steps a period. The drains' mean over the period, passed through the followers, gives the IF as a function of the phase, and the IF response of the held core's loads and followers turns it into the IF at the pins. The gain at -30 dBm is held against the bench's own transient of the whole mixer at the same 8 MHz IF in the row of the model's agreement, and met at every corner. The figures at each corner are given in the next table.
+At each of 16 phases of the RF against the LO, the RF is frozen in phase over one LO period and the periodic state of the quad's two source nodes and two drains over that period is found by shooting, 64 steps a period. The drains' mean over the period, passed through the followers, gives the IF as a function of the phase, and the IF response of the held core's loads and followers turns it into the IF at the pins. The gain at -30 dBm is held against the bench's own transient of the whole mixer at the same 8 MHz IF in the row of the model's agreement, which is met at the four corners run. The figures at each corner are given in the next table.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt, CI run of commit d2c7c8b | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model at 8 MHz (dB) | 13.468 | 14.919 | 11.986 | 14.410 | 11.518 |
-| Transistors, the bench's own conversion run at 8 MHz (dB) | 13.666 | 15.146 | 12.253 | 14.607 | 11.737 |
-| Model less transistors (dB) | -0.198 | -0.227 | -0.267 | -0.197 | -0.219 |
-| Model at 2 MHz (dB) | 13.577 | 15.066 | 12.152 | 14.490 | 11.605 |
-| Commutation coefficient, over the held core's a1 | 0.5759 | 0.5776 | 0.5481 | 0.5864 | 0.5588 |
-| Least quad-half current at -30 dBm (mA) | 0.291 | 0.186 | 0.346 | 0.259 | 0.386 |
-| Least quad V_DS at -30 dBm (V) | 0.805 | 0.411 | 0.382 | 1.286 | 0.714 |
+| Model at 8 MHz (dB) | 13.468 | 15.308 | 12.714 | 14.224 | 11.402 |
+| Transistors, the bench's own conversion run at 8 MHz (dB) | 13.666 | 15.573 | 12.987 | 14.473 | 11.684 |
+| Model less transistors (dB) | -0.198 | -0.265 | -0.274 | -0.249 | -0.282 |
+| Model at 2 MHz (dB) | 13.577 | 15.403 | 12.817 | 14.291 | 11.471 |
+| Commutation coefficient, over the held core's a1 | 0.5759 | 0.5785 | 0.5506 | 0.5823 | 0.5467 |
+| Least quad-half current at -30 dBm (mA) | 0.291 | 0.274 | 0.450 | 0.357 | 0.502 |
+| Least quad V_DS at -30 dBm (V) | 0.805 | 0.673 | 0.648 | 1.523 | 0.969 |
 
-The model reads 0.20 to 0.27 dB below the transistors, within the row's 0.5 dB and beside the plan's aim of 0.2 dB, which signoff/pending lists as missed. One solve through 2 us in time at tt gave the gain of the two time scales within 0.0003 dB (`make model-check`, note "Model gain against the transistors", section 4.3). The commutation deck that measured the coefficient under the LO until commit 45d7f86 read it 0.21 to 0.28 dB above this prediction, and the point-by-point steering curve before it 0.28 to 0.62 dB above the transistors (same note, sections 1 and 4.1).
+The model reads 0.25 to 0.28 dB below the transistors at the four corners run, within the row's 0.5 dB and short of the plan's aim of 0.2 dB, which signoff/pending lists as missed. On the netlists before the noise stretch it read 0.20 to 0.27 dB below. One solve through 2 us in time at tt gave the gain of the two time scales within 0.0003 dB on the netlists before the noise stretch (`make model-check`, note "Model gain against the transistors", section 4.3). The commutation deck that measured the coefficient under the LO until commit 45d7f86 read it 0.21 to 0.28 dB above this prediction, and the point-by-point steering curve before it 0.28 to 0.62 dB above the transistors (same note, sections 1 and 4.1).
 
-The starvation bench reads the least quad-half current on the schematic core, where the model, run on the schematic outside CI, meets it within 0.03 mA at tt, ss_hot and ff_cold and reads 0.055 and 0.033 mA low at ss_cold and ff_hot (same note, section 4.4). With the core extracted the source nodes carry about 45 fF more, and the figures of the table lie 0.039 to 0.057 mA below the schematic bench's.
+The starvation bench reads the least quad-half current on the schematic core. On the netlists before the noise stretch the model, run on the schematic outside CI, met it within 0.03 mA at tt, ss_hot and ff_cold and read 0.055 and 0.033 mA low at ss_cold and ff_hot (same note, section 4.4), and that comparison was not run again on this design. With the core extracted each source node carries its 70 fF of wiring, and the figures of the table lie 0.009 to 0.036 mA below those of the schematic starvation bench in the same CI run.
 
 ### 10.3 Linearity
 
-The IIP3 comes from two equal tones on an 8 by 8 grid of their phases, each point one solution of the quad in time, and the products at the lower and upper sides from the grid's Fourier terms. Each side at -30 and at -21 dBm a tone gives an intercept, and the model's IIP3 is the mean of the four, as the two-tone record is the mean of eight. Two-tone transients of the whole mixer with the core extracted are set beside it in the next table.
+The IIP3 comes from two equal tones on an 8 by 8 grid of their phases, each point one solution of the quad in time, and the products at the lower and upper sides from the grid's Fourier terms. Each side at -30 and at -21 dBm a tone gives an intercept, and the model's IIP3 is the mean of the four, as the two-tone record is the mean of eight. The model's IIP3 on this design is given in the next table beside that of the CI run of commit d2c7c8b and the two-tone transients of the whole mixer with the core extracted. The transients were made on the netlists before the noise stretch and were not run again on this design, so they are held against the model of the same netlists.
 
-| Corner | Model (dBm) | Two-tone transient (dBm) | Model less transient (dB) | Run of the transient |
-|---|---|---|---|---|
-| tt | 0.94 | 0.90 | +0.04 | `make two-tone` on commit 6a5c07e |
-| ss_cold | -1.34 | -1.20 | -0.14 | `make two-tone CORNER=ss_cold` on commit 45d7f86 with the target's corner argument |
-| ss_hot | 0.51 | | | |
-| ff_cold | -0.48 | | | |
-| ff_hot | 2.18 | | | |
+| Corner | Model, CI run of commit de3655e (dBm) | Model, CI run of commit d2c7c8b (dBm) | Two-tone transient (dBm) | Model of commit d2c7c8b less transient (dB) | Run of the transient |
+|---|---|---|---|---|---|
+| tt | no figure | 0.94 | 0.90 | +0.04 | `make two-tone` on commit 6a5c07e |
+| ss_cold | -1.42 | -1.34 | -1.20 | -0.14 | `make two-tone CORNER=ss_cold` on commit 45d7f86 with the target's corner argument |
+| ss_hot | 0.59 | 0.51 | | | |
+| ff_cold | -0.93 | -0.48 | | | |
+| ff_hot | 0.72 | 2.18 | | | |
 
-The model meets both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 4 and 5). Its IIP3 at each corner is plotted below.
+On the earlier netlists the model met both records within 0.15 dB, against the plan's 1 dB (note "Two-tone intercept", sections 2, 4 and 5). On this design the mean of its four intercepts spans 0.08 to 0.26 dB over the two levels at each corner run, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above the records. The IIP3 at each corner is plotted below as the CI run of commit d2c7c8b gave it, since `make model-plots` needs the model's record at every corner and stopped at the missing tt of the CI run of commit de3655e.
 
 ![IIP3 from the model at each corner](plots/iip3.png)
- The mean of its four intercepts spans 0.23 to 0.37 dB over the two levels at each corner, as the fifth-order terms grow. The earlier model took IIP3 from a cubic fitted with the quad held and read 4.1 and 5.3 dB above these records.
 
-The input 1 dB compression comes from single tones at eight phases and at levels from -21 to -3 dBm in steps of 3 dB, then at four levels inside the step that crosses 1 dB. The pair's headroom at the LO crossing is in the forced table, and the quad's starvation in the device table and the source nodes' charging. The 1 dB point is set beside the compression row of the CI run of commit d2c7c8b, whose compression bench reads a 4 MHz IF, in the next table.
+The input 1 dB compression comes from single tones at eight phases and at levels from -21 to -3 dBm in steps of 3 dB, then at four levels inside the step that crosses 1 dB. The pair's headroom at the LO crossing is in the forced table, and the quad's starvation in the device table and the source nodes' charging. The 1 dB point is set beside the compression row, whose bench reads a 4 MHz IF, in the next table.
 
-| Corner | Model (dBm) | Compression row (dBm) | Model less row (dB) |
-|---|---|---|---|
-| tt | -7.46 | -7.38 | -0.08 |
-| ss_cold | -10.07 | -10.26 | +0.19 |
-| ss_hot | -8.76 | -9.50 | +0.75 |
-| ff_cold | -8.47 | -8.35 | -0.13 |
-| ff_hot | -6.98 | -7.06 | +0.08 |
+| Corner | Model (dBm) | Compression row (dBm) | Model less row (dB) | Run |
+|---|---|---|---|---|
+| tt | -7.46 | -7.38 | -0.08 | CI run of commit d2c7c8b, earlier netlists |
+| tt | no figure | -8.44 | | CI run of commit de3655e |
+| ss_cold | -10.22 | -9.85 | -0.38 | CI run of commit de3655e |
+| ss_hot | -8.79 | -8.92 | +0.13 | CI run of commit de3655e |
+| ff_cold | -9.73 | -9.29 | -0.45 | CI run of commit de3655e |
+| ff_hot | -8.40 | -8.00 | -0.41 | CI run of commit de3655e |
 
-The model meets the row within 1 dB at every corner, against 0.75 dB below to 3.82 dB above with the earlier model, which left out the pair's headroom. doc/notes/model-against-transistors.md is generated from a whole run by `make model-records`.
+The model meets the row within 1 dB at every corner run, against 0.75 dB below to 3.82 dB above with the earlier model, which left out the pair's headroom. On this design it reads below the row at ss_cold, ff_cold and ff_hot, where it read above it or near it on the earlier netlists (-0.13 to +0.19 dB there), so the curve of the noise point in the trade plot of section 3.1 lies about 0.4 dB below what the compression bench gives. doc/notes/model-against-transistors.md is generated from a whole run by `make model-records`, which needs the model at tt and was not run on this design.
 
 The model leaves out RF that reaches the quad gates, so self-mixing is not in it, and it leaves out the second-order limit (model_iip2 in signoff/pending). Its quad devices carry DC currents from their table and one gate-source capacitance each, taken from the source nodes' admittance, so the devices' other charges are not in it.
 
 ### 10.4 Noise
 
-The SSB noise figure follows Terrovitis and Meyer, "Noise in current-commutating CMOS mixers" (IEEE Journal of Solid-State Circuits, 1999). The RF-side and source densities at the quad input are folded from every odd LO harmonic's two sidebands by the switching function's mean square, the quad pairs add their channel noise during the transitions (gamma of 2/3), and the loads, followers and sinks add their densities at the IF from .noise, so that flicker noise inside a zero-IF channel is counted. The switching function is a trapezoid whose transition gives the predicted commutation coefficient of section 10.2. The DSB figure is 3 dB lower, since a zero-IF channel takes the signal from both sidebands. The switches' own flicker noise during the transitions is not modelled. The figures at each corner are given in the next table. At typical the model's SSB figure at 2 MHz, 12.95 dB, lies 0.67 dB below the held estimate of the noise row (13.62 dB). The held estimate multiplies all RF-side noise by pi^2/4, while the model folds it by the trapezoid's mean square against the square of the same coefficient that sets its gain, and adds the switching pairs' noise, which at 2 MHz is a tenth of the transconductor's.
+The SSB noise figure follows Terrovitis and Meyer, "Noise in current-commutating CMOS mixers" (IEEE Journal of Solid-State Circuits, 1999). The RF-side and source densities at the quad input are folded from every odd LO harmonic's two sidebands by the switching function's mean square, the quad pairs add their channel noise during the transitions (gamma of 2/3), and the loads, followers and sinks add their densities at the IF from .noise, so that flicker noise inside a zero-IF channel is counted. The switching function is a trapezoid whose transition gives the predicted commutation coefficient of section 10.2. The DSB figure is 3 dB lower, since a zero-IF channel takes the signal from both sidebands. The switches' own flicker noise during the transitions is not modelled. The figures at each corner are given in the next table. The model gave no figure at tt on this design. In the CI run of commit d2c7c8b its SSB figure at 2 MHz at tt, 12.95 dB, lay 0.67 dB below the held estimate of the noise row (13.62 dB). The held estimate multiplies all RF-side noise by pi^2/4, while the model folds it by the trapezoid's mean square against the square of the same coefficient that sets its gain, and adds the switching pairs' noise, which at 2 MHz is a tenth of the transconductor's.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt, CI run of commit d2c7c8b | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| SSB noise figure at 2 MHz (dB) | 12.95 | 11.35 | 14.62 | 11.14 | 14.41 |
-| DSB noise figure at 2 MHz (dB) | 9.94 | 8.34 | 11.61 | 8.12 | 11.40 |
-| DSB noise figure averaged over 1 to 40 kHz (dB) | 17.78 | 15.55 | 19.94 | 15.62 | 19.94 |
-| Flicker corner (kHz) | 55.5 | 46.2 | 62.9 | 50.4 | 66.5 |
+| SSB noise figure at 2 MHz (dB) | 12.95 | 9.75 | 12.73 | 9.85 | 12.97 |
+| DSB noise figure at 2 MHz (dB) | 9.94 | 6.74 | 9.72 | 6.84 | 9.96 |
+| DSB noise figure averaged over 1 to 40 kHz (dB) | 17.78 | 15.24 | 19.36 | 15.75 | 20.03 |
+| Flicker corner (kHz) | 55.5 | 66.0 | 89.5 | 73.6 | 99.6 |
 
-The flicker corner is the IF frequency where the noise factor falls to twice its value at 10 MHz. Below it the followers' flicker noise leads, ahead of the sinks', the loads' and the held quad's, so the channel average over 1 to 40 kHz is 7.2 to 8.5 dB above the DSB figure at 2 MHz.
+The flicker corner is the IF frequency where the noise factor falls to twice its value at 10 MHz. Below it the followers' flicker noise leads, ahead of the sinks' and the loads', so the channel average over 1 to 40 kHz is 8.5 to 10.1 dB above the DSB figure at 2 MHz. Against the CI run of commit d2c7c8b this design lowers the figure at 2 MHz by 1.3 to 1.9 dB at the four corners run and moves the channel average by -0.6 to +0.1 dB, since the followers' and sinks' flicker noise, which the noise stretch left as it was, leads inside the channel. The flicker corner rose with it.
 
-The figures against IF frequency are plotted below, with the flicker corner marked.
+The figures against IF frequency are plotted below, with the flicker corner marked, as the CI run of commit d2c7c8b gave them.
 
 ![Noise figure against IF frequency](plots/noise_figure.png)
 
@@ -375,26 +431,26 @@ The figures against IF frequency are plotted below, with the flicker corner mark
 
 The model's IF offset is the kit's local variation times the sensitivities of the model's runs, summed in quadrature. The loads' mismatch follows the rppd card's sheet, width and length coefficients, the quad's threshold mismatch moves each pair's crossings by dV over the LO slope, and the followers pass their threshold difference. The sinks' mismatch, the pair and bleed mismatch that the quad commutates, and LO self-mixing are not modelled.
 
-The model's offset at each corner is given in the next table. At typical it is 8.45 mV at 3 sigma, against 13.96 mV from the 30 transistor samples of the offset row and 12.95 mV from 200 samples (commit 0070fda), so the mechanisms left out carry about as much as those counted.
+The model's offset at each corner is given in the next table. It gave no figure at tt on this design, and at the other corners it lies between 7.42 and 8.77 mV at 3 sigma, against 12.86 mV from the 30 transistor samples of the offset row at tt in the same CI run, so the mechanisms left out carry about as much as those counted. On the earlier netlists the model gave 8.45 mV at tt, against 13.96 mV from 30 samples and 12.95 mV from 200 samples (commit 0070fda).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt, CI run of commit d2c7c8b | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IF offset, 3 sigma (mV) | 8.45 | 8.42 | 9.24 | 7.79 | 8.51 |
-| Loads (mV) | 5.71 | 6.03 | 6.21 | 5.17 | 5.24 |
-| Quad duty (mV) | 5.10 | 4.71 | 5.90 | 4.55 | 5.68 |
-| Followers (mV) | 3.58 | 3.53 | 3.48 | 3.65 | 3.56 |
+| IF offset, 3 sigma (mV) | 8.45 | 7.97 | 8.77 | 7.42 | 8.17 |
+| Loads (mV) | 5.71 | 5.57 | 5.74 | 4.77 | 4.84 |
+| Quad duty (mV) | 5.10 | 4.46 | 5.64 | 4.35 | 5.53 |
+| Followers (mV) | 3.58 | 3.54 | 3.50 | 3.65 | 3.57 |
 
 ### 10.6 Dynamic range of a BFSK channel
 
-The dynamic range is defined here for a 20 kb/s non-coherent BFSK channel of 80 kHz at zero IF. Its floor is the sensitivity, the thermal floor of -174 dBm/Hz plus the DSB noise figure averaged over 1 to 40 kHz plus 10 log of the bit rate plus the Eb/N0 of 10.9 dB that non-coherent BFSK needs for a bit error rate of 1e-3. Its top is the lowest of three blocker levels. The first is one blocker 2 MHz away that compresses a wanted signal of -40 dBm by 1 dB in the model's solution of the quad in time, on a grid of eight phases of the blocker and three of the wanted signal. The second is two equal blockers at 2 and 4 MHz whose third-order product falls in the channel at its noise power, (2 IIP3 + N) / 3. The third, one blocker whose second-order product lands at DC, is not modelled, because no IIP2 is taken from the mismatch samples yet. The figures at each corner are given in the next table. The two blockers' third-order product sets the top at every corner, 23 to 25 dB below the single blocker's 1 dB level.
+The dynamic range is defined here for a 20 kb/s non-coherent BFSK channel of 80 kHz at zero IF. Its floor is the sensitivity, the thermal floor of -174 dBm/Hz plus the DSB noise figure averaged over 1 to 40 kHz plus 10 log of the bit rate plus the Eb/N0 of 10.9 dB that non-coherent BFSK needs for a bit error rate of 1e-3. Its top is the lowest of three blocker levels. The first is one blocker 2 MHz away that compresses a wanted signal of -40 dBm by 1 dB in the model's solution of the quad in time, on a grid of eight phases of the blocker and three of the wanted signal. The second is two equal blockers at 2 and 4 MHz whose third-order product falls in the channel at its noise power, (2 IIP3 + N) / 3. The third, one blocker whose second-order product lands at DC, is not modelled, because no IIP2 is taken from the mismatch samples yet. The figures at each corner are given in the next table. The two blockers' third-order product sets the top at every corner run, 23 to 24 dB below the single blocker's 1 dB level.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | tt, CI run of commit d2c7c8b | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Sensitivity (dBm) | -102.2 | -104.5 | -100.1 | -104.4 | -100.1 |
-| Noise power in 80 kHz (dBm) | -107.2 | -109.4 | -105.0 | -109.3 | -105.0 |
-| One blocker for 1 dB desensitisation (dBm) | -10.29 | -13.01 | -11.79 | -11.35 | -9.85 |
-| Two blockers whose product meets the noise (dBm) | -35.1 | -37.4 | -34.7 | -36.8 | -33.5 |
-| Dynamic range (dB) | 67.1 | 67.1 | 65.4 | 67.6 | 66.5 |
+| Sensitivity (dBm) | -102.2 | -104.8 | -100.7 | -104.3 | -100.0 |
+| Noise power in 80 kHz (dBm) | -107.2 | -109.7 | -105.6 | -109.2 | -104.9 |
+| One blocker for 1 dB desensitisation (dBm) | -10.29 | -13.16 | -11.79 | -12.71 | -11.44 |
+| Two blockers whose product meets the noise (dBm) | -35.1 | -37.5 | -34.8 | -37.0 | -34.5 |
+| Dynamic range (dB) | 67.1 | 67.3 | 65.9 | 67.2 | 65.5 |
 
 The range against the level of two blockers is plotted below, with the interference of the third-order product added to the noise as a power.
 
@@ -402,11 +458,11 @@ In that curve the wanted signal's top is the single blocker's 1 dB level and its
 
 ![Dynamic range against blocker level](plots/dynamic_range.png)
 
-The three plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit d2c7c8b.
+The three plots of this section were drawn by doc/model_plots.py (`make model-plots`) from the CI run of commit d2c7c8b, on the netlists before the noise stretch. They were not drawn again from the CI run of commit de3655e, in which the target stopped at the model's missing record at tt.
 
 ## 11. I/Q pair
 
-ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no LO net is shared between the paths, and one ilmix_bias feeds both paths and the divider. The bias nets that both paths share, vb_lo and vb_lobuf among them, carry only the LO ripple that their 10 kohm feeds and their decoupling leave. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit 1f4ecd5 unless a paragraph names another run.
+ilmix_iq is the quadrature version of the mixer for the same zero-IF receiver. Two mixers share the rf pin, and a CML divide-by-two, ilmix_div2, turns a differential 2LO at 1726 to 1740 MHz into their two LO drives, 90 degrees apart. Each path keeps its own drawn core, LO buffer and followers, so no LO net is shared between the paths, and one ilmix_bias feeds both paths and the divider. The bias nets that both paths share, vb_lo and vb_lobuf among them, carry only the LO ripple that their 10 kohm feeds and their decoupling leave. The divider is CML on the sg13_hv transistors and is the one circuit that acts as logic during a run, so the IP has no standard-cell logic and no OpenROAD flow. The figures of this section come from the CI run of commit de3655e unless a paragraph names another run.
 
 ### 11.1 Pins
 
@@ -426,7 +482,7 @@ The pins of ilmix_iq are listed in the next table, in port order.
 
 The output is read as the complex signal I + jQ, with I = if_ip - if_in and Q = if_qp - if_qn, and it turns at +f_IF for an RF above the LO. The master latch changes state on one edge of 2LO and the slave on the other, so the slave lags the master by 90 degrees at the LO. The master drives the I path's LO buffer, and the slave's outputs go crossed into the Q path's (the slave's negative output to lo_p), so the Q LO leads the I LO and, for an RF above the LO, the Q output lags the I output by 90 degrees at the IF. A tone below the LO turns the other way, and a demodulator that takes the wrong sign sees mark and space swapped.
 
-The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative. Every bench of the pair that carries an RF tone prints the sign, and the divider bench prints the quadrature error of the Q input against a lead of 90 degrees. With the RF at 868.5 MHz the sign is +1 at every corner. Outside CI, the sign run of `make iq-records` (on the tree of commit e4efb23) ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read -65.09 dB of image rejection and a sign of -1.
+The image rejection is the magnitude of the part of I + jQ at +f_IF over that at -f_IF, taken from the complex Fourier coefficients of I and Q over whole IF periods, so a swapped sign reads negative. Every bench of the pair that carries an RF tone prints the sign, and the divider bench prints the quadrature error of the Q input against a lead of 90 degrees. With the RF at 868.5 MHz the sign is +1 at every corner and at both crossings. Outside CI, the sign run of `make iq-records` (on the tree of commit e4efb23) ran the conversion bench at tt with the RF at 864.5 MHz, 2 MHz below the LO, and read -65.09 dB of image rejection and a sign of -1. That run was made on the netlists before the noise stretch and the divider's tails of 52 units, and was not run again on this design.
 
 ### 11.3 Divider
 
@@ -437,22 +493,22 @@ Each latch is a track pair fed by the other latch, a cross-coupled hold pair and
 | Track pair | 10 um by 0.45 um | small, since its gates load the other latch's output |
 | Hold pair | 30 um by 0.45 um | gm R_L of 1.04 or more at the hot corners, so the ring starts under a weak 2LO |
 | Clock pair | 80 um by 0.45 um | steers the tail at -9 dBm a side and holds the tail's drain at 0.35 V or more |
-| Tail | 44 units of 20 um by 1 um | 2.05 to 2.12 mA a latch from vb_tail |
+| Tail | 52 units of 20 um by 1 um | about 2.5 mA a latch from vb_tail, a swing that holds the pair's gain at ss_bcs_hot |
 | Load | rppd, 437 ohm at tt | R_L C of 97 ps at ss_cold with about 204 fF on the node |
 | Input coupling | cap_cmim, 1.35 pF | about seven times the clock gates of a side |
 
-Each output node carries about 200 fF, its own drains, the hold pair's gates, the next latch's track gates, the LO buffer's input under its Miller gain and wiring. The divider draws about 4.2 mA, 13.9 mW at 3.3 V, against the 2.8 mA that the plan estimated, because the hold pair's gain and not the node's time constant sets the tail current (doc/notes/divider-sizing.md).
+Each output node carries about 200 fF, its own drains, the hold pair's gates, the next latch's track gates, the LO buffer's input under its Miller gain and wiring. The divider draws about 5.0 mA by estimate, 16.5 mW at 3.3 V, against the 2.8 mA that the plan estimated. The hold pair's gain, and not the node's time constant, set its first tails of 44 units, about 4.2 mA (doc/notes/divider-sizing.md), and the pair's gain at ss_bcs_hot set the 8 units more, which add about 0.8 mA (note "Drive of the I/Q pair", section 4).
 
 The divider bench runs the divider with the shared bias and both LO buffers, each loaded by its quad through a core built from its leaf cells on the schematic, for 52 LO periods. The master's outputs are held 1 mV apart while the operating point is solved and released at time zero, since a noiseless transient can hold a symmetric ring at its balanced point for ever. The start-up is the end of the first LO period from which both latches stay within 10 % of their settled swing and the Q input leads the I input by 90 degrees within 5 degrees to the end of the run. Its figures are given in the next table.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Start-up from the seed (ns) | at most 200 | 2.31 | 2.31 | 2.31 | 2.31 | 2.31 |
-| Least swing at the LO buffers' inputs, differential peak (V) | | 1.016 | 1.129 | 1.090 | 0.952 | 0.844 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| Start-up from the seed (ns) | at most 200 | 2.31 | 2.31 | 2.31 | 2.31 | 2.31 | 2.31 |
+| Least swing at the LO buffers' inputs, differential peak (V) | at least 0.67 | 1.179 | 1.294 | 1.254 | 1.106 | 1.017 | 0.981 |
 
-The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The LO buffer holds every row of the mixer from 0.44 V differential peak at its input, so the least swing, at ff_hot, keeps about 90 % above that need. At the crossing of slow MOS with fast passives, hot, at 3.0 V, the corner of least buffer gain, the same bench gave 0.794 V outside CI, on the uncommitted tree on top of commit 37bea80 with the divider of commit 0c63815 (doc/notes/divider-sizing.md).
+The start-up is read in whole LO periods, and every corner is in full swing and quadrature by the end of the second. The swing row, divider_swing at the five corners and its twin in signoff/crossings.toml at ss_bcs_hot, holds the swing that the pair's gain needs. At ss_bcs_hot, the case of least buffer gain, the pair's gain fell about 2.2 dB for each volt of swing at the LO buffers' inputs and reached 10 dB near 0.53 V with the tails of 44 units, on the netlists before the mend, so the limit of 0.67 V keeps 0.3 dB over that need. The least swing, 0.981 V at ss_bcs_hot, keeps 0.31 V above the limit, against 0.794 V with the tails of 44 units (note "Drive of the I/Q pair", section 4).
 
-The divider's range was recorded at tt, ss_cold and ff_hot with the divider netlist of commit 0c63815, by the commands of `make divider-range` run on a scratch configuration that held the divider bench before signoff/ilmix.toml did. It divides at every point from 1.5 to 2.0 GHz at -3 dBm a side and from -9 to +3 dBm a side at 1733 MHz, within three LO periods of the seed, and its least swing is 0.606 V, at -9 dBm at ff_hot. The least swing against both sweeps is plotted below (doc/notes/divider-range.md).
+The divider's range was recorded at tt, ss_cold and ff_hot with the divider netlist of commit 0c63815, by the commands of `make divider-range` run on a scratch configuration that held the divider bench before signoff/ilmix.toml did. It divides at every point from 1.5 to 2.0 GHz at -3 dBm a side and from -9 to +3 dBm a side at 1733 MHz, within three LO periods of the seed, and its least swing is 0.606 V, at -9 dBm at ff_hot. The least swing against both sweeps is plotted below (doc/notes/divider-range.md). The range was recorded with the tails of 44 units, on the netlists before the noise stretch, and was not run again on the design of commit de3655e.
 
 ![Divider swing against 2LO frequency and level](plots/divider_range.png)
 
@@ -466,39 +522,74 @@ The pair's rows and its other conversion figures at each corner are given in the
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| I path gain (dB) | | 13.845 | 15.332 | 12.282 | 14.742 | 11.613 |
-| Q path gain (dB) | | 13.845 | 15.333 | 12.283 | 14.742 | 11.612 |
-| Weaker path's gain (dB) | 12 at tt, 10 elsewhere | 13.845 | 15.332 | 12.282 | 14.742 | 11.612 |
-| Gain imbalance, Q over I (dB) | | -0.000 | +0.001 | +0.002 | -0.000 | -0.001 |
-| Phase error (degrees) | | -0.057 | -0.050 | -0.014 | -0.194 | -0.071 |
-| Image rejection (dB) | at least 30 | 66.1 | 67.1 | 75.8 | 55.4 | 64.1 |
+| I path gain (dB) | | 14.119 | 15.772 | 13.172 | 14.638 | 11.796 |
+| Q path gain (dB) | | 14.118 | 15.772 | 13.171 | 14.636 | 11.794 |
+| Weaker path's gain (dB) | 12 at tt, 10 elsewhere | 14.118 | 15.772 | 13.171 | 14.636 | 11.794 |
+| Gain imbalance, Q over I (dB) | | -0.001 | -0.000 | -0.001 | -0.001 | -0.001 |
+| Phase error (degrees) | | -0.072 | -0.080 | -0.024 | -0.110 | -0.064 |
+| Image rejection (dB) | at least 30 | 64.0 | 63.1 | 73.1 | 60.4 | 65.0 |
 | Sign | +1 | +1 | +1 | +1 | +1 | +1 |
-| Single mixer's gain, section 3 (dB) | | 13.75 | 15.26 | 12.37 | 14.65 | 11.79 |
+| Single mixer's gain, section 3 (dB) | | 13.93 | 15.63 | 13.05 | 14.49 | 11.71 |
 
-Nominally the two paths are one netlist driven by one circuit, so the image rejection at each corner comes from the divider's systematic skew and the residue of the read, and it lies far above the limit. Each path's gain lies within 0.18 dB of the single mixer's. The divider's drive, stronger than the mixer's -3 dBm sine, and the rf pin shared by two cores differ from the single mixer, and which of them moves the gain was not traced.
+The same figures at the crossings are given in the next table. They are rows of signoff/crossings.toml, the gain of the weaker path and the image rejection at both crossings and the divider's least swing at ss_bcs_hot, where the LO buffer's gain is least.
+
+| Figure | Limit | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|
+| Supply and temperature | | 3.0 V, 85 C | 3.0 V, -40 C |
+| I path gain (dB) | | 10.902 | 16.364 |
+| Q path gain (dB) | | 10.900 | 16.363 |
+| Weaker path's gain (dB) | at least 10 | 10.900 | 16.363 |
+| Gain imbalance, Q over I (dB) | | -0.001 | -0.001 |
+| Phase error (degrees) | | -0.057 | -0.095 |
+| Image rejection (dB) | at least 30 | 65.9 | 61.6 |
+| Sign | +1 | +1 | +1 |
+| Divider's least swing at the LO buffers' inputs (V) | at least 0.67 | 0.981 | not run |
+| Single mixer's gain, section 3 (dB) | | 11.02 | not run |
+
+Nominally the two paths are one netlist driven by one circuit, so the image rejection at each corner comes from the divider's systematic skew and the residue of the read, and it lies far above the limit. The weaker path's gain lies 0.08 to 0.19 dB above the single mixer's at the five corners and 0.12 dB below it at ss_bcs_hot, where it keeps 0.90 dB over its 10 dB.
+
+Before the divider's tails were raised, the weaker path read 10.58 dB at ss_bcs_hot against the single mixer's 11.11 dB. The trace of that loss (note "Drive of the I/Q pair", sections 2 and 3, on the netlists of commit 37f536a) put all of it on the divider's drive. The divider gave a near-square wave of 0.786 V differential peak at the buffers' inputs, whose fundamental, 0.730 V, lies 1.7 dB below the single mixer's 0.888 V sine, and it cost the pair 0.52 dB. The pair driven by sine sources read within 0.003 dB of the single mixer, so the rf pin shared by two cores costs nothing, and the single mixer driven by the divider's own waveform read within 0.014 dB of the pair, so the divider's kickback on the shared bias costs nothing either. The tails of 52 units in place of 44 mend the loss. The LO buffer's input coupling was also tried at 1.35 pF, which gave the pair 0.05 dB more at ss_bcs_hot, and it was taken back to 0.6 pF, because it moved the single mixer's compression at ss_cold by 0.06 dB the wrong way (same note, section 4).
+
+The pair's 2LO range by its gain was recorded at ss_bcs_hot, the case of least pair gain, with the conversion and divider benches at each level (same note, section 6). The record was made on the netlists of commit 13e80f8, with the tails of 52 units but with the LO buffer's input coupling of 1.35 pF and the core before the noise stretch, and it was not run again on this design. With the tails of 52 units and the coupling of 0.6 pF on the netlists of commit 37f536a, the pair gave 10.767 dB at -9 dBm a side, 0.05 dB less than the table (same note, section 4). The figures are given in the next table.
+
+| 2LO a side | Least swing | Weaker path's gain | Image rejection |
+|---|---|---|---|
+| -12 dBm | 0.508 V | 10.288 dB | 77.9 dB |
+| -10.5 dBm | 0.584 V | 10.625 dB | 77.1 dB |
+| -9 dBm | 0.662 V | 10.817 dB | 75.8 dB |
+| -6 dBm | 0.838 V | 11.020 dB | 72.4 dB |
+| -3 dBm | 0.998 V | 11.089 dB | 68.7 dB |
+| 0 dBm | 1.109 V | 11.118 dB | 65.5 dB |
+| +3 dBm | 1.196 V | 11.130 dB | 62.8 dB |
+
+On those netlists the pair held 10 dB at ss_bcs_hot down to -12 dBm a side, below the -9 dBm that the plan asks of the divider. The swing row is judged at -3 dBm a side, and at -9 dBm the swing, 0.662 V, lay just under its 0.67 V while the gain kept 0.82 dB over 10 dB.
 
 The image rejection under mismatch comes from the mismatch bench, 30 samples at tt of the whole pair with its cores built from their leaf cells on the schematic and 30 fF of estimated wiring on each quad-source node. It reads one IF period of 17.33 MHz, a fiftieth of the LO, after 30 ns, with the RF at -30 dBm and 883.83 MHz, and needs no seed, since each sample's mismatch starts the divider within two LO periods. At four samples the 17.33 MHz IF agreed with a 2 MHz read within 0.6 dB of rejection (doc/notes/iq-mismatch-window.md). The figures of the 30 samples are given in the next table.
 
 | Figure | Limit | Least | Greatest | 3 sigma |
 |---|---|---|---|---|
-| Image rejection (dB) | at least 30 for each sample | 40.65 (sample 4) | 60.78 | |
-| Gain imbalance (dB) | | -0.057 | +0.054 | 0.086 |
-| Phase error (degrees) | | -0.94 | +1.06 | 1.37 |
+| Image rejection (dB) | at least 30 for each sample | 40.71 (sample 4) | 63.54 | |
+| Gain imbalance (dB) | | -0.066 | +0.059 | 0.096 |
+| Phase error (degrees) | | -0.83 | +1.04 | 1.35 |
 
 The phase, not the gain, sets the pair's image rejection under mismatch. The shared reference keeps the gain imbalance under a third of the plan's budget of 0.30 dB, and the phase error lies near the plan's 1.2 degrees.
 
 ### 11.6 Power and compression
 
-The records of this section were made with the commands of `make iq-records` on the tree of commit e4efb23, whose netlists and pair benches are those of commit 1f4ecd5, with both cores extracted, and they are not part of CI (doc/notes/iq-records.md). The pair draws 48.88 mW at tt, 3.3 V and 27 C, with the 2LO running and no RF, against 2 x 18.22 mW for two single mixers. The divider's tails take 13.9 mW of it. The input 1 dB compression of each path, from the compression bench's RF steps, is given in the next table beside the single mixer's row.
+The records of this section were made with the commands of `make iq-records` on the tree of commit e4efb23, whose netlists and pair benches are those of commit 1f4ecd5, with both cores extracted, and they are not part of CI (doc/notes/iq-records.md). The pair draws 48.88 mW at tt, 3.3 V and 27 C, with the 2LO running and no RF, against 2 x 18.22 mW for two single mixers. The divider's tails take 13.9 mW of it. The input 1 dB compression of each path, from the compression bench's RF steps, is given in the next table beside the single mixer's row of the same netlists.
 
 | Corner | I path | Q path | Single mixer |
 |---|---|---|---|
 | ss_cold (3.0 V, -40 C) | -10.47 dBm | -10.48 dBm | -10.22 dBm |
 | ff_wcs_cold (3.0 V, -40 C, fast MOS with slow passives) | -11.07 dBm | -11.08 dBm | -10.82 dBm |
 
-### 11.7 Planted fault
+These records were made on the netlists before the noise stretch, the quad gate shift of 0.3 V and the divider's tails of 52 units, and were not run again on the design of commit de3655e. On this design each path's core carries the 10 tail units that raised the single mixer's power by 1.5 mW, and the divider's tails add about 2.6 mW (note "Drive of the I/Q pair", section 4), so the pair draws about 54.5 mW at tt by estimate. The single mixer's compression on this design is -9.85 dBm at ss_cold and -10.14 dBm at ff_wcs_cold (section 3).
 
-The pair's planted fault, tests/faults/divider_feedback_straight.patch, feeds the slave's outputs back straight to the master's track pair, a slip of one crossing. The ring then holds no inversion and latches still, so the divider bench prints a start-up of 1e6 ns at every corner and the fault check fails the divider_startup row.
+### 11.7 Planted faults
+
+The pair's first planted fault, tests/faults/divider_feedback_straight.patch, feeds the slave's outputs back straight to the master's track pair, a slip of one crossing. The ring then holds no inversion and latches still, so the divider bench prints a start-up of 1e6 ns at every corner and the fault check fails the divider_startup row.
+
+The second, tests/faults/divider_tail_length.patch, types both divider tails with the PMOS units' length of 2 um in place of the NMOS unit's 1 um, so each tail draws about 1.4 mA in place of 2.5 mA (note "Drive of the I/Q pair", section 1). The ring still starts and divides in quadrature at every corner, so the start-up row passes, and the least swing falls to 0.614, 0.748, 0.651, 0.561 and 0.356 V at tt, ss_cold, ss_hot, ff_cold and ff_hot, below 0.67 V at four corners, so the fault check fails the divider_swing row. Both faults were caught in the CI run of commit de3655e.
 
 ## 12. Open items
 
@@ -506,9 +597,28 @@ The items below are open, and each has a row in signoff/pending.
 
 | Item | State |
 |---|---|
-| The model's gain against the transistors | 0.20 to 0.27 dB low, within the 0.5 dB row and beside the plan's aim of 0.2 dB |
-| The model's least quad-half current | 0.055 mA below the starvation bench at ss_cold and 0.033 mA at ff_hot on the schematic core, against the plan's aim of 0.03 mA |
+| Compression stretch | missed at ss_cold (-9.85 dBm) and ff_cold (-9.29 dBm) against -9 dBm in the CI run of commit de3655e, section 3.1 |
+| The model's gain against the transistors | 0.25 to 0.28 dB low at the four corners run in the CI run of commit de3655e, within the 0.5 dB row and short of the plan's aim of 0.2 dB |
+| The model's least quad-half current | 0.055 mA below the starvation bench at ss_cold and 0.033 mA at ff_hot on the schematic core of the netlists before the noise stretch, against the plan's aim of 0.03 mA, not run again on this design |
 | Second-order limit of the BFSK dynamic range | not modelled, because no IIP2 is taken from the mismatch samples yet |
 | Model of the pair's image rejection under mismatch | not built, so the 30 transistor samples alone carry the row |
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
-| Resistor body capacitance in the extraction | left on floating nodes, worked by hand as negligible |
+| Resistor body capacitance in the extraction | left on floating nodes, 39 fF in all on the drawn core of commit de3655e, worked by hand as negligible on the core before it |
+
+The items below are open on the design of commit de3655e. The first two are failures of its CI run, and the others are records made on earlier netlists and not run again on this design.
+
+| Item | State |
+|---|---|
+| The model bench at tt | stopped, since its held gain missed the held core's .ac gain by -0.103 dB against the 0.1 dB check, so iip3_model, iip3_model_typical and model_agreement have no figure at tt and the CI run failed, section 10 |
+| Planted fault bleed_reference_units | not judged, since its row iip3_model_typical has no figure without the fault, section 8 |
+| Schematic rows of section 3 | netlists of commit 4d1c76f |
+| LO drive range, section 2.1 | netlists of commit ea045a8 |
+| Reference current range, section 2.2 | netlists of commit ea045a8 |
+| Input impedances, section 2.3 | netlists of commit ea045a8 |
+| IF outputs, section 2.4 | netlists of commit ea045a8 |
+| Offset over 200 samples, section 3 | netlists of commit 0070fda |
+| Two-tone intercepts, section 10.3 | commits 6a5c07e and 45d7f86 |
+| The model's plots and doc/notes/model-against-transistors.md, section 10 | CI run of commit d2c7c8b, since `make model-plots` and `make model-records` need the model at tt |
+| Divider range, section 11.3 | divider of commit 0c63815, tails of 44 units |
+| The pair's 2LO range, section 11.5 | netlists of commit 13e80f8, with the LO buffer's input coupling of 1.35 pF and the core before the noise stretch |
+| The pair's sign below the LO, power and compression, sections 11.2 and 11.6 | tree of commit e4efb23 |

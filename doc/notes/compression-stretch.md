@@ -1,6 +1,6 @@
-# Compression stretch, first cut
+# Compression stretch
 
-The stretch asks for an input 1 dB compression of at least -9 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot with the core extracted, while every locked row and every row of the project's own configurations stays met. The CI run of commit 37f536a gave -7.38, -10.26, -9.50, -8.35 and -7.06 dBm at those corners, -10.86 dBm at the crossing ff_wcs_cold and -7.04 dBm at ss_bcs_hot. This note records the diagnosis at the three short cases, the analysis of a drop held against the resistor corner (design review R25), the screen of the other levers with the model bench, the attempts, and the confirmation on transistors.
+The stretch asks for an input 1 dB compression of at least -9 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot with the core extracted, while every locked row and every row of the project's own configurations stays met. The CI run of commit 37f536a gave -7.38, -10.26, -9.50, -8.35 and -7.06 dBm at those corners, -10.86 dBm at the crossing ff_wcs_cold and -7.04 dBm at ss_bcs_hot. This note records the diagnosis at the three short cases, the analysis of a drop held against the resistor corner (design review R25), the screen of the other levers with the model bench, the attempts, and the confirmation on transistors. Sections 1 to 6 were run on the core as it was before the noise stretch. The design landed at commit de3655e takes the noise stretch's core (note "Noise stretch") with the quad gate shift of 0.30 V and without the bleed step, and section 7 gives the screen and the figures of that design.
 
 Every run named here was made with `signoff sim` outside CI, and its folder lies under /work/runs/compression of the machine that made it, outside the project. The model runs for the screen use scratch configurations of kind models in that folder, each with the corners of signoff/ilmix.limits.toml and signoff/crossings.toml, the library of signoff/ilmix.toml with its schematics taken from a copy of the netlists that holds the change of its point, the drawn core, the spice options and the model bench. Those runs were made on the tree of commit 8426bee (its model and bench additions, then uncommitted, on the netlists of commit 37f536a).
 
@@ -132,3 +132,33 @@ The stretch misses -9 dBm at ss_cold by 0.37 dB after the three attempts, and it
 4. ff_cold keeps 0.05 dB above the stretch and is set by the starvation, and the narrower bleed did not move it on the model. The bleed share cannot rise further without it falling below -9 dBm.
 5. The model now reads 0.13 dB above the row at ss_cold and 0.38 dB above it at ss_hot (-7.79 against -8.17 dBm), and 0.03 dB above it at ff_cold.
 6. The datasheet, the architecture plan and the note on compression at low supply still give the shift as 0.40 V and the bleed as 0.68 mA a side.
+
+## 7. On the noise stretch's core
+
+The noise stretch (note "Noise stretch", point c3) widened the pair, shortened the degeneration and the loads and added 10 tail units, all of them to the quad, and it met 12 dB. On that core the compression at ff_cold, set by the starvation, fell from -8.35 to -9.21 dBm, and ss_cold stayed near -10.2 dBm. The bleed step of section 5 takes quad current away and so moves ff_cold the wrong way, and the shift gives the quad room at the IF trough without moving the quad current. The shift was therefore screened again on the new core, with the bleed diode at its width and at 0.95 and 0.90 of its current for the shift of 0.30 V. The runs are `signoff sim SCREEN model --corner CORNER` of scratch configurations as in the head of this note, with the netlists of the tree of commit de3655e changed as listed and the core drawn from that tree, in a folder /work/runs/lead of the machine that made them. Their figures are given in the next table, in dBm and dB.
+
+| Shift and bleed | ICP1dB ss_cold | ICP1dB ff_cold | ICP1dB ss_hot | Gain ss_bcs_hot | IIP3 ss_cold |
+|---|---|---|---|---|---|
+| 0.40 V, bleed 1.00 | -10.55 | -9.63 | -9.12 | 11.19 | -1.95 |
+| 0.35 V, bleed 1.00 | -10.36 | -9.66 | -8.92 | 11.11 | -1.72 |
+| 0.30 V, bleed 1.00 | -10.22 | -9.73 | -8.79 | 10.99 | -1.42 |
+| 0.30 V, bleed 0.95 | -10.20 | -9.63 | not run | not run | -1.26 |
+| 0.30 V, bleed 0.90 | -10.20 | -9.52 | not run | not run | -1.12 |
+| 0.25 V, bleed 1.00 | no figure | -9.85 | -8.71 | no figure | no figure |
+
+At a shift of 0.25 V the model bench stopped at ss_cold, where its held gain missed the held core's .ac gain by 0.115 dB, and at ss_bcs_hot, where the LO amplitude of 0.937 V no longer reached the pair's steering voltage of 0.958 V. Both mean that the pair's own drain sits too low at those corners, so 0.30 V is the end of the shift's range on this core. The shift of 0.30 V buys 0.32 dB at ss_cold on the model for 0.21 dB of gain at ss_bcs_hot, less than on the old core (0.68 dB), because the wider pair at the higher quad current now shares the stack's shortfall with the quad. Less bleed lifts ff_cold by about 0.1 dB for each 5 % and leaves ss_cold where it is. These points are the last two curves of the trade plot doc/plots/compression_stretch.png, whose table is doc/notes/compression-stretch.csv.
+
+The design of commit de3655e, the noise stretch's core with the shift at 0.30 V, was run on transistors with the core extracted, and the CI run of that commit repeats the same runs. Its 1 dB points are given in the next table beside those of the CI run of commit 37f536a and of the point of section 5.
+
+| Corner | Commit 37f536a | Section 5 point, old core | Commit de3655e |
+|---|---|---|---|
+| tt | -7.38 dBm | -7.70 dBm | TT_DE3655E |
+| ss_cold | -10.26 dBm | -9.37 dBm | -9.85 dBm |
+| ss_hot | -9.50 dBm | -8.17 dBm | -8.92 dBm |
+| ff_cold | -8.35 dBm | -8.95 dBm | -9.29 dBm |
+| ff_hot | -7.06 dBm | -7.38 dBm | -8.00 dBm |
+| ff_wcs_cold, crossing | -10.86 dBm | -9.69 dBm | -10.14 dBm |
+
+The stretch is missed at ss_cold by 0.85 dB and at ff_cold by 0.29 dB on the landed design. The two corners pull the quad current against gm_eff in opposite ways at a fixed gain (note "Noise stretch", section 6), and the noise stretch took gm_eff up by more than the power room could raise the quad current. The best compression found with the noise stretch met is therefore that of commit de3655e, -9.85 dBm at ss_cold, and the best noise estimate found with the compression nearest the stretch is that of the point of section 5, 13.68 dB with -9.37 dBm at ss_cold, which still misses -9 dBm. No point run here meets both stretches.
+
+The attempts on the stretch are the three of section 4 on the old core and the shift and bleed screen of this section on the new core, and each kept every locked row that was run. The levers left are those of section 6: a gain flatter over temperature, a quad gate shift and a load drop held against the resistor corner, which need a steady voltage that only an HBT bandgap reference gives here, a new self-biased block with its own start-up row, and more supply current for the quad at ff_cold, for which the power row leaves 0.27 mW at tt.

@@ -67,7 +67,7 @@ The loss is the divider's drive. The divider gave 0.786 V of differential peak a
 
 ## 4. Mend and its cost
 
-The divider's two tails carry 52 units (1040 um) in place of 44, and the LO buffer's input coupling is 1.35 pF (30 um by 30 um) in place of 0.6 pF. The tails raise the least swing at ss_bcs_hot from 0.794 to 0.998 V. The buffer's own input capacitance, about 45 fF a side at ss_bcs_hot, now costs 0.28 dB of drive behind the coupling in place of 0.63 dB. The tails do not load the divider's output nodes. A scratch AC bench of the LO buffer with its core gave 45.1 fF a side at its input at ss_cold with 0.6 pF and 46.4 fF with 1.35 pF, so the divider's node grows by about 1.3 fF and its R_L C from 97.0 to about 97.6 ps at ss_cold by estimate. At ss_cold the tails' drains keep 0.352 V at their lowest.
+The divider's two tails carry 52 units (1040 um) in place of 44. The LO buffer's input coupling was also tried at 1.35 pF (30 um by 30 um) in place of 0.6 pF, on commit 13e80f8, and taken back before the design landed, for the reason given at the end of this section. The tails raise the least swing at ss_bcs_hot from 0.794 to 0.998 V. The buffer's own input capacitance, about 45 fF a side at ss_bcs_hot, now costs 0.28 dB of drive behind the coupling in place of 0.63 dB. The tails do not load the divider's output nodes. A scratch AC bench of the LO buffer with its core gave 45.1 fF a side at its input at ss_cold with 0.6 pF and 46.4 fF with 1.35 pF, so the divider's node grows by about 1.3 fF and its R_L C from 97.0 to about 97.6 ps at ss_cold by estimate. At ss_cold the tails' drains keep 0.352 V at their lowest.
 
 The cost is given in the next table. The divider bench's supply current holds the divider, the bias, both LO buffers and both cores.
 
@@ -78,9 +78,11 @@ The cost is given in the next table. The divider bench's supply current holds th
 | Single mixer's ICP1dB at ff_wcs_cold | -10.86 dBm | -10.909 dBm |
 | Single mixer's ICP1dB at ss_cold | -10.26 dBm | -10.316 dBm |
 
-The tails alone met the 0.2 dB gap at ss_bcs_hot (11.065 against 11.106 dB) and gave 10.767 dB with 2LO at -9 dBm a side there, by `signoff sim trace.toml iq_trace --corner ss_bcs_hot --at lo2_amplitude=0.2244` on a scratch copy of the tree with the tails alone changed. The coupling adds only 0.05 dB to that, 10.817 dB. The tails add about 0.8 mA, 2.6 mW at 3.3 V, to the pair. The larger coupling raises the single mixer's LO at the gates as well, which moves its compression by 0.06 dB the wrong way at ss_cold, where the compression stretch is short, and by 0.05 dB at ff_wcs_cold, and lifts its gain at -9 dBm a side at ff_hot from 10.22 to 10.421 dB. The coupling therefore trades 0.05 dB of the pair's gain at its weakest case and 0.2 dB at the single mixer's lower LO edge against 0.06 dB of the compression stretch, and it can be taken back without losing a row of the pair if the stretch needs it. The figures before come from the CI run of commit 37f536a (plan, section 8.1, and the note on the LO drive range) and the figures after from `signoff sim signoff/crossings.toml compression --corner ff_wcs_cold`, `signoff sim signoff/ilmix.toml compression --corner ss_cold` and `signoff sim signoff/ilmix.toml conversion --corner ff_hot --at lo_amplitude=0.2244` on the netlists of commit 13e80f8.
+The tails alone met the 0.2 dB gap at ss_bcs_hot (11.065 against 11.106 dB) and gave 10.767 dB with 2LO at -9 dBm a side there, by `signoff sim trace.toml iq_trace --corner ss_bcs_hot --at lo2_amplitude=0.2244` on a scratch copy of the tree with the tails alone changed. The coupling adds only 0.05 dB to that, 10.817 dB. The tails add about 0.8 mA, 2.6 mW at 3.3 V, to the pair. The larger coupling raises the single mixer's LO at the gates as well, which moves its compression by 0.06 dB the wrong way at ss_cold, where the compression stretch is short, and by 0.05 dB at ff_wcs_cold, and lifts its gain at -9 dBm a side at ff_hot from 10.22 to 10.421 dB. The coupling therefore trades 0.05 dB of the pair's gain at its weakest case and 0.2 dB at the single mixer's lower LO edge against 0.06 dB of the compression stretch, and it can be taken back without losing a row of the pair if the stretch needs it. The compression stretch stays short at ss_cold on the landed design (note "Compression stretch"), so the coupling went back to 0.6 pF on commit de3655e, and the single mixer's LO drive range of the datasheet's section 2.1 stands as it was. The figures before come from the CI run of commit 37f536a (plan, section 8.1, and the note on the LO drive range) and the figures after from `signoff sim signoff/crossings.toml compression --corner ff_wcs_cold`, `signoff sim signoff/ilmix.toml compression --corner ss_cold` and `signoff sim signoff/ilmix.toml conversion --corner ff_hot --at lo_amplitude=0.2244` on the netlists of commit 13e80f8.
 
 ## 5. Figures after the mend
+
+The figures of this section and of section 6 were made on commit 13e80f8, with the tails of 52 units and the coupling of 1.35 pF on the core as it was before the noise stretch. Section 9 gives those of the landed design.
 
 Each corner was run on the netlists of commit 13e80f8 with `signoff sim signoff/ilmix.toml iq_conversion --corner C` and `signoff sim signoff/ilmix.toml conversion --corner C`, and each crossing with signoff/crossings.toml in place of signoff/ilmix.toml. The divider's least swing comes from the divider bench run the same way. The figures with 2LO and LO at -3 dBm a side are given in the next table, with the pair's weaker path before the mend from the CI run of commit 1f4ecd5 (datasheet, section 11.5) and from the trace at ss_bcs_hot.
 
