@@ -134,7 +134,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
    * - R18
      - A cubic fitted at the held core's drains already holds the loss to C_x, so a model that adds C_x again takes it twice, and a V_x dependence from a DC sweep never moves a1 and a3 with x, so the pair's headroom at the LO crossing stays out.
      - high
-     - The transconductor's current out of each source node is a polynomial in the EMF to order 7 at seven forced levels of x (bench/model_forced.sp), with the quad off and the nodes held. An .ac run of the held core then showed x moving 0.78 V per volt of EMF, so the pair side's admittance with the quad off (0.19 mS and 197 fF a node at tt) is taken too, and its conductance acts on x less a copy of x high-passed at 53 MHz (doc/notes/model-gain-agreement.md, section 4.2).
+     - The transconductor's current out of each source node is a polynomial in the EMF to order 7 at seven forced levels of x, nine since the pair moved near its triode edge (note "Model's forced levels at the pair's triode edge") (bench/model_forced.sp), with the quad off and the nodes held. An .ac run of the held core then showed x moving 0.78 V per volt of EMF, so the pair side's admittance with the quad off (0.19 mS and 197 fF a node at tt) is taken too, and its conductance acts on x less a copy of x high-passed at 53 MHz (doc/notes/model-gain-agreement.md, section 4.2).
      - The model bench checks its held gain, the same tables with the gates held, against the held core's .ac gain and fails beyond 0.1 dB. It reads 0.020 to 0.062 dB low at the five corners (`signoff sim signoff/ilmix.toml model -j 5` on commit 333f1f1, and the CI run of commit d2c7c8b), against the plan's 0.05 dB, which tt misses by 0.012 dB. The compression at ss_hot reads 0.75 dB above the row, within 1 dB (doc/notes/model-against-transistors.md).
    * - R19
      - A device table at one drain voltage reads the drains' swing at the 1 dB point (0.48 to 0.70 V peak) as source motion, with up to 0.14 V of threshold error through the body effect.
@@ -160,17 +160,17 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The I/Q pair's weakest case was no row. At slow MOS with fast passives, 85 C and 3.0 V (ss_bcs_hot) its weaker path read 10.58 dB against the single mixer's 11.11 dB, and 9.99 dB with 2LO at -9 dBm a side, so a lever screened on the single mixer could pass CI and lose the pair's 10 dB.
      - high
      - The pair's conversion joins signoff/crossings.toml at ss_bcs_hot and at fast MOS with slow passives, -40 C and 3.0 V (ff_wcs_cold), with its gain (10 dB) and image rejection (30 dB) limits. The loss was traced to the divider's drive, a near-square wave of 0.786 V whose fundamental lay 1.7 dB below the single mixer's sine, and not to the shared rf pin or the bias nets. The divider's tails went from 44 to 52 units (note "Drive of the I/Q pair").
-     - The rows iq_cg_crossings and iq_image_rejection_crossings in the CI run of commit de3655e, 10.90 dB and 65.9 dB at ss_bcs_hot and 16.36 dB and 61.6 dB at ff_wcs_cold. The pair's weaker path lies within 0.2 dB of the single mixer at every corner and crossing (note "Drive of the I/Q pair", section 9). The trade curve of the compression levers takes the single mixer's gain from the model, and the pair's offset from it is stated beside the curve in the datasheet.
+     - The rows iq_cg_crossings and iq_image_rejection_crossings in the CI run of commit d386a24, 10.90 dB and 65.9 dB at ss_bcs_hot and 16.36 dB and 61.6 dB at ff_wcs_cold. The pair's weaker path lies within 0.2 dB of the single mixer at every corner and crossing (note "Drive of the I/Q pair", section 9). The trade curve of the compression levers takes the single mixer's gain from the model, and the pair's offset from it is stated beside the curve in the datasheet.
    * - R24
      - The divider's drive budget had no row and about 0.15 dB of gain over the LO buffer's need at ss_bcs_hot, and a held-back slip of the divider's drive left 0.40 V of swing and 8.7 dB of gain there while every row passed.
      - high
      - The least swing at the LO buffers' inputs is a row of the project's own, at least 0.67 V at every corner (signoff/ilmix.toml) and at ss_bcs_hot (signoff/crossings.toml), with the planted slip divider_tail_length, both tails typed 2 um long. The tails of 52 units raised the swing at ss_bcs_hot from 0.794 to 0.98 V. The pair's 2LO range is stated by its gain, and the divider's own range apart from it. The buffer's input coupling of 1.35 pF was tried and taken back, since it cost the single mixer compression at ss_cold. The divider's R_L C is checked again when the divider is drawn.
-     - The divider_swing rows in the CI run of commit de3655e (least SWING_LEAST) and the fault check, which caught the slip. The 2LO sweep at ss_bcs_hot on commit 13e80f8 held 10 dB down to -12 dBm a side, and the landed design read IQ_MINUS9 at -9 dBm a side there (note "Drive of the I/Q pair", sections 6 and 9).
+     - The divider_swing rows in the CI run of commit d386a24 (least 1.017 V at ff_hot, 0.981 V at ss_bcs_hot) and the fault check, which caught the slip. The 2LO sweep at ss_bcs_hot on commit 13e80f8 held 10 dB down to -12 dBm a side, and the landed design read 10.44 dB at -9 dBm a side there (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.2244` on commit de3655e, whose netlists are those of commit d386a24) (note "Drive of the I/Q pair", sections 6 and 9).
    * - R25
      - A load drop held against the resistor corner needs a voltage that the corners do not move, and the candidates either cancel the correction or move the wrong way at the slow, cold corners.
      - high
      - The voltage was named and shown before any build. The diagnostic bench now prints the load drop, the load and the reference diodes' gate-source voltages. I_Q R_L spans -12.0 to +11.7 % of its typical value over the eight cases, and no voltage available here holds it within 3 %: an NMOS V_GS spans 9.4 % each way, the bleed diode's V_SG 7.8 % and the supply 9.1 %. The lever was not built, and the quad gate shift and the bleed share led (note "Compression stretch", sections 2 and 3).
-     - The diagnostic bench of signoff/margins.toml at the eight cases, outside CI on the tree of commit 8426bee, and the compression rows with the core extracted in the CI run of commit de3655e, -9.85 dBm at ss_cold, -8.92 dBm at ss_hot and -10.14 dBm at ff_wcs_cold. The stretch stays unmet at ss_cold and ff_cold and is listed in signoff/pending.
+     - The diagnostic bench of signoff/margins.toml at the eight cases, outside CI on the tree of commit 8426bee, and the compression rows with the core extracted in the CI run of commit d386a24, -9.85 dBm at ss_cold, -8.92 dBm at ss_hot and -10.14 dBm at ff_wcs_cold. The stretch stays unmet at ss_cold and ff_cold and is listed in signoff/pending.
    * - R26
      - A low-power mode through the shared bias would scale the divider's tails and the quad gate shift with the reference, stopping the divider and taking the pair's margin at ss_bcs_hot.
      - medium
@@ -180,9 +180,9 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - Extracted finger by finger, the LO chain, the followers and the bias would add about 60 MOS instances to the mixer and 240 to the pair, about 50 CPU minutes on CI.
      - medium
      - Planned for the drawn blocks: each block's drawing is timed first with one extracted conversion and one iq_conversion run, the LO chain is drawn first, and runs are cut only where before and after trials show the figures unmoved.
-     - Not built. The CI run of commit de3655e, with the pair's crossings added, took CI_WALL minutes on 8 cores and CI_CPU CPU minutes, as the README's run-time section gives.
+     - Not built. The CI run of commit d386a24, with the pair's crossings added, took 18.8 minutes on 8 cores and 117.1 CPU minutes, as the README's run-time section gives.
 
 2. Sound as planned
 ===================
 
-The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The supply power is 18.22 mW at typical, and the noise estimate 14.55 dB on the schematic and 13.62 dB with the core extracted.
+The power sum, the input power convention, the noise folding factor of pi^2/4 and the absence of any loop or self-biased block held in the runs. The work beyond the specification added no loop and no self-biased block. In the CI run of commit d386a24 the supply power is 19.73 mW at typical, and the noise estimate 11.97 dB with the core extracted, with 13.43 dB on the schematic of the same commit.

@@ -1,6 +1,6 @@
 # ilmix
 
-ilmix is a double-balanced Gilbert down-conversion mixer for a zero-IF receiver in the 863 to 870 MHz band, built on the 3.3 V sg13_hv devices of IHP SG13G2. A degenerated NMOS pair turns the single-ended RF input into a differential current, and PMOS bleed sources supply 45 % of that pair's current. This current-reuse bleeding lets the pair run hot for linearity while the switching quad and its rppd loads carry only 0.84 mA a side, so the loads stay large for gain. A CML buffer drives the quad from the LO, source followers drive the channel filter's 2 pF, and one 50 uA reference current sets every bias.
+ilmix is a double-balanced Gilbert down-conversion mixer for a zero-IF receiver in the 863 to 870 MHz band, built on the 3.3 V sg13_hv devices of IHP SG13G2. A degenerated NMOS pair turns the single-ended RF input into a differential current, and PMOS bleed sources supply 39 % of that pair's current. This current-reuse bleeding lets the pair run hot, 1.78 mA a side for its transconductance and noise, while the switching quad and its rppd loads carry only 1.08 mA a side, so the loads stay large for gain. A CML buffer drives the quad from the LO, source followers drive the channel filter's 2 pF, and one 50 uA reference current sets every bias.
 
 ## 1. Blocks
 
@@ -45,53 +45,61 @@ A Python model of the mixer, in model/, takes tables at each corner from runs of
 
 ## 2. Results
 
-Every figure in the extracted column of the first table comes from the CI run of commit d2c7c8b (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores), which repeated the earlier runs' figures to the printed digits except the compression rows, now read at a 4 MHz IF, and the model rows, now from the quad solved in time, with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. The schematic column comes from the whole run of commit 4d1c76f, with the same netlists and 30 fF of estimated wiring on each quad-source node, and its compression at the 2 MHz IF of that time. The worst corner is named for each row.
+Every figure in the extracted column of the first table comes from the CI run of commit d386a24 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores), with ilmix_core drawn and extracted for capacitance and the LO buffer, bias and followers on the schematic. signoff labels these figures "on the schematic", because three blocks stay schematic by design, but the core in them is the extracted one, the same netlist that signoff/ilmix_core.toml signs off as a layout. That commit holds the design of section 5 of the datasheet: the noise stretch's core (a pair of 320 um on 4 um by 2.5 um of rsil, 75 tail units, a bleed of 55 um by 1.5 um and loads of 5 um by 19.3 um), the quad gate shift at 0.3 V and the divider's tails at 52 units. The schematic column gives `signoff sim signoff/ilmix.toml noise --corner tt --schematic` on the same commit. The other rows were not run on the schematic of this design, since the specification judges them extracted. The worst corner is named for each row.
 
 | Row | Limit | Extracted | Schematic | Where |
 |---|---|---|---|---|
-| Conversion gain, typical | at least 12 dB | 13.75 dB | 13.87 dB | tt |
-| Conversion gain, every corner | at least 10 dB | 11.79 dB | 11.93 dB | ff_hot |
-| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -73.2 dBc | -66.7 dBc | ss_hot |
-| Input 1 dB compression, every corner | at least -12 dBm | -10.26 dBm | -10.33 dBm | ss_cold |
-| Input 1 dB compression, stretch | at least -9 dBm | -10.26 dBm, missed | -10.33 dBm, missed | ss_cold |
-| SSB noise figure estimate, typical | at most 15 dB | 13.62 dB | 14.55 dB | tt |
-| SSB noise figure estimate, stretch | at most 12 dB | 13.62 dB, missed | 14.55 dB, missed | tt |
-| IF offset, 3 sigma of 30 samples | at most 30 mV | 13.97 mV | 20.3 mV | tt |
-| Supply power, 3.3 V, 27 C | at most 20 mW | 18.22 mW | 18.22 mW | tt |
-| IIP3 from the model, every corner | at least -3 dBm | -1.34 dBm | | ss_cold |
-| Model against transistors, every corner | within 0.5 dB | -0.267 dB | | ss_hot |
+| Conversion gain, typical | at least 12 dB | 13.93 dB | not run | tt |
+| Conversion gain, every corner | at least 10 dB | 11.71 dB | not run | ff_hot |
+| Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -72.9 dBc | not run | ss_cold |
+| Input 1 dB compression, every corner | at least -12 dBm | -9.85 dBm | not run | ss_cold |
+| Input 1 dB compression, stretch | at least -9 dBm | -9.85 dBm, missed | not run | ss_cold |
+| SSB noise figure estimate, typical | at most 15 dB | 11.97 dB | 13.43 dB | tt |
+| SSB noise figure estimate, stretch | at most 12 dB | 11.97 dB, met | 13.43 dB, missed | tt |
+| IF offset, 3 sigma of 30 samples | at most 30 mV | 12.86 mV | not run | tt |
+| Supply power, 3.3 V, 27 C | at most 20 mW | 19.73 mW | not run | tt |
+| IIP3 from the model, every corner | at least -3 dBm | -1.63 dBm | | ss_cold |
+| Model against transistors, every corner | within 0.5 dB | -0.281 dB | | ff_hot |
 
-The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together, and two-tone transients of the whole mixer with the core extracted gave 0.90 dBm at tt and -1.20 dBm at ss_cold, against the model's 0.94 and -1.34 dBm (CI run of commit d2c7c8b, and note "Two-tone intercept"). Its gain reads 0.20 to 0.27 dB below its own transient of the whole mixer, and its compression within 0.75 dB of the compression row at every corner (doc/datasheet.md, section 10). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate and the offset, for reasons of the kit's models that doc/notes/ records, so the schematic figures are the tighter ones for those two rows. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples (commit 0070fda). signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, and the model's aims that are missed. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
+The two stretch rows were attempted together. The noise stretch is met with the core extracted, where the specification judges the estimate, by a wider, less degenerated pair with 10 more tail units that all go to the quad and shorter loads that hold the gain (note "Noise stretch"). It costs 1.5 mW, which takes the supply power from 18.22 to 19.73 mW at tt. The compression stretch is missed at ss_cold (-9.85 dBm) and ff_cold (-9.29 dBm), and it was -10.26 dBm at ss_cold before this work. At a fixed gain the two corners want opposite ratios of quad current to transconductance, the noise stretch took the transconductance up by more than the power room could raise the quad current, and the quad gate shift of 0.3 V gives the quad back part of the headroom that ss_cold lacks. The best compression found with the noise stretch met is that of this design, and the best noise estimate found with the compression nearest its stretch is 13.68 dB at -9.37 dBm (ss_cold), a point that misses both stretches and did not land (note "Compression stretch"). No point run meets both, and the compression stretch stays in signoff/pending with its analysis and attempts. doc/plots/compression_stretch.png gives the trade of least gain against least compression over each lever's range from the model bench.
 
-The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches 19 devices and 10 ports after parallel fingers are merged and shorted dummies dropped, its extraction gives 698 fF of wiring, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
+The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together. Two-tone transients of the whole mixer met the model's IIP3 within 0.15 dB at tt and ss_cold on the netlists before the noise stretch (note "Two-tone intercept"), and they were not run again on this design. Its gain reads 0.23 to 0.28 dB below its own transient of the whole mixer (doc/datasheet.md, section 10). The first CI run of this design, on commit de3655e, failed because the model bench stopped at its own held-gain check at tt (-0.103 dB against 0.1 dB), and the model's forced deck now takes two more levels near the pair's triode edge (note "Model's forced levels at the pair's triode edge"). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate, for reasons of the kit's models that doc/notes/ records, so the schematic figure is the tighter one. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples on the netlists before the noise stretch (commit 0070fda), and it was not run again. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, the model's aims that are missed and the compression stretch. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
+
+The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches the schematic after parallel fingers are merged and shorted dummies dropped, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Conversion gain with ilmix_core extracted | at least 10 dB | 13.75 dB | 15.26 dB | 12.37 dB | 11.79 dB |
+| Conversion gain with ilmix_core extracted | at least 10 dB | 13.93 dB | 15.63 dB | 13.05 dB | 11.71 dB |
 
-Two configurations hold limits of the project's own, and signoff notes that their limits are its own. signoff/crossings.toml runs the conversion and compression benches, with the core extracted, at the crossings of the specification's ranges where a row is at risk (slow MOS with fast passives at 85 C and 3.0 V for the gain, fast MOS with slow passives at -40 C and 3.0 V for the compression). signoff/margins.toml runs the diagnostic and starvation benches on the schematic at the five corners and three crossings. It holds the tail to 0.1 V above its saturation voltage, every other margin to 0 V, and the least quad-half current at -30 dBm to 0.1 mA. Their figures from the same CI run are given in the next table.
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Conversion gain, slow MOS with fast passives, hot, extracted | at least 10 dB | 11.11 dB | ss_bcs_hot |
-| Input 1 dB compression, fast MOS with slow passives, cold, extracted | at least -12 dBm | -10.82 dBm | ff_wcs_cold |
-| Least tail margin, schematic | at least 0.1 V | 0.130 V | ss_cold |
-| Least other margin (the pair's), schematic | at least 0 V | 0.111 V | ss_bcs_hot |
-| Least quad-half current at -30 dBm, schematic | at least 0.1 mA | 0.218 mA | ff_wcs_cold |
-
-The project's own rule script measures LU.b and the wide-line spacing rules on the drawn core. In the same CI run every N+ area outside NWell lay within 12.6 um of a substrate tie (limit 20 um), and the least space beside a wide line was 0.83 um on Metal1, 0.50 um on Metal2 and 0.32 um on Metal3, with no wide line on the other metals.
-
-The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figures from the CI run of commit 1f4ecd5 are given in the next table. The conversion bench runs the whole pair with both cores extracted. The divider bench runs the divider with its bias and both LO buffers, each loaded by its quad, on the schematic, seeded with 1 mV on the master's outputs. The mismatch bench runs 30 samples of the whole pair with both cores built from their leaf cells on the schematic, at an IF of 17.33 MHz, because 30 samples with extracted cores would cost about an hour of CPU.
+Two configurations hold limits of the project's own, and signoff notes that their limits are its own. signoff/crossings.toml runs, with the core extracted, the benches at the crossings of the specification's ranges where a row is at risk: slow MOS with fast passives at 85 C and 3.0 V (ss_bcs_hot) for the mixer's and the I/Q pair's gain and the divider's swing, and fast MOS with slow passives at -40 C and 3.0 V (ff_wcs_cold) for the compression and the pair's gain, and both for the pair's image rejection. signoff/margins.toml runs the diagnostic and starvation benches on the schematic at the five corners and three crossings. It holds the tail to 0.1 V above its saturation voltage, every other margin to 0 V, and the least quad-half current at -30 dBm to 0.1 mA. Their figures from the same CI run are given in the next table.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Conversion gain of the weaker path, typical | at least 12 dB | 13.85 dB | tt |
-| Conversion gain of the weaker path, every corner | at least 10 dB | 11.61 dB | ff_hot |
-| Image rejection of I + jQ, every corner | at least 30 dB | 55.4 dB | ff_cold |
-| Image rejection of I + jQ under mismatch, each of 30 samples | at least 30 dB | 40.65 dB | tt, sample 4 |
+| Conversion gain, slow MOS with fast passives, hot, extracted | at least 10 dB | 11.02 dB | ss_bcs_hot |
+| Input 1 dB compression, fast MOS with slow passives, cold, extracted | at least -12 dBm | -10.14 dBm | ff_wcs_cold |
+| Divider's least swing at the LO buffers' inputs, slow MOS with fast passives, hot | at least 0.67 V | 0.981 V | ss_bcs_hot |
+| Conversion gain of the pair's weaker path at the crossings, extracted | at least 10 dB | 10.90 dB | ss_bcs_hot |
+| Image rejection of I + jQ at the crossings | at least 30 dB | 61.6 dB | ff_wcs_cold |
+| Least tail margin, schematic | at least 0.1 V | 0.126 V | ss_cold |
+| Least other margin (the pair's), schematic | at least 0 V | 0.047 V | ss_bcs_hot |
+| Least quad-half current at -30 dBm, schematic | at least 0.1 mA | 0.251 mA | ff_wcs_cold |
+
+The quad gate shift of 0.3 V takes room from the pair, whose least margin fell from 0.111 to 0.047 V at ss_bcs_hot, and a shift of 0.25 V stopped the model bench at ss_cold and ss_bcs_hot (note "Compression stretch", section 7).
+
+The project's own rule script measures LU.b and the wide-line spacing rules on the drawn core. In the same CI run every N+ area outside NWell lay within 12.1 um of a substrate tie (limit 20 um), and the least space beside a wide line was 0.83 um on Metal1, 0.50 um on Metal2 and 0.32 um on Metal3, with no wide line on the other metals.
+
+The I/Q pair's rows sit in signoff/ilmix.toml beside the mixer's, and their figures from the CI run of commit d386a24 are given in the next table. The conversion bench runs the whole pair with both cores extracted. The divider bench runs the divider with its bias and both LO buffers, each loaded by its quad, on the schematic, seeded with 1 mV on the master's outputs. The mismatch bench runs 30 samples of the whole pair with both cores built from their leaf cells on the schematic, at an IF of 17.33 MHz, because 30 samples with extracted cores would cost about an hour of CPU.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Conversion gain of the weaker path, typical | at least 12 dB | 14.12 dB | tt |
+| Conversion gain of the weaker path, every corner | at least 10 dB | 11.79 dB | ff_hot |
+| Image rejection of I + jQ, every corner | at least 30 dB | 60.4 dB | ff_cold |
+| Image rejection of I + jQ under mismatch, each of 30 samples | at least 30 dB | 40.71 dB | tt, sample 4 |
 | Divider start-up from the seed to full swing in quadrature, every corner | at most 200 ns | 2.31 ns | every corner |
+| Divider's least swing at the LO buffers' inputs, every corner (the project's own) | at least 0.67 V | 1.017 V | ff_hot |
 
-The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. Outside CI, a tone at 864.5 MHz, below the LO, read -65.09 dB and a sign of -1 at tt (`make iq-records`). The pair draws 48.88 mW at tt, 3.3 V and 27 C, and its input 1 dB compression, each path's, is -10.47 and -10.48 dBm at ss_cold and -11.07 and -11.08 dBm at fast MOS with slow passives, cold, at 3.0 V (records of the same target on commit e4efb23, at a 2 MHz IF, cores extracted). At the 4 MHz IF of today's bench one run at ss_cold gave -10.53 and -10.55 dBm (note "Compression and starvation at a 4 MHz IF"). doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
+The pair's weaker path lay 0.53 dB below the single mixer at ss_bcs_hot before this work. The loss was the divider's drive, a near-square wave whose fundamental lay 1.7 dB below the single mixer's sine, and not the shared rf pin or the bias nets, and the divider's tails went from 44 to 52 units, 2.6 mW more for the pair. The weaker path now lies within 0.2 dB of the single mixer at every corner and crossing (-0.116 dB at ss_bcs_hot, +0.186 dB at tt), and with 2LO at -9 dBm a side it read 10.44 dB at ss_bcs_hot outside CI (note "Drive of the I/Q pair"). The sign of I + jQ is +1 at every corner for the RF at 868.5 MHz, above the LO. The pair's records outside CI (the tone below the LO, its power and its compression, `make iq-records`) were made on commit e4efb23, before the noise stretch and the new tails, and were not run again. doc/datasheet.md section 11 gives the pair's figures at each corner, its divider's range and its records.
 
 ## 3. Set-up and use
 
@@ -109,9 +117,9 @@ The Python packages are listed in requirements.txt, and `python3 -m pip install 
 
 Five commands do the work on a fresh machine. `make sim` runs every bench at the typical corner, one `signoff sim` a bench and as many at once as the machine has cores, and prints each bench's figures as that bench ends. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit d2c7c8b, as in those of commits 1f4ecd5 and 9d6417a, all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, the model's missed aims, findings on the tools and missed stretch rows) gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit d386a24, as in those of commits d2c7c8b, 1f4ecd5 and 9d6417a, all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, the model's missed aims, findings on the tools and missed stretch rows) gate nothing.
 
-`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (17.7 CPU minutes on commit cab8724).
+`make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make compression-stretch-plot` draws doc/plots/compression_stretch.png, the trade of the compression stretch's levers, from doc/notes/compression-stretch.csv, which doc/compression_stretch_plot.py writes from the model runs of the note "Compression stretch". `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (17.7 CPU minutes on commit cab8724).
 
 Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and 11 and put their runs in build/records (`RECORDS=FOLDER` sets another folder, and `RECORDS_J` the cores, 2 by default). Their own benches are listed in bench/records.toml, which includes signoff/ilmix.toml and lies outside signoff/, so CI never runs them.
 
@@ -125,35 +133,38 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit d2c7c8b (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 21.4 minutes of wall time and 150.4 CPU minutes for `make test`, as GNU time measured it, within the aim of 30 minutes on 8 cores and 180 CPU minutes. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit d386a24 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 18.8 minutes of wall time and 117.1 CPU minutes for `make test`, as GNU time measured it, within the aim of 30 minutes on 8 cores and 180 CPU minutes. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| signoff/ilmix.toml | all | | 114.0 |
-| | compression | 5 | 36.2 |
-| | iq_conversion | 5 | 32.9 |
-| | conversion | 5 | 11.3 |
-| | offset | 30 | 11.2 |
-| | model | 5 | 10.6 |
-| | iq_mismatch | 30 | 5.8 |
-| | conversion, planted fault bleed_diode_decimal | 1 | 1.6 |
-| | model, planted fault bleed_reference_units | 1 | 1.6 |
-| | power | 1 | 1.2 |
-| | divider | 5 | 1.2 |
-| | divider, planted fault divider_feedback_straight | 5 | 1.0 |
-| | noise | 1 | 0.0 |
-| signoff/margins.toml | all | | 15.3 |
-| | starvation | 8 | 8.3 |
-| | diagnostic | 8 | 7.0 |
-| signoff/crossings.toml | all | | 9.8 |
-| | compression | 1 | 7.6 |
-| | conversion | 1 | 2.3 |
-| signoff/ilmix_core.toml | all | | 9.2 |
-| | conversion | 4 | 8.6 |
+| signoff/ilmix.toml | all | | 81.4 |
+| | compression | 5 | 27.9 |
+| | iq_conversion | 5 | 23.0 |
+| | conversion | 5 | 10.2 |
+| | offset | 30 | 8.1 |
+| | model | 5 | 8.0 |
+| | iq_mismatch | 30 | 3.6 |
+| | conversion, planted fault bleed_diode_decimal | 1 | 1.3 |
+| | model, planted fault bleed_reference_units | 1 | 1.2 |
+| | divider | 5 | 0.7 |
+| | power | 1 | 0.7 |
+| | divider, planted fault divider_feedback_straight | 5 | 0.6 |
+| | divider, planted fault divider_tail_length | 5 | 0.6 |
+| | noise | 1 | 0.1 |
+| signoff/crossings.toml | all | | 17.6 |
+| | iq_conversion | 2 | 10.6 |
+| | compression | 1 | 6.3 |
+| | conversion | 1 | 2.1 |
+| | divider | 1 | 0.2 |
+| signoff/margins.toml | all | | 9.7 |
+| | starvation | 8 | 5.5 |
+| | diagnostic | 8 | 5.0 |
+| signoff/ilmix_core.toml | all | | 6.3 |
+| | conversion | 4 | 6.0 |
 
-The four configurations took 148.3 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.1. Against the CI run of commit 9d6417a (218.3 CPU minutes and 32.2 minutes), two changes made the difference. The model bench now solves the quad in time from short block runs and took 10.6 CPU minutes at five corners in place of 31.1, 111 to 142 s a corner (137 s at ss_cold and 111 s at ff_cold, against the plan's 3 minutes), and its planted fault 1.6 in place of 4.4 (note "Run time of the model bench", section 9). The stepped compression and starvation benches read a 4 MHz IF, so each level lasts 0.28 us in place of 0.53 us, and the compression bench took 36.2 CPU minutes in place of 63.2, its crossing run 7.6 in place of 15.2, and the starvation bench 8.3 in place of 15.3 (note "Compression and starvation at a 4 MHz IF").
+The four configurations took 115.0 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.1. The pair's crossings, its divider's swing row and the divider's second planted fault added about 11.4 CPU minutes against the CI run of commit d2c7c8b (150.4 CPU minutes and 21.4 minutes). The benches that both runs hold took 20 to 30 % less CPU than there (compression 27.9 against 36.2, iq_conversion 23.0 against 32.9, offset 8.1 against 11.2 CPU minutes), on the new core, with its shorter loads and wider pair, and with the model's nine forced levels. The cause of the fall was not traced.
 
-`make signoff` runs the configurations on three lanes when the machine has 6 cores or more. signoff/ilmix.toml runs on all cores but two, signoff/crossings.toml and then signoff/ilmix_core.toml on one core, and signoff/margins.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 20.4 minutes of the 21.4, and the other two lanes ended after 19.1 and 15.3 minutes. Below 6 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 8 minutes), the run would take about 80 minutes on 2 cores if the runs cost as much there as here, an estimate that was not run.
+`make signoff` runs the configurations on three lanes when the machine has 8 cores or more. signoff/ilmix.toml runs on all cores but three, signoff/crossings.toml on two cores, and signoff/margins.toml and then signoff/ilmix_core.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 17.7 minutes of the 18.8, and the other two lanes ended after 11.9 and 16.9 minutes. Below 8 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 6 minutes), the run would take about 60 minutes on 2 cores if the runs cost as much there as here, an estimate that was not run.
 
 The CI runs since the core was drawn are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
 
@@ -167,6 +178,7 @@ The CI runs since the core was drawn are given in the next table, each on a clea
 | 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
 | 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign, on this machine |
 | d2c7c8b | 21.4 | 150.4 | the model solving the quad in time, the stepped benches at a 4 MHz IF, on this machine |
+| d386a24 | 18.8 | 117.1 | the noise stretch's core, the quad gate shift at 0.3 V, the divider's tails at 52 units, the pair's crossings and the divider's swing row, on this machine |
 
 The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Compression and starvation at a 4 MHz IF", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 

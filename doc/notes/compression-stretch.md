@@ -1,6 +1,6 @@
 # Compression stretch
 
-The stretch asks for an input 1 dB compression of at least -9 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot with the core extracted, while every locked row and every row of the project's own configurations stays met. The CI run of commit 37f536a gave -7.38, -10.26, -9.50, -8.35 and -7.06 dBm at those corners, -10.86 dBm at the crossing ff_wcs_cold and -7.04 dBm at ss_bcs_hot. This note records the diagnosis at the three short cases, the analysis of a drop held against the resistor corner (design review R25), the screen of the other levers with the model bench, the attempts, and the confirmation on transistors. Sections 1 to 6 were run on the core as it was before the noise stretch. The design landed at commit de3655e takes the noise stretch's core (note "Noise stretch") with the quad gate shift of 0.30 V and without the bleed step, and section 7 gives the screen and the figures of that design.
+The stretch asks for an input 1 dB compression of at least -9 dBm at tt, ss_cold, ss_hot, ff_cold and ff_hot with the core extracted, while every locked row and every row of the project's own configurations stays met. The CI run of commit 37f536a gave -7.38, -10.26, -9.50, -8.35 and -7.06 dBm at those corners, -10.86 dBm at the crossing ff_wcs_cold and -7.04 dBm at ss_bcs_hot. This note records the diagnosis at the three short cases, the analysis of a drop held against the resistor corner (design review R25), the screen of the other levers with the model bench, the attempts, and the confirmation on transistors. Sections 1 to 6 were run on the core as it was before the noise stretch. The design landed at commit de3655e, and with the model mended at commit d386a24, takes the noise stretch's core (note "Noise stretch") with the quad gate shift of 0.30 V and without the bleed step, and section 7 gives the screen and the figures of that design.
 
 Every run named here was made with `signoff sim` outside CI, and its folder lies under /work/runs/compression of the machine that made it, outside the project. The model runs for the screen use scratch configurations of kind models in that folder, each with the corners of signoff/ilmix.limits.toml and signoff/crossings.toml, the library of signoff/ilmix.toml with its schematics taken from a copy of the netlists that holds the change of its point, the drawn core, the spice options and the model bench. Those runs were made on the tree of commit 8426bee (its model and bench additions, then uncommitted, on the netlists of commit 37f536a).
 
@@ -148,17 +148,17 @@ The noise stretch (note "Noise stretch", point c3) widened the pair, shortened t
 
 At a shift of 0.25 V the model bench stopped at ss_cold, where its held gain missed the held core's .ac gain by 0.115 dB, and at ss_bcs_hot, where the LO amplitude of 0.937 V no longer reached the pair's steering voltage of 0.958 V. Both mean that the pair's own drain sits too low at those corners, so 0.30 V is the end of the shift's range on this core. The shift of 0.30 V buys 0.32 dB at ss_cold on the model for 0.21 dB of gain at ss_bcs_hot, less than on the old core (0.68 dB), because the wider pair at the higher quad current now shares the stack's shortfall with the quad. Less bleed lifts ff_cold by about 0.1 dB for each 5 % and leaves ss_cold where it is. These points are the last two curves of the trade plot doc/plots/compression_stretch.png, whose table is doc/notes/compression-stretch.csv.
 
-The design of commit de3655e, the noise stretch's core with the shift at 0.30 V, was run on transistors with the core extracted, and the CI run of that commit repeats the same runs. Its 1 dB points are given in the next table beside those of the CI run of commit 37f536a and of the point of section 5.
+The design of commit de3655e, the noise stretch's core with the shift at 0.30 V, was run on transistors with the core extracted, and the CI run of commit d386a24, whose netlists are the same, gave the same 1 dB points. They are given in the next table beside those of the CI run of commit 37f536a and of the point of section 5.
 
-| Corner | Commit 37f536a | Section 5 point, old core | Commit de3655e |
+| Corner | Commit 37f536a | Section 5 point, old core | Commit d386a24 |
 |---|---|---|---|
-| tt | -7.38 dBm | -7.70 dBm | TT_DE3655E |
+| tt | -7.38 dBm | -7.70 dBm | -8.44 dBm |
 | ss_cold | -10.26 dBm | -9.37 dBm | -9.85 dBm |
 | ss_hot | -9.50 dBm | -8.17 dBm | -8.92 dBm |
 | ff_cold | -8.35 dBm | -8.95 dBm | -9.29 dBm |
 | ff_hot | -7.06 dBm | -7.38 dBm | -8.00 dBm |
 | ff_wcs_cold, crossing | -10.86 dBm | -9.69 dBm | -10.14 dBm |
 
-The stretch is missed at ss_cold by 0.85 dB and at ff_cold by 0.29 dB on the landed design. The two corners pull the quad current against gm_eff in opposite ways at a fixed gain (note "Noise stretch", section 6), and the noise stretch took gm_eff up by more than the power room could raise the quad current. The best compression found with the noise stretch met is therefore that of commit de3655e, -9.85 dBm at ss_cold, and the best noise estimate found with the compression nearest the stretch is that of the point of section 5, 13.68 dB with -9.37 dBm at ss_cold, which still misses -9 dBm. No point run here meets both stretches.
+The stretch is missed at ss_cold by 0.85 dB and at ff_cold by 0.29 dB on the landed design. The two corners pull the quad current against gm_eff in opposite ways at a fixed gain (note "Noise stretch", section 6), and the noise stretch took gm_eff up by more than the power room could raise the quad current. The best compression found with the noise stretch met is therefore that of commit d386a24, -9.85 dBm at ss_cold, and the best noise estimate found with the compression nearest the stretch is that of the point of section 5, 13.68 dB with -9.37 dBm at ss_cold, which still misses -9 dBm. No point run here meets both stretches.
 
-The attempts on the stretch are the three of section 4 on the old core and the shift and bleed screen of this section on the new core, and each kept every locked row that was run. The levers left are those of section 6: a gain flatter over temperature, a quad gate shift and a load drop held against the resistor corner, which need a steady voltage that only an HBT bandgap reference gives here, a new self-biased block with its own start-up row, and more supply current for the quad at ff_cold, for which the power row leaves 0.27 mW at tt.
+The attempts on the stretch are the three of section 4 on the old core and the shift and bleed screen of this section on the new core, and each kept every locked row that was run. The levers left are those of section 6: a gain flatter over temperature, a quad gate shift and a load drop held against the resistor corner, which need a steady voltage that only an HBT bandgap reference gives here, a new self-biased block with its own start-up row, and more supply current for the quad at ff_cold, for which the power row leaves 0.27 mW at tt (19.73 mW in the CI run of commit d386a24).

@@ -8,4 +8,4 @@ The check grew as the quad gate shift fell. On the noise stretch's core the scre
 
 ## 2. Fix
 
-The forced deck of the model takes two more levels, -0.75 and -0.45 V from vb_lo, nine in all, and the tables read them through the same list. On the design of commit de3655e with only this change, `signoff sim signoff/ilmix.toml model --corner tt,ss_cold -j 2` in a scratch copy of the tree read -0.027 dB at tt and -0.048 dB at ss_cold, and the bench ran through at both. The same design with the shift at 0.35 V and seven levels read -0.098 dB at tt, which would have passed the check by 2 mV of margin in the gain, so the levels and not the shift were changed. The model bench's cost grows by about the two levels' share of its forced deck.
+The forced deck of the model takes two more levels, -0.75 and -0.45 V from vb_lo, nine in all, and the tables read them through the same list. On the design of commit de3655e with only this change, `signoff sim signoff/ilmix.toml model --corner tt,ss_cold -j 2` in a scratch copy of the tree read -0.027 dB at tt and -0.048 dB at ss_cold, and the bench ran through at both. The same design with the shift at 0.35 V and seven levels read -0.098 dB at tt, which would have passed the check by only 0.002 dB, so the levels and not the shift were changed. The model bench's cost grows by about the two levels' share of its forced deck.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The quad solver of the model reads four tables at each corner, all taken with the core extracted. The transconductor and bleed are measured with both quad-source nodes (x_p and x_n) forced by voltage sources at seven levels referred to vb_lo, the quad off and the RF stepped from 50 ohm, so that each forcing source's current is the current that the pair and the bleed draw out of its node, with C_x shorted and the pair's headroom at that level included. The same forced nodes give C_x from an .ac run at twice the LO, with the quad gates held and at the crossing. A DC sweep of one kit device of the quad's size gives I_D over gate-source, source and drain-source voltage, and a DC sweep of the followers gives their transfer. The decks are bench/model_forced.sp and bench/model_device.sp, and the readers are in model/tables.py.
+The quad solver of the model reads four tables at each corner, all taken with the core extracted. The transconductor and bleed are measured with both quad-source nodes (x_p and x_n) forced by voltage sources at nine levels referred to vb_lo (seven before the note "Model's forced levels at the pair's triode edge"), the quad off and the RF stepped from 50 ohm, so that each forcing source's current is the current that the pair and the bleed draw out of its node, with C_x shorted and the pair's headroom at that level included. The same forced nodes give C_x from an .ac run at twice the LO, with the quad gates held and at the crossing. A DC sweep of one kit device of the quad's size gives I_D over gate-source, source and drain-source voltage, and a DC sweep of the followers gives their transfer. The decks are bench/model_forced.sp and bench/model_device.sp, and the readers are in model/tables.py.
 
 The readers are listed in the next table. Each raises ModelError on a missing file, a missing vector or a malformed table.
 

@@ -176,3 +176,7 @@ The following were not run on commit fb696bd, and each is open until it is.
 - The bleed's own degeneration was screened on the schematic alone and is not drawn.
 
 The PMOS unit of the bias block is no longer the bleed's finger, since the bleed's fingers are now 5 um by 1.5 um while the mirror devices keep 10 um by 2 um. The bleed diode takes 3 of the bleed's new fingers, so the bleed ratio of 11 / 3 is kept, and the datasheet's section 5 names the old unit.
+
+## 8. The landed design
+
+The design landed at commit d386a24 takes point c3 with the quad gate shift at 0.30 V in place of 0.40 V (note "Compression stretch", section 7), and the model's forced deck at nine levels (note "Model's forced levels at the pair's triode edge"), which changes no netlist. The noise bench of the CI run of commit d386a24 reads 11.97 dB with the core extracted, 0.04 dB above point c3, and `signoff sim signoff/ilmix.toml noise --corner tt --schematic` on the same commit reads 13.43 dB. The stretch of 12 dB is met with the core extracted, where the specification's row judges it, by 0.03 dB, and missed on the schematic, which the kit's models give more gate, well and bulk resistance noise (section 3). Every other row of the CI run is met. The compression at ff_cold on the landed design is -9.29 dBm, below the compression stretch, as section 6 explains.

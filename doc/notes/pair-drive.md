@@ -127,3 +127,19 @@ The first planted slip cut the master's tail alone. The two latches then swung u
 ## 8. Not run
 
 The single mixer's compression at ss_hot and ff_hot, its noise, offset and model benches, and the model's tables were not run after the buffer's coupling changed. The divider's range over 2LO frequency, its node capacitance and the pair's mismatch bench were not run again with the new tails, so the divider's R_L C of about 97.6 ps at ss_cold is an estimate.
+
+## 9. Figures of the landed design
+
+The design landed at commit d386a24 keeps the tails of 52 units, returns the buffer's input coupling to 0.6 pF, and takes the noise stretch's core and the quad gate shift of 0.30 V (notes "Noise stretch" and "Compression stretch"). The pair's weaker path and the single mixer's gain with 2LO and LO at -3 dBm a side are given in the next table, from the CI run of commit d386a24, with the single mixer at ff_wcs_cold from `signoff sim signoff/crossings.toml conversion --corner ff_wcs_cold` on commit de3655e, whose netlists are the same, since no row runs it there.
+
+| Corner | Least swing | Pair, weaker path | Single mixer | Pair less single | Image rejection |
+|---|---|---|---|---|---|
+| tt | 1.179 V | 14.118 dB | 13.932 dB | +0.186 dB | 64.0 dB |
+| ss_cold | 1.294 V | 15.772 dB | 15.627 dB | +0.145 dB | 63.1 dB |
+| ss_hot | 1.254 V | 13.171 dB | 13.052 dB | +0.119 dB | 73.1 dB |
+| ff_cold | 1.106 V | 14.636 dB | 14.492 dB | +0.145 dB | 60.4 dB |
+| ff_hot | 1.017 V | 11.795 dB | 11.712 dB | +0.083 dB | 65.0 dB |
+| ss_bcs_hot | 0.981 V | 10.900 dB | 11.016 dB | -0.116 dB | 65.9 dB |
+| ff_wcs_cold | not run | 16.363 dB | 16.218 dB | +0.145 dB | 61.6 dB |
+
+The pair's weaker path lies within 0.2 dB of the single mixer at every corner and crossing, closest to the bound at tt (+0.186 dB). With the tails of 52 units the divider's fundamental at the buffer's input exceeds the single mixer's sine (0.951 against 0.888 V at ss_bcs_hot in section 2), which would lift the pair above the single mixer, but the excess at tt was not traced. With 2LO at -9 dBm a side the weaker path read 10.44 dB at ss_bcs_hot and 11.54 dB at ff_hot (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.2244` and the same with signoff/ilmix.toml at ff_hot, on commit de3655e), so the pair holds 10 dB from -9 dBm a side at its corner of least gain. The other corners carry at least 1.3 dB more gain at -3 dBm and were not run at -9 dBm on this design. The sweep of section 6 was not run again on it.
