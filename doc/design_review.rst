@@ -165,7 +165,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - The divider's drive budget had no row and about 0.15 dB of gain over the LO buffer's need at ss_bcs_hot, and a held-back slip of the divider's drive left 0.40 V of swing and 8.7 dB of gain there while every row passed.
      - high
      - The least swing at the LO buffers' inputs is a row of the project's own, at least 0.67 V at every corner (signoff/ilmix.toml) and at ss_bcs_hot (signoff/crossings.toml), with the planted slip divider_tail_length, both tails typed 2 um long. The tails of 52 units raised the swing at ss_bcs_hot from 0.794 to 0.98 V. The pair's 2LO range is stated by its gain, and the divider's own range apart from it. The buffer's input coupling of 1.35 pF was tried and taken back, since it cost the single mixer compression at ss_cold. The divider's R_L C is checked again when the divider is drawn.
-     - The divider_swing rows in the CI run of commit d386a24 (least 1.017 V at ff_hot, 0.981 V at ss_bcs_hot) and the fault check, which caught the slip. The 2LO sweep at ss_bcs_hot on commit 13e80f8 held 10 dB down to -12 dBm a side, and the landed design read 10.44 dB at -9 dBm a side there (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.2244` on commit de3655e, whose netlists are those of commit d386a24) (note "Drive of the I/Q pair", sections 6 and 9).
+     - The divider_swing rows in the CI run of commit d386a24 (least 1.017 V at ff_hot, 0.981 V at ss_bcs_hot) and the fault check, which caught the slip. The 2LO sweep at ss_bcs_hot held 10 dB down to -12 dBm a side on commit 13e80f8 and down to about -10.7 dBm a side on the landed design (commit 34067b8, outside CI), which read 10.44 dB at -9 dBm a side there (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.2244` on commit de3655e, whose netlists are those of commit d386a24) (note "Drive of the I/Q pair", sections 6 and 9).
    * - R25
      - A load drop held against the resistor corner needs a voltage that the corners do not move, and the candidates either cancel the correction or move the wrong way at the slow, cold corners.
      - high

@@ -42,7 +42,7 @@ xmg6   g5    vg    vss vss sg13_hv_nmos w=20u l=1u ng=1
 xmtr   trep  vb_tail vss vss sg13_hv_nmos w=80u l=1u ng=4   ; tail replica, 4 of the tail's 75 units, 185 uA
 xrsb   bs    trep  vss rsil w=1u l=5.769u                 ; the degeneration's drop at 185 uA, 9.2 times its squares
 xmpb   bd    vb_rf bs  vss sg13_hv_nmos w=30u l=0.5u ng=3 ; three pair fingers, 62 against the pair's 56 uA a finger
-xmbd   bd    bd    vdd vdd sg13_hv_pmos w=15u l=1.5u ng=3  ; bleed diode, 3 of the bleed's fingers, 11 / 3 gives 0.68 mA a side
+xmbd   bd    bd    vdd vdd sg13_hv_pmos w=15u l=1.5u ng=3  ; bleed diode, 3 of the bleed's fingers, 11 / 3 gives 0.70 mA a side
 xrbf   bd    vb_bleed vss rppd w=0.5u l=5u                ; 2.5 kohm filter
 xcbl   vdd   vb_bleed cap_cmim w=36u l=36u                ; 2.0 pF to vdd, the bleed sources' reference
 
@@ -52,7 +52,7 @@ xcbl   vdd   vb_bleed cap_cmim w=36u l=36u                ; 2.0 pF to vdd, the b
 xmsf   vdd   vb_rf slo vss sg13_hv_nmos w=11.093u l=0.6u  ; pair replica as follower at 50 uA, 0.6 um at vdd, same W/L
 xmsk   slo   vb_tail vss vss sg13_hv_nmos w=40u l=1u ng=2  ; 2 units, 100 uA, follower and shift currents
 xrsh   hlo   slo   vss rppd w=0.5u l=11.25u               ; 6 kohm, 0.3 V at 50 uA, quad room at 3.0 V
-xmqr   vb_lo vb_lo hlo vss sg13_hv_nmos w=4.7u l=0.45u    ; quad replica at the crossing current density
+xmqr   vb_lo vb_lo hlo vss sg13_hv_nmos w=4.7u l=0.45u    ; quad replica, 10.6 uA/um against the quad's 13.5 at its crossing
 xmplo  vb_lo pd    vdd vdd sg13_hv_pmos w=20u l=2u ng=2    ; 50 uA
 xclo   vb_lo vss   cap_cmim w=36u l=36u                   ; 2.0 pF, holds vb_lo against LO from the gate resistors
 

@@ -17,10 +17,10 @@ xm1    x_p   g_p   s_p vss sg13_hv_nmos w=320u l=0.5u ng=32 ; 1.78 mA near 0.23 
 xm2    x_n   g_n   s_n vss sg13_hv_nmos w=320u l=0.5u ng=32
 
 * Degeneration
-xrs1   s_p   tail  vss rsil w=4u l=2.5u                 ; a quarter of the old 10 um for less noise, IIP3 -1.95 dBm at ss_cold
+xrs1   s_p   tail  vss rsil w=4u l=2.5u                 ; 5 ohm for low noise, the model's IIP3 keeps -1.63 dBm at ss_cold
 xrs2   s_n   tail  vss rsil w=4u l=2.5u
 
 * Tail
-xmt    tail  vb_tail vss vss sg13_hv_nmos w=1500u l=1u ng=75  ; 3.57 mA, 75 units, the 10 added units all go to the quad
+xmt    tail  vb_tail vss vss sg13_hv_nmos w=1500u l=1u ng=75  ; 3.57 mA, 75 units, 10 of them for the quad's current
 
 .ends ilmix_gm

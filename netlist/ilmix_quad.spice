@@ -11,7 +11,7 @@ xm3    out_n lo_qp x_n vss sg13_hv_nmos w=40u l=0.45u ng=4
 xm4    out_p lo_qn x_n vss sg13_hv_nmos w=40u l=0.45u ng=4
 
 * Loads
-xrl1   vdd   out_p vss rppd w=5u l=19.3u                ; 1.0 kohm at 1.08 mA, the gain of the 27 um load at the higher gm_eff
+xrl1   vdd   out_p vss rppd w=5u l=19.3u                ; 1.0 kohm, 1.1 V drop at 1.08 mA, sized for gain at the pair's gm_eff
 xrl2   vdd   out_n vss rppd w=5u l=19.3u
 
 * IF filter

@@ -142,4 +142,4 @@ The design landed at commit d386a24 keeps the tails of 52 units, returns the buf
 | ss_bcs_hot | 0.981 V | 10.900 dB | 11.016 dB | -0.116 dB | 65.9 dB |
 | ff_wcs_cold | not run | 16.363 dB | 16.218 dB | +0.145 dB | 61.6 dB |
 
-The pair's weaker path lies within 0.2 dB of the single mixer at every corner and crossing, closest to the bound at tt (+0.186 dB). With the tails of 52 units the divider's fundamental at the buffer's input exceeds the single mixer's sine (0.951 against 0.888 V at ss_bcs_hot in section 2), which would lift the pair above the single mixer, but the excess at tt was not traced. With 2LO at -9 dBm a side the weaker path read 10.44 dB at ss_bcs_hot and 11.54 dB at ff_hot (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.2244` and the same with signoff/ilmix.toml at ff_hot, on commit de3655e), so the pair holds 10 dB from -9 dBm a side at its corner of least gain. The other corners carry at least 1.3 dB more gain at -3 dBm and were not run at -9 dBm on this design. The sweep of section 6 was not run again on it.
+The pair's weaker path lies within 0.2 dB of the single mixer at every corner and crossing, closest to the bound at tt (+0.186 dB). With the tails of 52 units the divider's fundamental at the buffer's input exceeds the single mixer's sine (0.951 against 0.888 V at ss_bcs_hot in section 2), which would lift the pair above the single mixer, but the excess at tt was not traced. With 2LO at -9 dBm a side the weaker path read 10.44 dB at ss_bcs_hot and 11.54 dB at ff_hot (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.2244` and the same with signoff/ilmix.toml at ff_hot, on commit de3655e), so the pair holds 10 dB from -9 dBm a side at its corner of least gain. The other corners carry at least 1.3 dB more gain at -3 dBm and were not run at -9 dBm on this design. The sweep of section 6, run again on commit 34067b8 at ss_bcs_hot (`signoff sim signoff/crossings.toml iq_conversion --corner ss_bcs_hot --at lo2_amplitude=0.15887,...,0.89337 -j 7`), gave 9.44, 10.10, 10.44, 10.78, 10.90, 10.94 and 10.96 dB from -12 to +3 dBm a side, with a least swing of 0.494 to 1.190 V, so the pair's range by gain starts near -10.7 dBm a side on the landed design, against below -12 dBm on commit 13e80f8 with the coupling of 1.35 pF. The datasheet's section on the pair gives the table.
