@@ -163,7 +163,7 @@ The best point found for each stretch is given in the next table, with the other
 
 The noise stretch spends 10 tail units, all of them on the quad, about 0.47 mA or 1.5 mW at 3.3 V, and the supply power at tt rose from 18.22 to 19.73 mW, 0.27 mW inside the 20 mW row. The quad gate shift costs no power, since it shortens the shift's rppd at the same 50 uA. The bleed step of the compression point moves current from the bleed to the quad and draws no more from the supply. The I/Q pair's divider carries tails of 52 units in place of 44 for the pair's gain at ss_bcs_hot (section 11.3), which cost the pair about 0.8 mA, 2.6 mW at 3.3 V (note "Drive of the I/Q pair", section 4).
 
-The trade of the compression levers is plotted below, as the least gain of ss_bcs_hot and ff_hot against the least 1 dB point of ss_cold and ff_cold, one curve a lever. Both figures come from the model bench with the core extracted, and its gain is that of the bench's own conversion transient. In the CI run of commit d386a24 the model reads -10.30 dBm at ss_cold against the compression bench's -9.85 dBm. doc/compression_stretch_plot.py draws the plot (`make compression-stretch-plot`) from its table doc/notes/compression-stretch.csv, which names the runs of each point. The curves shift, bleed, bleed at shift 0.35 V, bleed at shift 0.30 V and bleed finger are on the core before the noise stretch, from the runs model_base, model_shift350, model_shift300 with model_shift300_hot, model_bleed110, model_shift350_bleed110, model_shift300_bleed110 with model_shift300_bleed110_hot, model_shift300_bleed120, model_base_schematic and model_finger7_schematic on the tree of commit 8426bee (note "Compression stretch", section 3). The curve shift at the noise point is on the core of this design, from the runs model_base, model_shift350 and model_shift300 at ss_cold, ff_cold, ss_bcs_hot and ss_hot on the tree of commit de3655e with the forced deck's seven levels (same note, section 7), and its point at 0.30 V is this design, where that model read -10.22 dBm at ss_cold. The bleed at 0.90 and 0.95 of its current on this core (runs model_shift300_bleed90 and model_shift300_bleed95 at ss_cold and ff_cold) has no gain figure, so it is in the table and not in the plot. Every run of the plot is a `signoff sim` of a scratch configuration outside CI.
+The trade of the compression levers is plotted below, as the least gain of ss_bcs_hot and ff_hot against the least 1 dB point of ss_cold and ff_cold, one curve a lever. Both figures come from the model bench with the core extracted, and its gain is that of the bench's own conversion transient. The gain is the single mixer's. On this design the I/Q pair's weaker path lies 0.116 dB below the single mixer at ss_bcs_hot and above it at ff_hot (section 11.5), so the lower of the two lies at most 0.12 dB under the curve of this core. On the core before the noise stretch, with the divider's tails of 44 units, the pair lay 0.53 dB under the single mixer at ss_bcs_hot, and the curves of that core do not show it. In the CI run of commit d386a24 the model reads -10.30 dBm at ss_cold against the compression bench's -9.85 dBm. doc/compression_stretch_plot.py draws the plot (`make compression-stretch-plot`) from its table doc/notes/compression-stretch.csv, which names the runs of each point. The curves shift, bleed, bleed at shift 0.35 V, bleed at shift 0.30 V and bleed finger are on the core before the noise stretch, from the runs model_base, model_shift350, model_shift300 with model_shift300_hot, model_bleed110, model_shift350_bleed110, model_shift300_bleed110 with model_shift300_bleed110_hot, model_shift300_bleed120, model_base_schematic and model_finger7_schematic on the tree of commit 8426bee (note "Compression stretch", section 3). The curve shift at the noise point is on the core of this design, from the runs model_base, model_shift350 and model_shift300 at ss_cold, ff_cold, ss_bcs_hot and ss_hot on the tree of commit de3655e with the forced deck's seven levels (same note, section 7), and its point at 0.30 V is this design, where that model read -10.22 dBm at ss_cold. The bleed at 0.90 and 0.95 of its current on this core (runs model_shift300_bleed90 and model_shift300_bleed95 at ss_cold and ff_cold) has no gain figure, so it is in the table and not in the plot. Every run of the plot is a `signoff sim` of a scratch configuration outside CI.
 
 ![Gain against compression over the compression stretch levers](plots/compression_stretch.png)
 

@@ -162,3 +162,5 @@ The design of commit de3655e, the noise stretch's core with the shift at 0.30 V,
 The stretch is missed at ss_cold by 0.85 dB and at ff_cold by 0.29 dB on the landed design. The two corners pull the quad current against gm_eff in opposite ways at a fixed gain (note "Noise stretch", section 6), and the noise stretch took gm_eff up by more than the power room could raise the quad current. The best compression found with the noise stretch met is therefore that of commit d386a24, -9.85 dBm at ss_cold, and the best noise estimate found with the compression nearest the stretch is that of the point of section 5, 13.68 dB with -9.37 dBm at ss_cold, which still misses -9 dBm. No point run here meets both stretches.
 
 The attempts on the stretch are the three of section 4 on the old core and the shift and bleed screen of this section on the new core, and each kept every locked row that was run. The levers left are those of section 6: a gain flatter over temperature, a quad gate shift and a load drop held against the resistor corner, which need a steady voltage that only an HBT bandgap reference gives here, a new self-biased block with its own start-up row, and more supply current for the quad at ff_cold, for which the power row leaves 0.27 mW at tt (19.73 mW in the CI run of commit d386a24).
+
+One lever was weighed by hand and not run. A quad current that rises with the supply, from a current of (VDD less a stack of gate-source voltages) over an rppd injected into the bleed diode's node, would give ff_cold, the one corner at 3.6 V, more quad current against its starvation, and ss_cold, at 3.0 V with its high gate-source voltages, less drop. For a 6 % swing of I_Q between 3.3 and 3.6 V it needs about 50 uA at tt and gives ss_cold about 12 % less quad current, worth about 0.4 dB there by the bleed step of section 3, short of the 0.85 dB that ss_cold lacks, and it ties the IF common mode to the supply. It was not built.
