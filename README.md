@@ -133,38 +133,38 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit d386a24 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 18.8 minutes of wall time and 117.1 CPU minutes for `make test`, as GNU time measured it, within the aim of 30 minutes on 8 cores and 180 CPU minutes. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit eaaef52 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 16.2 minutes of wall time and 105.2 CPU minutes for `make test`, as GNU time measured it, within the aim of 30 minutes on 8 cores and 180 CPU minutes. Its netlists, benches and figures are those of the CI run of commit d386a24, which section 2 cites, and it repeated every figure of that run to the printed digits. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| signoff/ilmix.toml | all | | 81.4 |
-| | compression | 5 | 27.9 |
-| | iq_conversion | 5 | 23.0 |
-| | conversion | 5 | 10.2 |
-| | offset | 30 | 8.1 |
-| | model | 5 | 8.0 |
-| | iq_mismatch | 30 | 3.6 |
+| signoff/ilmix.toml | all | | 73.6 |
+| | iq_conversion | 5 | 22.1 |
+| | compression | 5 | 21.5 |
+| | offset | 30 | 7.6 |
+| | conversion | 5 | 7.3 |
+| | model | 5 | 7.1 |
+| | iq_mismatch | 30 | 3.2 |
 | | conversion, planted fault bleed_diode_decimal | 1 | 1.3 |
 | | model, planted fault bleed_reference_units | 1 | 1.2 |
+| | power | 1 | 0.8 |
 | | divider | 5 | 0.7 |
-| | power | 1 | 0.7 |
 | | divider, planted fault divider_feedback_straight | 5 | 0.6 |
 | | divider, planted fault divider_tail_length | 5 | 0.6 |
 | | noise | 1 | 0.1 |
-| signoff/crossings.toml | all | | 17.6 |
-| | iq_conversion | 2 | 10.6 |
-| | compression | 1 | 6.3 |
-| | conversion | 1 | 2.1 |
-| | divider | 1 | 0.2 |
-| signoff/margins.toml | all | | 9.7 |
-| | starvation | 8 | 5.5 |
-| | diagnostic | 8 | 5.0 |
-| signoff/ilmix_core.toml | all | | 6.3 |
-| | conversion | 4 | 6.0 |
+| signoff/crossings.toml | all | | 14.9 |
+| | iq_conversion | 2 | 8.5 |
+| | compression | 1 | 4.8 |
+| | conversion | 1 | 1.5 |
+| | divider | 1 | 0.1 |
+| signoff/margins.toml | all | | 8.8 |
+| | starvation | 8 | 4.9 |
+| | diagnostic | 8 | 3.9 |
+| signoff/ilmix_core.toml | all | | 6.1 |
+| | conversion | 4 | 5.8 |
 
-The four configurations took 115.0 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.1. The pair's crossings, its divider's swing row and the divider's second planted fault added about 11.4 CPU minutes against the CI run of commit d2c7c8b (150.4 CPU minutes and 21.4 minutes). The benches that both runs hold took 20 to 30 % less CPU than there (compression 27.9 against 36.2, iq_conversion 23.0 against 32.9, offset 8.1 against 11.2 CPU minutes), on the new core, with its shorter loads and wider pair, and with the model's nine forced levels. The cause of the fall was not traced.
+The four configurations took 103.4 CPU minutes, and the tests, the drawing of the core and the rule script the other 1.8. The pair's crossings, its divider's swing row and the divider's second planted fault took 9.2 CPU minutes of it. The CI run of commit d386a24, on the same netlists and benches, took 18.8 minutes and 117.1 CPU minutes while two other simulations ran on the machine, and its benches took 4 to 40 % more CPU than here, so a bench's CPU minutes move with the machine's load by that much. Against the CI run of commit d2c7c8b (150.4 CPU minutes and 21.4 minutes) the benches that both hold took less CPU on the new core, compression 21.5 against 36.2 and iq_conversion 22.1 against 32.9 CPU minutes, and the cause beyond the load was not traced.
 
-`make signoff` runs the configurations on three lanes when the machine has 8 cores or more. signoff/ilmix.toml runs on all cores but three, signoff/crossings.toml on two cores, and signoff/margins.toml and then signoff/ilmix_core.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 17.7 minutes of the 18.8, and the other two lanes ended after 11.9 and 16.9 minutes. Below 8 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 6 minutes), the run would take about 60 minutes on 2 cores if the runs cost as much there as here, an estimate that was not run.
+`make signoff` runs the configurations on three lanes when the machine has 8 cores or more. signoff/ilmix.toml runs on all cores but three, signoff/crossings.toml on two cores, and signoff/margins.toml and then signoff/ilmix_core.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 15.3 minutes of the 16.2, and the other two lanes ended after 9.5 and 14.9 minutes. Below 8 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 6 minutes), the run would take about 60 minutes on 2 cores if the runs cost as much there as here, an estimate that was not run.
 
 The CI runs since the core was drawn are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
 
@@ -178,7 +178,8 @@ The CI runs since the core was drawn are given in the next table, each on a clea
 | 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
 | 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign, on this machine |
 | d2c7c8b | 21.4 | 150.4 | the model solving the quad in time, the stepped benches at a 4 MHz IF, on this machine |
-| d386a24 | 18.8 | 117.1 | the noise stretch's core, the quad gate shift at 0.3 V, the divider's tails at 52 units, the pair's crossings and the divider's swing row, on this machine |
+| d386a24 | 18.8 | 117.1 | the noise stretch's core, the quad gate shift at 0.3 V, the divider's tails at 52 units, the pair's crossings and the divider's swing row, on this machine with two other simulations beside it |
+| eaaef52 | 16.2 | 105.2 | documents and device comments, on this machine |
 
 The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Compression and starvation at a 4 MHz IF", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 
