@@ -3,7 +3,7 @@
 * ============================================================================
 * Each output node carries about 204 fF at ss_cold (own drains, hold gates,
 * the next latch's track gates, the LO buffer's input and wiring), so with
-* 476 ohm of load there R_L C is 98 ps. The hold pair is three times the
+* 476 ohm of load there R_L C is 97 ps. The hold pair is three times the
 * track pair: its gm R_L must stay above one at the hot corners, or a weak
 * 2LO cannot start the ring, and the track pair is kept small for the node.
 * The tails set the swing, and with it the pair's gain against the single
