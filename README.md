@@ -54,16 +54,16 @@ Every figure in the extracted column of the first table comes from the CI run of
 | Largest IF harmonic at -30 dBm, every corner | at most -30 dBc | -72.9 dBc | not run | ss_cold |
 | Input 1 dB compression, every corner | at least -12 dBm | -9.85 dBm | not run | ss_cold |
 | Input 1 dB compression, stretch | at least -9 dBm | -9.85 dBm, missed | not run | ss_cold |
-| SSB noise figure estimate, typical | at most 15 dB | 11.97 dB | 13.43 dB | tt |
-| SSB noise figure estimate, stretch | at most 12 dB | 11.97 dB, met | 13.43 dB, missed | tt |
+| SSB noise figure estimate at a 2 MHz IF, typical | at most 15 dB | 11.97 dB | 13.43 dB | tt |
+| SSB noise figure estimate at a 2 MHz IF, stretch | at most 12 dB | 11.97 dB, met only extracted | 13.43 dB, missed | tt |
 | IF offset, 3 sigma of 30 samples | at most 30 mV | 12.86 mV | not run | tt |
 | Supply power, 3.3 V, 27 C | at most 20 mW | 19.73 mW | not run | tt |
 | IIP3 from the model, every corner | at least -3 dBm | -1.63 dBm | | ss_cold |
 | Model against transistors, every corner | within 0.5 dB | -0.281 dB | | ff_hot |
 
-The two stretch rows were attempted together. The noise stretch is met with the core extracted, where the specification judges the estimate, by a wider, less degenerated pair with 10 more tail units that all go to the quad and shorter loads that hold the gain (note "Noise stretch"). It costs 1.5 mW, which takes the supply power from 18.22 to 19.73 mW at tt. The compression stretch is missed at ss_cold (-9.85 dBm) and ff_cold (-9.29 dBm), and it was -10.26 dBm at ss_cold before this work. At a fixed gain the two corners want opposite ratios of quad current to transconductance, the noise stretch took the transconductance up by more than the power room could raise the quad current, and the quad gate shift of 0.3 V gives the quad back part of the headroom that ss_cold lacks. The best compression found with the noise stretch met is that of this design, and the best noise estimate found with the compression nearest its stretch is 13.68 dB at -9.37 dBm (ss_cold), a point that misses both stretches and did not land (note "Compression stretch"). No point run meets both, and the compression stretch stays in signoff/pending with its analysis and attempts. doc/plots/compression_stretch.png gives the trade of least gain against least compression over each lever's range from the model bench.
+The two stretch rows were attempted together. The noise stretch is missed on the schematic, where the specification sets the estimate, at 13.43 dB, and met only with the core extracted, at 11.97 dB. Its core is a wider, less degenerated pair with 10 more tail units that all go to the quad and shorter loads that hold the gain (note "Noise stretch"). It costs 1.5 mW, which takes the supply power from 18.22 to 19.73 mW at tt. The compression stretch is missed at ss_cold (-9.85 dBm) and ff_cold (-9.29 dBm), and it was -10.26 dBm at ss_cold before this work. At a fixed gain the two corners want opposite ratios of quad current to transconductance, the noise stretch took the transconductance up by more than the power room could raise the quad current, and the quad gate shift of 0.3 V gives the quad back part of the headroom that ss_cold lacks. The best compression found with the noise stretch met with the core extracted is that of this design, and the best noise estimate found with the compression nearest its stretch is 13.68 dB at -9.37 dBm (ss_cold), a point that misses both stretches and did not land (note "Compression stretch"). No point run meets both, and both stretches stay in signoff/pending with their attempts. doc/plots/compression_stretch.png gives the trade of least gain against least compression over each lever's range from the model bench.
 
-The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together. Two-tone transients of the whole mixer met the model's IIP3 within 0.15 dB at tt and ss_cold on the netlists before the noise stretch (note "Two-tone intercept"), and they were not run again on this design. Its gain reads 0.23 to 0.28 dB below its own transient of the whole mixer (doc/datasheet.md, section 10). The first CI run of this design, on commit de3655e, failed because the model bench stopped at its own held-gain check at tt (-0.103 dB against 0.1 dB), and the model's forced deck now takes two more levels near the pair's triode edge (note "Model's forced levels at the pair's triode edge"). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate, for reasons of the kit's models that doc/notes/ records, so the schematic figure is the tighter one. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples on the netlists before the noise stretch (commit 0070fda), and it was not run again. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, the model's aims that are missed and the compression stretch. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
+The model rows come from the model bench, which runs five decks of its own at each corner with the core extracted, and signoff takes its figures as printed. Its IIP3 comes from two tones through the transconductor and the quad together. Two-tone transients of the whole mixer met the model's IIP3 within 0.15 dB at tt and ss_cold on the netlists before the noise stretch (note "Two-tone intercept"), and they were not run again on this design. Its gain reads 0.23 to 0.28 dB below its own transient of the whole mixer (doc/datasheet.md, section 10). The first CI run of this design, on commit de3655e, failed because the model bench stopped at its own held-gain check at tt (-0.103 dB against 0.1 dB), and the model's forced deck now takes two more levels near the pair's triode edge (note "Model's forced levels at the pair's triode edge"). The noise figure is an estimate from .noise with the quad held, because ngspice has no periodic noise analysis. Extraction lowers the noise estimate, for reasons of the kit's models that doc/notes/ records, so the schematic figure is the tighter one. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples on the netlists before the noise stretch (commit 0070fda), and it was not run again. signoff's logic, liberty, arcs and reference checks are not applicable, because the mixer has no Liberty or timing views, and its goals and rebuilt checks have nothing listed to judge. signoff/pending lists every open row and every part not built yet, among them the second-order limit of the model's dynamic range, the model's aims that are missed and the two stretch rows. doc/datasheet.md gives the figures at each corner, and its section 10 the model's.
 
 The drawn core has a configuration of its own, signoff/ilmix_core.toml, which ends SIGNOFF PASS in the same CI run. Its DRC finds no violation, its LVS matches the schematic after parallel fingers are merged and shorted dummies dropped, and the core's gain in the whole mixer is given in the next table. The planted layout fault (the quad's cross-connection drawn straight) fails its LVS.
 

@@ -6,7 +6,7 @@ ilmix is a double-balanced Gilbert down-conversion mixer IP for zero-IF receiver
 
 The RF input is single-ended and AC-coupled, and the other gate of the transconductor pair is held at AC ground by a cap_cmim, so no balun is needed between the LNA and the mixer. PMOS bleed sources supply 39 % of each pair device's current. The pair then runs at 1.78 mA a side for its transconductance while the quad and its 1.0 kohm rppd loads carry 1.08 mA a side, which keeps 1.1 V of load drop within the supply. Without the bleed, the same loads at the pair's full current would need 1.8 V.
 
-The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. This datasheet describes the design of commit d386a24, with the noise stretch's core (note "Noise stretch"), the quad gate shift of 0.3 V (note "Compression stretch") and the divider's tails of 52 units (note "Drive of the I/Q pair"). Its netlists are those of commit de3655e, and commit d386a24 changed only the model's forced deck (section 10). Figures marked extracted, the margins of section 4 and the figures of sections 8 to 11 come from the CI run of commit d386a24, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only), with the read windows of section 8. In that run all four configurations ended SIGNOFF PASS, every row that gates was met and all five planted faults were caught. Only the stretch of -9 dBm compression, which gates nothing, was missed (section 3.1). Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with 30 fF of estimated wiring on each quad-source node, on the netlists before the noise stretch and the quad gate shift, and they were not run again on this design. The records of section 2 were also made on earlier netlists. A section that names another run says so.
+The Gilbert core (transconductor, bleed sources, quad and loads) is drawn from the kit's PCells, and the LO buffer, bias and followers stay schematic. This datasheet describes the design of commit d386a24, with the noise stretch's core (note "Noise stretch"), the quad gate shift of 0.3 V (note "Compression stretch") and the divider's tails of 52 units (note "Drive of the I/Q pair"). Its netlists are those of commit de3655e, and commit d386a24 changed only the model's forced deck (section 10). Figures marked extracted, the margins of section 4 and the figures of sections 8 to 11 come from the CI run of commit d386a24, in which every bench of the whole mixer simulates the core's extracted netlist (capacitance only), with the read windows of section 8. In that run all four configurations ended SIGNOFF PASS, every row that gates was met and all five planted faults were caught. Only the stretch of -9 dBm compression, which gates nothing, was missed there. The noise stretch, met there with the core extracted, is missed on the schematic, where the specification sets it (section 3.1). Figures marked schematic come from the whole `signoff run` of each configuration on commit 4d1c76f, with 30 fF of estimated wiring on each quad-source node, on the netlists before the noise stretch and the quad gate shift, and they were not run again on this design. The records of section 2 were also made on earlier netlists. A section that names another run says so.
 
 ## 2. Pins
 
@@ -23,7 +23,7 @@ The pins of the top-level subcircuit ilmix are listed in the next table, in port
 
 ### 2.1 LO drive range
 
-The LO level was swept at ff_hot, the corner of least gain, with the conversion and compression benches on the schematic, whose runs take about a quarter of the time of extracted ones. The level is the available power of each 50 ohm LO source, set through the peak EMF by the bench parameter lo_amplitude, and each run was checked to carry its level at the source. The figures were made by `make lo-drive` on the netlists and benches of commit ea045a8, with the two lowest levels run after it with the conversion bench alone, and are given in the next table.
+The LO level was swept at ff_hot, the corner of least gain, with the conversion and compression benches on the schematic, whose runs take about a quarter of the time of extracted ones. The level is the available power of each 50 ohm LO source, set through the peak EMF by the bench parameter lo_amplitude, and each run was checked to carry its level at the source. The figures were made by `make lo-drive` on the netlists and benches of commit ea045a8, with the two lowest levels run after it with the conversion bench alone. The next table is the record of the netlists of commit ea045a8, not of this design.
 
 | LO a side | Conversion gain | Largest IF harmonic at -30 dBm | Input 1 dB compression |
 |---|---|---|---|
@@ -36,13 +36,13 @@ The LO level was swept at ff_hot, the corner of least gain, with the conversion 
 | 0 dBm | 12.24 dB | -78.1 dBc | -7.11 dBm |
 | +3 dBm | 12.35 dB | -83.3 dBc | -7.14 dBm |
 
-Every row holds at ff_hot from -9 to +3 dBm a side on the schematic. The gain sets the lower edge, near -9.8 dBm by interpolation, and no upper edge was reached. With the core extracted, the conversion bench gave 10.22 dB at -9 dBm and 9.13 dB at -10.5 dBm, so the lower edge there lies near -9.3 dBm, about 6 dB below the nominal -3 dBm.
+On the design of commit d386a24 the gain at ff_hot fails the 10 dB of the gain row with the LO at -9 dBm a side, on the schematic and with the core extracted, so the lower edge of the LO drive lies above -9 dBm (`signoff sim signoff/ilmix.toml conversion --corner ff_hot --at lo_amplitude=0.2244`, with and without `--schematic`, on commit 475452f, whose netlists differ from those of commit d386a24 only in comments). The case is that of the conversion bench, with the RF at 868.5 MHz and -30 dBm from 50 ohm, the LO at 866.5 MHz from two antiphase 50 ohm sources, iref at 50 uA and 2 pF on each IF pin. The edge moved with the noise stretch's core and the quad gate shift of 0.3 V. On the netlists of commit ea045a8 the gain set the lower edge and no upper edge was reached.
 
-These records were made on the netlists of commit ea045a8, before the noise stretch and the quad gate shift of 0.3 V, and were not run again on the design of commit d386a24. The LO buffer's input coupling is 0.6 pF, as in those records (note "Drive of the I/Q pair", section 4).
+The sweep was not run again on this design, so neither edge is located on it. The LO buffer's input coupling is 0.6 pF, as in the record (note "Drive of the I/Q pair", section 4).
 
 ### 2.2 Reference current range
 
-The reference current was swept with the conversion bench at ff_hot, the corner of least gain, and at tt, and with the compression bench at ss_cold, the corner of least compression, all on the schematic. The current is set by the bench parameter iref_current, and each run was checked to carry its value at the source. The figures were made by `make iref-range` (40 to 60 uA) on the netlists and benches of commit ea045a8, with 30, 35 and 57.5 uA run after it to find the edges, and are given in the next table. The largest IF harmonic stays below -71 dBc at every value.
+The reference current was swept with the conversion bench at ff_hot, the corner of least gain, and at tt, and with the compression bench at ss_cold, the corner of least compression, all on the schematic. The current is set by the bench parameter iref_current, and each run was checked to carry its value at the source. The figures were made by `make iref-range` (40 to 60 uA) on the netlists and benches of commit ea045a8, with 30, 35 and 57.5 uA run after it to find the edges. The next table is the record of the netlists of commit ea045a8, not of this design. The largest IF harmonic stays below -71 dBc at every value of the record.
 
 | iref | Gain at ff_hot | Gain at tt | Input 1 dB compression at ss_cold |
 |---|---|---|---|
@@ -56,9 +56,9 @@ The reference current was swept with the conversion bench at ff_hot, the corner 
 | 57.5 uA | not run | not run | -12.51 dBm, fails |
 | 60 uA | 12.37 dB | 14.45 dB | -13.11 dBm, fails |
 
-Every row holds from 35 to 55 uA on the schematic. The gain sets the lower edge near 32 uA, and the compression at ss_cold sets the upper edge near 55.6 uA, only 11 % above the nominal 50 uA. With the core extracted, the gain at ff_hot was 10.21 dB at 35 uA and 10.86 dB at 40 uA, which puts the lower edge near 33.7 uA. The compression at ss_cold is best at 40 to 45 uA and falls by 1.8 dB from 50 to 55 uA, so the reference must hold 50 uA within about +10 % and -30 %.
+On the design of commit d386a24 the gain at ff_hot fails the 10 dB of the gain row at 35 uA, with the LO at -3 dBm a side, on the schematic and with the core extracted, so the lower edge of the reference current lies above 35 uA, less than 30 % below the nominal 50 uA (`signoff sim signoff/ilmix.toml conversion --corner ff_hot --at iref_current=35u`, with and without `--schematic`, on commit 475452f). On the netlists of commit ea045a8 the compression at ss_cold set the upper edge near 55.6 uA, only 11 % above the nominal, and it was best at 40 to 45 uA and fell by 1.8 dB from 50 to 55 uA.
 
-These records were made on the netlists of commit ea045a8, before the noise stretch and the quad gate shift of 0.3 V, and were not run again on the design of commit d386a24. The quad gate shift follows iref through its rppd, so the upper edge set by the compression at ss_cold may lie elsewhere on this design.
+The sweep was not run again on this design, so neither edge is located on it. The quad gate shift follows iref through its rppd, so the upper edge set by the compression at ss_cold may lie elsewhere on this design.
 
 ### 2.3 Input impedances
 
@@ -128,9 +128,11 @@ The typical-only rows are given in the next table.
 
 | Figure | Limit | Extracted | Schematic of commit 4d1c76f |
 |---|---|---|---|
-| SSB noise figure estimate | at most 15 dB | 11.97 dB | 14.55 dB |
+| SSB noise figure estimate at a 2 MHz IF | at most 15 dB | 11.97 dB | 14.55 dB |
 | IF offset, 3 sigma of 30 mismatch samples | at most 30 mV | 12.86 mV | 20.3 mV |
 | Supply power with the LO running, iref included | at most 20 mW | 19.73 mW | 18.22 mW |
+
+The noise estimate reads its IF side at 2 MHz (section 9). Inside the zero-IF channel the followers' flicker noise raises the figure by several dB, as section 10.4 gives from the model.
 
 On the same netlists, extraction lowers the noise estimate and the offset. The kit's models give a multi-finger schematic device more gate and bulk resistance noise than its fingers drawn apart, and they draw the length mismatch once an instance, so a schematic device takes one draw for all its fingers and the extracted core one a finger. The specification sets both rows on the schematic. The noise estimate on the schematic of this design is 13.43 dB (`signoff sim signoff/ilmix.toml noise --corner tt --schematic` on commit d386a24), 1.57 dB inside the limit, and the offset was not run on the schematic of this design. Outside CI, `make offset-200` with the core extracted gave 12.95 mV at 3 sigma of 200 samples on the netlists of commit 0070fda, and the quad's length mismatch leads the change (doc/notes/offset-after-extraction.md). It was not run again on this design.
 
@@ -148,7 +150,7 @@ Both plots were drawn by doc/plots.py (`make plots`) from the CI run of commit d
 
 ### 3.1 Stretch rows
 
-The two stretch rows gate nothing, and signoff prints them. The noise stretch asks for an SSB noise estimate of at most 12 dB at tt, and the compression stretch for an input 1 dB compression of at least -9 dBm at the five corners, both with the core extracted. In the CI run of commit d386a24 the noise stretch is met, at 11.97 dB. On the schematic of this design the estimate reads 13.43 dB, above the stretch, which the specification's row judges with the core extracted (section 3). The compression stretch is missed at ss_cold, at -9.85 dBm, and at ff_cold, at -9.29 dBm, and it holds at tt, ss_hot and ff_hot.
+The two stretch rows gate nothing, and signoff prints them. The noise stretch asks for an SSB noise estimate of at most 12 dB at tt on the schematic, where the specification sets the noise row, and the compression stretch for an input 1 dB compression of at least -9 dBm at the five corners with the core extracted. On the schematic of this design the estimate reads 13.43 dB (section 3), so the noise stretch is missed. It is met only with the core extracted, at 11.97 dB in the CI run of commit d386a24. The compression stretch is missed at ss_cold, at -9.85 dBm, and at ff_cold, at -9.29 dBm, and it holds at tt, ss_hot and ff_hot.
 
 The two stretches pull the core apart. At a fixed gain the load drop I_Q R_L goes as I_Q over gm_eff, and the compression at ss_cold, set by the stack's headroom at the IF trough, falls as that ratio rises. The starvation edge at ff_cold goes as the quad current left after the charging of the quad-source nodes, over gm_eff, so the compression there falls as the ratio falls (note "Noise stretch", section 6). The noise stretch needs gm_eff about 40 % higher, and the power row left room for 10 tail units, which raised the quad current by 0.24 mA a side, less than that ratio needs.
 
@@ -158,7 +160,7 @@ The best point found for each stretch is given in the next table, with the other
 |---|---|---|---|---|
 | Stretch | at most 12 dB | at least -9 dBm | | |
 | Before the stretches, commit 37f536a | 13.62 dB | -10.26 dBm at ss_cold | 18.22 mW | CI runs of commits 847fea1 (noise and power) and d2c7c8b (compression) |
-| Best compression with the noise stretch met, this design, commit d386a24 | 11.97 dB | -9.85 dBm at ss_cold, -9.29 dBm at ff_cold | 19.73 mW | CI run of commit d386a24 |
+| Best compression with the noise stretch met with the core extracted, this design, commit d386a24 | 11.97 dB | -9.85 dBm at ss_cold, -9.29 dBm at ff_cold | 19.73 mW | CI run of commit d386a24 |
 | Best noise estimate with the compression nearest its stretch, the core before the noise stretch with the quad gate shift of 0.3 V and the bleed 10 % up, commit 2b21330 | 13.68 dB | -9.37 dBm at ss_cold | 18.18 mW | `signoff sim` outside CI (note "Compression stretch", section 5) |
 
 The noise stretch spends 10 tail units, all of them on the quad, about 0.47 mA or 1.5 mW at 3.3 V, and the supply power at tt rose from 18.22 to 19.73 mW, 0.27 mW inside the 20 mW row. The quad gate shift costs no power, since it shortens the shift's rppd at the same 50 uA. The bleed step of the compression point moves current from the bleed to the quad and draws no more from the supply. The I/Q pair's divider carries tails of 52 units in place of 44 for the pair's gain at ss_bcs_hot (section 11.3), which cost the pair about 0.8 mA, 2.6 mW at 3.3 V (note "Drive of the I/Q pair", section 4).
@@ -307,7 +309,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 A second .noise run at 2 MHz with the output at the IF pins gives the IF-side noise. Only the quad, its loads, the followers and their sinks are counted there, because the transconductor's low-frequency noise is commutated to the LO harmonics. Extraction renames and splits the core's devices, so the post script finds these devices by the nets of their terminals, and it fails unless each class has the schematic's number of fingers and total width. That noise is referred to the input through a conversion gain of 2/pi times the held gain, corrected by the ratio of the IF and RF transimpedances from a test current at the quad drains.
 
-The estimate at typical is 11.97 dB with the core extracted in the CI run of commit d386a24, against the 15 dB limit and the 12 dB stretch. Its noise factor of 15.74 is the held RF stage's 5.48 times pi^2/4, 13.53, plus 2.21 from the IF side. Before the noise stretch the two parts were 20.38 and 2.62 and the estimate 13.62 dB (note "Noise stretch", section 3). The shares of the held RF stage's output noise power at the quad drains are given in the next table, from `python3 -m measure.noise_breakdown` on the noise bench's run folder of the same CI run. The excess is the noise of every class but the 50 ohm source.
+The estimate at typical is 11.97 dB with the core extracted in the CI run of commit d386a24, against the 15 dB limit and the 12 dB stretch, which it meets only with the core extracted. Its noise factor of 15.74 is the held RF stage's 5.48 times pi^2/4, 13.53, plus 2.21 from the IF side. Before the noise stretch the two parts were 20.38 and 2.62 and the estimate 13.62 dB (note "Noise stretch", section 3). The shares of the held RF stage's output noise power at the quad drains are given in the next table, from `python3 -m measure.noise_breakdown` on the noise bench's run folder of the same CI run. The excess is the noise of every class but the 50 ohm source.
 
 | Class | Of the whole | Of the excess |
 |---|---|---|
@@ -321,7 +323,7 @@ The estimate at typical is 11.97 dB with the core extracted in the CI run of com
 
 Of the pair's noise, channel noise makes 81.5 %, induced gate noise 13.9 % and gate resistance 3.1 %. The pair leads, so a further cut of the estimate needs more gm_eff, which the compression at the cold corners and the power row both limit (section 3.1).
 
-On the schematic of this design the estimate reads 13.43 dB (`signoff sim signoff/ilmix.toml noise --corner tt --schematic` on commit d386a24), 1.46 dB above the extracted one. It read 14.55 dB on the netlists of commit 4d1c76f, against 13.62 dB extracted on those of commit 847fea1, and 13.39 dB on the noise stretch's core with the quad gate shift of 0.4 V (commit fb696bd), against 11.93 dB extracted (note "Noise stretch", section 5). The kit's models give the multi-finger pair and bleed more gate, bulk and well resistance noise as one schematic instance each than as the single fingers of the extracted core, which accounts for the difference. The estimate leaves out the quad's own noise during the LO transitions, which the model's Terrovitis-Meyer figure of section 10.4 adds.
+On the schematic of this design, where the specification sets the row and its stretch, the estimate reads 13.43 dB (`signoff sim signoff/ilmix.toml noise --corner tt --schematic` on commit d386a24), 1.46 dB above the extracted one, so the 12 dB stretch is missed. It read 14.55 dB on the netlists of commit 4d1c76f, against 13.62 dB extracted on those of commit 847fea1, and 13.39 dB on the noise stretch's core with the quad gate shift of 0.4 V (commit fb696bd), against 11.93 dB extracted (note "Noise stretch", section 5). The kit's models give the multi-finger pair and bleed more gate, bulk and well resistance noise as one schematic instance each than as the single fingers of the extracted core, which accounts for the difference. The estimate leaves out the quad's own noise during the LO transitions, which the model's Terrovitis-Meyer figure of section 10.4 adds.
 
 ## 10. Model
 
@@ -601,6 +603,7 @@ The items below are open, and each has a row in signoff/pending.
 
 | Item | State |
 |---|---|
+| Noise stretch | missed on the schematic, where the specification sets it, at 13.43 dB against 12 dB (`signoff sim signoff/ilmix.toml noise --corner tt --schematic` on commit d386a24), and met only with the core extracted, at 11.97 dB in the CI run of commit d386a24, sections 3.1 and 9 |
 | Compression stretch | missed at ss_cold (-9.85 dBm) and ff_cold (-9.29 dBm) against -9 dBm in the CI run of commit d386a24, section 3.1 |
 | The model's gain against the transistors | 0.235 to 0.281 dB low at the five corners in the CI run of commit d386a24, within the 0.5 dB row and short of the plan's aim of 0.2 dB, and its held gain 0.023 to 0.051 dB low, against the plan's aim of 0.05 dB, which ss_hot misses by 0.001 dB |
 | The model's least quad-half current | 0.055 mA below the starvation bench at ss_cold and 0.033 mA at ff_hot on the schematic core of the netlists before the noise stretch, against the plan's aim of 0.03 mA, not run again on this design |
@@ -609,15 +612,13 @@ The items below are open, and each has a row in signoff/pending.
 | Kit's DRC deck on spaces between two wide lines and on LU.b | misses them, so the project's own rule script stands in |
 | Resistor body capacitance in the extraction | left on floating nodes, 39 fF in all on the drawn core of commit d386a24, worked by hand as negligible on the core before it |
 
-The noise stretch is met, at 11.97 dB with the core extracted in the CI run of commit d386a24, so it is not an open item. On the schematic of this design the estimate reads 13.43 dB, above the 12 dB stretch, which the specification's row judges with the core extracted (sections 3.1 and 9).
-
-The records below were made on earlier netlists or trees and were not run again on the design of commit d386a24.
+The records below were made on earlier netlists or trees and were not made again on the design of commit d386a24. Where a case of the record was run on this design, its state says what it gave.
 
 | Item | State |
 |---|---|
 | Schematic rows of section 3 | netlists of commit 4d1c76f, but for the noise estimate, which section 3 also gives on the schematic of this design |
-| LO drive range, section 2.1 | netlists of commit ea045a8 |
-| Reference current range, section 2.2 | netlists of commit ea045a8 |
+| LO drive range, section 2.1 | sweep on the netlists of commit ea045a8. On this design the gain at ff_hot fails 10 dB with the LO at -9 dBm a side, on the schematic and with the core extracted, so the lower edge lies above -9 dBm |
+| Reference current range, section 2.2 | sweep on the netlists of commit ea045a8. On this design the gain at ff_hot fails 10 dB at 35 uA, on the schematic and with the core extracted, so the lower edge lies above 35 uA, less than 30 % below the nominal |
 | Input impedances, section 2.3 | netlists of commit ea045a8 |
 | IF outputs, section 2.4 | netlists of commit ea045a8 |
 | Offset over 200 samples, section 3 | netlists of commit 0070fda |

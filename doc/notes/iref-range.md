@@ -28,4 +28,4 @@ The conversion bench was then run at ff_hot with the core extracted at 35 and 40
 
 ## 3. Finding
 
-The compression at ss_cold is best at 40 to 45 uA and falls by 1.8 dB from 50 to 55 uA. The likely cause, which no margin run has checked, is the pair of limits of the architecture plan. Above about 45 uA the load drop at 3.0 V with slow resistors leaves the quad too little headroom, and below it the smaller quad current meets the fixed charging current of the quad-source node sooner, so the quad starves earlier. The nominal 50 uA lies on the headroom side, 1.9 dB above the limit on the schematic and 1.78 dB with the core extracted (-10.22 dBm in the datasheet). A reference that runs more than about 10 % high fails the compression row at ss_cold, so the receiver's reference must hold 50 uA within about +10 % and -30 %. No change was made, since the specification fixes iref at 50 uA and sets no tolerance on it.
+The compression at ss_cold is best at 40 to 45 uA and falls by 1.8 dB from 50 to 55 uA. The likely cause, which no margin run has checked, is the pair of limits of the architecture plan. Above about 45 uA the load drop at 3.0 V with slow resistors leaves the quad too little headroom, and below it the smaller quad current meets the fixed charging current of the quad-source node sooner, so the quad starves earlier. The nominal 50 uA lies on the headroom side, 1.9 dB above the limit on the schematic and 1.78 dB with the core extracted (-10.22 dBm in the datasheet). On those netlists a reference more than about 10 % high failed the compression row at ss_cold, so the receiver's reference had to hold 50 uA within about +10 % and -30 %. On the design of commit d386a24 the gain at ff_hot fails 10 dB at 35 uA, on the schematic and with the core extracted (the datasheet's section on the reference current range). No change was made, since the specification fixes iref at 50 uA and sets no tolerance on it.

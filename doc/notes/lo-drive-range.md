@@ -22,4 +22,4 @@ The figures at ff_hot on the schematic are given in the next table.
 
 Every row holds from -9 to +3 dBm a side on the schematic. The gain sets the lower edge, which lies near -9.8 dBm by linear interpolation between -10.5 and -9 dBm. No upper edge was reached, since the gain still rises by 0.11 dB from 0 to +3 dBm and the compression point moves by 0.26 dB or less over the range.
 
-Two levels were then run with the core extracted, by `signoff sim signoff/ilmix.toml conversion --corner ff_hot --at lo_amplitude=0.18881,0.2244`. The gain was 10.22 dB at -9 dBm and 9.13 dB at -10.5 dBm (-81.5 and -78.6 dBc), 0.29 to 0.37 dB below the schematic. The lower edge with the core extracted therefore lies near -9.3 dBm by interpolation, and the datasheet's -3 dBm a side keeps about 6 dB of LO level above it.
+Two levels were then run with the core extracted, by `signoff sim signoff/ilmix.toml conversion --corner ff_hot --at lo_amplitude=0.18881,0.2244`. The gain was 10.22 dB at -9 dBm and 9.13 dB at -10.5 dBm (-81.5 and -78.6 dBc), 0.29 to 0.37 dB below the schematic. The lower edge with the core extracted therefore lay near -9.3 dBm by interpolation on those netlists, and the datasheet's -3 dBm a side kept about 6 dB of LO level above it. On the design of commit d386a24 the gain at ff_hot fails 10 dB at -9 dBm a side, on the schematic and with the core extracted (the datasheet's section on the LO drive range).

@@ -2,7 +2,7 @@
 
 ## 1. Purpose and result
 
-The stretch row asks for an SSB noise estimate of at most 12 dB at tt, judged with the core extracted. The estimate read 13.62 dB at commit 37f536a. This note gives the breakdown of that estimate by device class, the screen of the levers of section 8.2 of "ilmix architecture", the point chosen and its confirmation on transistors.
+The stretch row asks for an SSB noise estimate of at most 12 dB at tt, on the schematic, where the specification sets the noise row. signoff runs the noise bench with the core extracted, and the screen below reads both. The estimate read 13.62 dB at commit 37f536a. This note gives the breakdown of that estimate by device class, the screen of the levers of section 8.2 of "ilmix architecture", the point chosen and its confirmation on transistors.
 
 The chosen point, commit fb696bd, reads 11.93 dB with the core extracted and 13.39 dB on the schematic. It widens the pair to 320 um, shortens the degeneration to 2.5 um, adds 10 tail units that all go to the quad, halves the bleed's width at 1.5 um of length, and shortens the loads to 19.3 um so that the gain stays where it was. Every locked row that was run stays met. The compression at the worst corner, ss_cold, moves from -10.26 to -10.18 dBm, and it rises at ss_hot and ff_wcs_cold, but it falls by 0.6 to 0.9 dB at tt, ff_hot and ff_cold, and at ff_cold from -8.35 to -9.21 dBm, below the compression stretch of -9 dBm, which that corner met before (section 6).
 
@@ -179,4 +179,4 @@ The PMOS unit of the bias block is no longer the bleed's finger, since the bleed
 
 ## 8. The landed design
 
-The design landed at commit d386a24 takes point c3 with the quad gate shift at 0.30 V in place of 0.40 V (note "Compression stretch", section 7), and the model's forced deck at nine levels (note "Model's forced levels at the pair's triode edge"), which changes no netlist. The noise bench of the CI run of commit d386a24 reads 11.97 dB with the core extracted, 0.04 dB above point c3, and `signoff sim signoff/ilmix.toml noise --corner tt --schematic` on the same commit reads 13.43 dB. The stretch of 12 dB is met with the core extracted, where the specification's row judges it, by 0.03 dB, and missed on the schematic, which the kit's models give more gate, well and bulk resistance noise (section 3). Every other row of the CI run is met. The compression at ff_cold on the landed design is -9.29 dBm, below the compression stretch, as section 6 explains.
+The design landed at commit d386a24 takes point c3 with the quad gate shift at 0.30 V in place of 0.40 V (note "Compression stretch", section 7), and the model's forced deck at nine levels (note "Model's forced levels at the pair's triode edge"), which changes no netlist. The noise bench of the CI run of commit d386a24 reads 11.97 dB with the core extracted, 0.04 dB above point c3, and `signoff sim signoff/ilmix.toml noise --corner tt --schematic` on the same commit reads 13.43 dB. The stretch of 12 dB is missed on the schematic, where the specification sets it, by 1.43 dB, and met only with the core extracted, by 0.03 dB, since the kit's models give the schematic more gate, well and bulk resistance noise (section 3). It stays in signoff/pending. Every other row of the CI run is met. The compression at ff_cold on the landed design is -9.29 dBm, below the compression stretch, as section 6 explains.
