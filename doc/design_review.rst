@@ -180,7 +180,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
      - Extracted finger by finger, the LO chain, the followers and the bias would add about 60 MOS instances to the mixer and 240 to the pair, about 50 CPU minutes on CI.
      - medium
      - Planned for the drawn blocks: each block's drawing is timed first with one extracted conversion and one iq_conversion run, the LO chain is drawn first, and runs are cut only where before and after trials show the figures unmoved.
-     - Not built. The CI run of commit eaaef52, with the pair's crossings added, took 16.2 minutes on 8 cores and 105.2 CPU minutes, as the README's run-time section gives.
+     - Not built. The CI run of commit eaaef52, with the pair's crossings added, took 16.2 minutes on 8 cores and 105.2 CPU minutes, and that of commit bffebc5, on the same benches on a slower machine, 34.4 minutes and 223.9 CPU minutes, beyond the aim of 30 minutes and 180 CPU minutes, as the README's run-time section gives.
 
 2. Sound as planned
 ===================

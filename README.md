@@ -117,7 +117,7 @@ The Python packages are listed in requirements.txt, and `python3 -m pip install 
 
 Five commands do the work on a fresh machine. `make sim` runs every bench at the typical corner, one `signoff sim` a bench and as many at once as the machine has cores, and prints each bench's figures as that bench ends. `make test` is what CI runs: it builds the Python packages, draws the Gilbert core into build/layout/ilmix_core.gds (`make layout`), runs the tests, measures LU.b and the wide-line spacing rules on the drawn core (`make rules`), runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. `make diagnostic` runs the diagnostic bench on the schematic at every corner of signoff/margins.toml and prints the branch currents and saturation margins. `make layout-plot` renders doc/plots/layout.png from the drawn core. `.ci/run` installs the packages first and then calls `make test`.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit d386a24, as in those of commits d2c7c8b, 1f4ecd5 and 9d6417a, all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, the model's missed aims, findings on the tools and missed stretch rows) gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item is on the pending list, and a configuration that ends so is not signed off. In the CI run of commit d386a24, as in those of commits bffebc5, d2c7c8b, 1f4ecd5 and 9d6417a, all four configurations ended SIGNOFF PASS, with every row of the mixer and of the I/Q pair met and every planted fault caught. The rows left in signoff/pending (parts of the model not built yet, the model's missed aims, findings on the tools and missed stretch rows) gate nothing.
 
 `make offset-200` runs the offset bench over 200 samples outside CI, and `make plots` draws the datasheet's curves from the last whole runs of signoff/ilmix.toml and signoff/margins.toml (it needs matplotlib). `make model-plots` draws the model's curves from the last whole run of signoff/ilmix.toml, and `make model-records RUN=COMMIT` writes doc/notes/model-against-transistors.md from it, naming the commit of that run. `make compression-stretch-plot` draws doc/plots/compression_stretch.png, the trade of the compression stretch's levers, from doc/notes/compression-stretch.csv, which doc/compression_stretch_plot.py writes from the model runs of the note "Compression stretch". `make model-check` runs the model bench at tt and then solves the same quad through 2 us in time, step by step, and prints the gain and the two-tone intercept from both solutions (17.7 CPU minutes on commit cab8724).
 
@@ -133,40 +133,40 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit eaaef52 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 16.2 minutes of wall time and 105.2 CPU minutes for `make test`, as GNU time measured it, within the aim of 30 minutes on 8 cores and 180 CPU minutes. Its netlists, benches and figures are those of the CI run of commit d386a24, which section 2 cites, and it repeated every figure of that run to the printed digits. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit bffebc5 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 34.4 minutes of wall time and 223.9 CPU minutes for `make test`, as GNU time measured it. Both miss the aim of 30 minutes on 8 cores and 180 CPU minutes. Its netlists and benches are those of the CI run of commit d386a24, which section 2 cites, and it repeated that run's figures (the noise estimate 11.9705 dB at tt and the compression -9.8476 dBm at ss_cold among them). The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| signoff/ilmix.toml | all | | 73.6 |
-| | iq_conversion | 5 | 22.1 |
-| | compression | 5 | 21.5 |
-| | offset | 30 | 7.6 |
-| | conversion | 5 | 7.3 |
-| | model | 5 | 7.1 |
-| | iq_mismatch | 30 | 3.2 |
-| | conversion, planted fault bleed_diode_decimal | 1 | 1.3 |
-| | model, planted fault bleed_reference_units | 1 | 1.2 |
-| | power | 1 | 0.8 |
-| | divider | 5 | 0.7 |
-| | divider, planted fault divider_feedback_straight | 5 | 0.6 |
-| | divider, planted fault divider_tail_length | 5 | 0.6 |
+| signoff/ilmix.toml | all | | 158.1 |
+| | compression | 5 | 51.2 |
+| | iq_conversion | 5 | 44.2 |
+| | model | 5 | 18.6 |
+| | offset | 30 | 15.8 |
+| | conversion | 5 | 12.8 |
+| | iq_mismatch | 30 | 5.1 |
+| | model, planted fault bleed_reference_units | 1 | 2.9 |
+| | conversion, planted fault bleed_diode_decimal | 1 | 2.6 |
+| | power | 1 | 1.6 |
+| | divider, planted fault divider_tail_length | 5 | 1.4 |
+| | divider | 5 | 1.3 |
+| | divider, planted fault divider_feedback_straight | 5 | 1.2 |
 | | noise | 1 | 0.1 |
-| signoff/crossings.toml | all | | 14.9 |
-| | iq_conversion | 2 | 8.5 |
-| | compression | 1 | 4.8 |
-| | conversion | 1 | 1.5 |
-| | divider | 1 | 0.1 |
-| signoff/margins.toml | all | | 8.8 |
-| | starvation | 8 | 4.9 |
-| | diagnostic | 8 | 3.9 |
-| signoff/ilmix_core.toml | all | | 6.1 |
-| | conversion | 4 | 5.8 |
+| signoff/crossings.toml | all | | 32.7 |
+| | iq_conversion | 2 | 20.6 |
+| | compression | 1 | 9.4 |
+| | conversion | 1 | 2.5 |
+| | divider | 1 | 0.2 |
+| signoff/margins.toml | all | | 18.5 |
+| | starvation | 8 | 11.4 |
+| | diagnostic | 8 | 7.0 |
+| signoff/ilmix_core.toml | all | | 12.0 |
+| | conversion | 4 | 11.4 |
 
-The four configurations took 103.4 CPU minutes, and the tests, the drawing of the core and the rule script the other 1.8. The pair's crossings, its divider's swing row and the divider's second planted fault took 9.2 CPU minutes of it. The CI run of commit d386a24, on the same netlists and benches, took 18.8 minutes and 117.1 CPU minutes while two other simulations ran on the machine, and its benches took 4 to 40 % more CPU than here, so a bench's CPU minutes move with the machine's load by that much. Against the CI run of commit d2c7c8b (150.4 CPU minutes and 21.4 minutes) the benches that both hold took less CPU on the new core, compression 21.5 against 36.2 and iq_conversion 22.1 against 32.9 CPU minutes, and the cause beyond the load was not traced.
+The four configurations took 221.2 CPU minutes, and the tests, the drawing of the core and the rule script the other 2.7. The CI run of commit eaaef52, on the same netlists and benches on the machine of an earlier session, took 16.2 minutes and 105.2 CPU minutes, and every bench but the noise bench took 1.6 to 2.6 times its CPU minutes there. No commit between the two changed a netlist, bench or configuration, and an extracted conversion run at ff_hot took 2.1 minutes on this machine outside CI with one other run beside it, against 1.5 minutes a run in the CI run of commit eaaef52, so the machine is the likely cause. Nothing was cut to bring the run back within the aim, since that would change the benches.
 
-`make signoff` runs the configurations on three lanes when the machine has 8 cores or more. signoff/ilmix.toml runs on all cores but three, signoff/crossings.toml on two cores, and signoff/margins.toml and then signoff/ilmix_core.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 15.3 minutes of the 16.2, and the other two lanes ended after 9.5 and 14.9 minutes. Below 8 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 6 minutes), the run would take about 60 minutes on 2 cores if the runs cost as much there as here, an estimate that was not run.
+`make signoff` runs the configurations on three lanes when the machine has 8 cores or more. signoff/ilmix.toml runs on all cores but three, signoff/crossings.toml on two cores, and signoff/margins.toml and then signoff/ilmix_core.toml on one core, so that no more runs go than there are cores. signoff/ilmix.toml sets the length of the whole run, 33.1 minutes of the 34.4, and the other two lanes ended after 21.4 and 30.5 minutes. Below 8 cores the four configurations run one after another on all cores. No machine with 2 cores was tried. By the CPU minutes of each configuration and its longest run (an extracted compression run of about 10 minutes), the run would take about 115 minutes on 2 cores if the runs cost as much there as on this machine, close to CI's 120 minutes, an estimate that was not run.
 
-The CI runs since the core was drawn are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on an earlier machine.
+The CI runs since the core was drawn are given in the next table, each on a clean clone with an empty HOME and on 8 cores. The first five ran on one earlier machine, and the later ones on the machines of later sessions, which the table names only where a run's load or machine explains its time.
 
 | Commit | Wall minutes | CPU minutes | What changed |
 |---|---|---|---|
@@ -175,11 +175,12 @@ The CI runs since the core was drawn are given in the next table, each on a clea
 | 9f703c7 | 21.1 | 125.0 | shorter read windows of every transient bench, a lighter model bench, the sign-off lanes |
 | 17681bf | 21.4 | 131.7 | conversion and first compression level read from 0.1 us, offset from 50 ns |
 | 847fea1 | 20.1 | 121.9 | compression sweep ends at -6 dBm and settles 30 ns a step |
-| 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone, on this machine |
-| 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign, on this machine |
-| d2c7c8b | 21.4 | 150.4 | the model solving the quad in time, the stepped benches at a 4 MHz IF, on this machine |
-| d386a24 | 18.8 | 117.1 | the noise stretch's core, the quad gate shift at 0.3 V, the divider's tails at 52 units, the pair's crossings and the divider's swing row, on this machine with two other simulations beside it |
-| eaaef52 | 16.2 | 105.2 | documents and device comments, on this machine |
+| 1f4ecd5 | 33.2 | 223.7 | the I/Q pair's benches and fault, the model fault at tt alone |
+| 9d6417a | 32.2 | 218.3 | documents, the pair's compression record's sign |
+| d2c7c8b | 21.4 | 150.4 | the model solving the quad in time, the stepped benches at a 4 MHz IF |
+| d386a24 | 18.8 | 117.1 | the noise stretch's core, the quad gate shift at 0.3 V, the divider's tails at 52 units, the pair's crossings and the divider's swing row, with two other simulations beside it |
+| eaaef52 | 16.2 | 105.2 | documents and device comments |
+| bffebc5 | 34.4 | 223.9 | documents, on a machine that ran the same benches 1.6 to 2.6 times slower |
 
 The notes "Offset, power and diagnostic windows", "Shorter windows of the conversion, compression and starvation benches", "Compression and starvation at a 4 MHz IF", "Run time of the model bench" and "Run time of the I/Q pair" record the trials that set today's windows and tolerances, with the figures before and after each, and what was not tried.
 
