@@ -133,7 +133,7 @@ Seven targets outside CI make the records of doc/datasheet.md sections 2, 10 and
 
 ## 4. Run time
 
-The CI run of commit bffebc5 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 34.4 minutes of wall time and 223.9 CPU minutes for `make test`, as GNU time measured it. Both miss the aim of 30 minutes on 8 cores and 180 CPU minutes. Its netlists and benches are those of the CI run of commit d386a24, which section 2 cites, and it repeated that run's figures (the noise estimate 11.9705 dB at tt and the compression -9.8476 dBm at ss_cold among them). The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
+The CI run of commit bffebc5 (.ci/run on a clean clone with a copy of shared beside it and an empty HOME, on 8 cores) took 34.4 minutes of wall time and 223.9 CPU minutes for `make test`, as GNU time measured it. Both miss the aim of 30 minutes on 8 cores and 180 CPU minutes. Its netlists and benches are those of the CI run of commit d386a24, which section 2 cites, and each row's figure in its four reports equals the one that section 2 gives from that run, to the printed digits. The figures of each corner were not compared. The CPU minutes of each configuration, from GNU time, and of each bench, from its runs' logs, are given in the next table. A run's minutes are those from the creation of its log to its last write, and `make test` prints the table through doc/run_time.py.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
